@@ -1,0 +1,357 @@
+"""Drawing primitives for kuriv row cells, emitted as Magic Tcl.
+
+A row cell is a line of columns on the 0.48 um pin grid (x = 0.48 * (i + 1)): contact columns
+(diffusion contacts of the NMOS and PMOS rows), gate columns (a poly line over one or both rows)
+and gaps (a diffusion break). Between the rows lies the middle band with three levels:
+  lo   poly contacts whose pin strips run down over the NMOS row   (cut centre y = 1.36)
+  mid  the channel: one Metal1 and one GatPoly track               (y = 1.77)
+  hi   poly contacts whose pin strips run up over the PMOS row     (cut centre y = 2.18)
+Cells route on Metal1 and poly; a Metal2 bridge is used only where a net must cross both.
+All numbers are um; rule names are the kit's (SG13G2 layout rules).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from kuriv.template import Row
+
+GRID_UM = 0.005
+
+# Device rows, between the tap strips (Gat.c end cap 0.18 + Gat.d 0.07 from the tap Activ).
+N_LO_UM = 0.48           # NMOS diffusion bottom (pSD.j + pSD.c1: nFET 0.33 from the tap Activ)
+N_HI_MAX_UM = 1.14       # Cnt.e: lo poly-contact cut 0.14 above
+P_HI_UM = 3.30           # PMOS diffusion top (pSD.i + pSD.d1: pFET 0.33 from the tap Activ)
+P_LO_MIN_UM = 2.40       # Cnt.e: hi poly-contact cut 0.14 below
+GATE_L_UM = 0.13         # Gat.a
+ENDCAP_UM = 0.18         # Gat.c
+CUT_UM = 0.16            # Cnt.a
+CUT_SPACE_UM = 0.18      # Cnt.b
+CUT_ENC_ACTIV_UM = 0.07  # Cnt.c
+CUT_ENC_POLY_UM = 0.07   # Cnt.d
+M1_END_UM = 0.05         # M1.c1
+M1_W_UM = 0.16           # M1.a
+DIFF_END_UM = CUT_UM / 2 + CUT_ENC_ACTIV_UM   # diffusion past a contact column's centre
+
+LEVEL_Y_UM = {"lo": 1.36, "mid": 1.77, "hi": 2.18}   # cut centres of poly contacts
+CHANNEL_POLY_W_UM = 0.14                          # poly channel: Gat.b 0.18 to lo and hi pads
+
+# Via1 (V1.a 0.19; M1 and M2 pads 0.05 past it in x, 0.01 in y)
+VIA1_UM = 0.19
+
+
+def snap(v: float) -> float:
+    return round(round(v / GRID_UM) * GRID_UM, 3)
+
+
+@dataclass
+class Shape:
+    layer: str          # Magic type: ndiff pdiff poly ndc pdc pc psd psc nsd nsc nwell m1 m2 via1
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        self.x1, self.x2 = sorted((snap(self.x1), snap(self.x2)))
+        self.y1, self.y2 = sorted((snap(self.y1), snap(self.y2)))
+
+
+@dataclass
+class Pin:
+    name: str
+    shape: Shape
+    direction: str      # input, output, inout
+    use: str            # signal, power, ground
+
+
+@dataclass
+class Canvas:
+    name: str
+    width_um: float
+    row: Row
+    shapes: list[Shape] = field(default_factory=list)
+    pins: list[Pin] = field(default_factory=list)
+
+    def rect(self, layer: str, x1: float, y1: float, x2: float, y2: float) -> Shape:
+        s = Shape(layer, x1, y1, x2, y2)
+        self.shapes.append(s)
+        return s
+
+    def cut(self, layer: str, xc: float, yc: float) -> None:
+        h = CUT_UM / 2
+        self.rect(layer, xc - h, yc - h, xc + h, yc + h)
+
+    def pin(self, name: str, layer: str, x1, y1, x2, y2, direction: str, use: str = "signal"):
+        self.pins.append(Pin(name, Shape(layer, x1, y1, x2, y2), direction, use))
+
+
+# ---------------------------------------------------------------- the row frame
+
+def draw_frame(c: Canvas) -> None:
+    """Rails, tap strips with single cuts on the kit's grid, NWell; pSD comes as mask hints."""
+    r, w, h = c.row, c.width_um, c.row.height_um
+    half_rail, half_tap = r.rail_width_um / 2, r.tap_activ_height_um / 2
+    c.rect("psd", 0, -half_tap, w, half_tap)
+    c.rect("nsd", 0, h - half_tap, w, h + half_tap)
+    x = r.tap_cut_x0_um
+    while x + r.tap_cut_um / 2 <= w + 1e-9:
+        c.cut("psc", x, 0.0)
+        c.cut("nsc", x, h)
+        x += r.tap_cut_pitch_um
+    c.rect("m1", 0, -half_rail, w, half_rail)
+    c.rect("m1", 0, h - half_rail, w, h + half_rail)
+    c.rect("nwell", -r.nwell_overhang_um, r.nwell_y_lo_um, w + r.nwell_overhang_um, r.nwell_y_hi_um)
+    c.pin("VSS", "m1", 0, -half_rail, w, half_rail, "inout", "ground")
+    c.pin("VDD", "m1", 0, h - half_rail, w, h + half_rail, "inout", "power")
+
+
+def psd_hints(c: Canvas) -> list[tuple[float, float, float, float]]:
+    r, o = c.row, c.row.psd_overhang_um
+    return [(-o, r.psd_band_lo_um[0], c.width_um + o, r.psd_band_lo_um[1]),
+            (-o, r.psd_band_hi_um[0], c.width_um + o, r.psd_band_hi_um[1])]
+
+
+# ---------------------------------------------------------------- columns
+
+@dataclass
+class Col:
+    """One column. kind 'c': contacts n/p (net, '~' for uncontacted diffusion, None for none).
+    kind 'g': gate n/p (net or None) with widths wn/wp. kind 'gap': nothing."""
+    kind: str
+    n: str | None = None
+    p: str | None = None
+    wn: float = 0.0
+    wp: float = 0.0
+
+
+def C(n=None, p=None) -> Col:
+    return Col("c", n, p)
+
+
+def G(n=None, p=None, wn=0.0, wp=0.0) -> Col:
+    return Col("g", n, p, wn, wp)
+
+
+GAP = Col("gap")
+
+
+@dataclass
+class RowCell:
+    """A Canvas with its columns; helpers place routes by column index and level."""
+    canvas: Canvas
+    cols: list[Col]
+    n_cuts: dict[int, list[float]] = field(default_factory=dict)   # column -> cut centres (NMOS row)
+    p_cuts: dict[int, list[float]] = field(default_factory=dict)
+
+    def x(self, i: int) -> float:
+        return snap(0.48 * (i + 1))
+
+    # Metal1 ----------------------------------------------------------------
+    def m1_v(self, i: int, y1: float, y2: float, w: float = M1_W_UM) -> None:
+        x = self.x(i)
+        self.canvas.rect("m1", x - w / 2, y1, x + w / 2, y2)
+
+    def m1_h(self, i1: int, i2: int, y: float, w: float = M1_W_UM) -> None:
+        a, b = sorted((self.x(i1), self.x(i2)))
+        self.canvas.rect("m1", a - M1_W_UM / 2, y - w / 2, b + M1_W_UM / 2, y + w / 2)
+
+    def channel(self, i1: int, i2: int) -> None:
+        """Metal1 channel at mid between two columns."""
+        self.m1_h(i1, i2, LEVEL_Y_UM["mid"])
+
+    def n_up(self, i: int) -> None:
+        """Drain strip of an NMOS contact up to the channel."""
+        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, LEVEL_Y_UM["mid"] + M1_W_UM / 2)
+
+    def p_down(self, i: int) -> None:
+        self.m1_v(i, LEVEL_Y_UM["mid"] - M1_W_UM / 2, self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
+
+    def join(self, i: int) -> None:
+        """NMOS and PMOS contacts of one column joined through the middle band."""
+        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM,
+                  self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
+
+    # Poly ------------------------------------------------------------------
+    def pc(self, i: int, level: str) -> None:
+        """A poly contact on column i at a level, with its poly and Metal1 pads."""
+        x, y = self.x(i), LEVEL_Y_UM[level]
+        e = CUT_UM / 2 + CUT_ENC_POLY_UM
+        self.canvas.rect("poly", x - e, y - e, x + e, y + e)
+        self.canvas.cut("pc", x, y)
+        self.m1_v(i, y - CUT_UM / 2 - M1_END_UM, y + CUT_UM / 2 + M1_END_UM)
+
+    def poly_channel(self, i1: int, i2: int) -> None:
+        a, b = sorted((self.x(i1), self.x(i2)))
+        y, hw = LEVEL_Y_UM["mid"], CHANNEL_POLY_W_UM / 2
+        self.canvas.rect("poly", a, y - hw, b, y + hw)
+
+    # Metal2 bridge -------------------------------------------------------------
+    def via1(self, i: int, y: float) -> None:
+        x, v = self.x(i), VIA1_UM / 2
+        self.canvas.rect("via1", x - v - 0.005, y - v - 0.005, x + v + 0.005, y + v + 0.005)
+        self.canvas.rect("m1", x - v - 0.05, y - v - 0.01, x + v + 0.05, y + v + 0.01)
+        self.canvas.rect("m2", x - v - 0.05, y - v - 0.01, x + v + 0.05, y + v + 0.01)
+
+    def m2_bridge(self, i1: int, i2: int, y: float) -> None:
+        self.via1(i1, y)
+        self.via1(i2, y)
+        a, b = sorted((self.x(i1), self.x(i2)))
+        self.canvas.rect("m2", a - 0.145, y - 0.10, b + 0.145, y + 0.10)
+
+    # Pins ------------------------------------------------------------------
+    def pin_strip(self, name: str, i: int, y1: float, y2: float, direction: str) -> None:
+        x = self.x(i)
+        self.m1_v(i, y1, y2)
+        self.canvas.pin(name, "m1", x - M1_W_UM / 2, y1, x + M1_W_UM / 2, y2, direction)
+
+    def gate_pin(self, name: str, i: int, level: str) -> None:
+        """An input pin on gate column i: poly contact at lo (strip over the NMOS row,
+        tracks 0.84 and 1.26) or hi (strip over the PMOS row, tracks 2.10 and 2.52)."""
+        self.pc(i, level)
+        if level == "lo":
+            self.pin_strip(name, i, 0.76, LEVEL_Y_UM["lo"] + CUT_UM / 2 + M1_END_UM, "input")
+        elif level == "hi":
+            self.pin_strip(name, i, LEVEL_Y_UM["hi"] - CUT_UM / 2 - M1_END_UM, 2.64, "input")
+        else:
+            raise ValueError(f"gate pin {name}: level must be lo or hi, not {level}")
+
+    def out_pin(self, name: str, i: int) -> None:
+        """An output pin on the joined drain strip of contact column i (tracks 1.26 and 1.68 at least)."""
+        y1 = min(self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, 1.18)
+        y2 = max(self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM, 1.76) if i in self.p_cuts else 1.85
+        self.pin_strip(name, i, y1, y2, "output")
+
+
+def _cut_centres(lo: float, hi: float) -> list[float]:
+    """Cut centres that fit in a diffusion span [lo, hi] with Cnt.c enclosure, centred."""
+    span = hi - lo - 2 * CUT_ENC_ACTIV_UM
+    n = max(1, int((span + CUT_SPACE_UM + 1e-9) // (CUT_UM + CUT_SPACE_UM)))
+    if span < CUT_UM - 1e-9:
+        raise ValueError(f"diffusion {hi - lo:.3f} um too narrow for a contact")
+    used = n * CUT_UM + (n - 1) * CUT_SPACE_UM
+    first = lo + CUT_ENC_ACTIV_UM + (span - used) / 2 + CUT_UM / 2
+    return [snap(first + k * (CUT_UM + CUT_SPACE_UM)) for k in range(n)]
+
+
+def _runs(cols: list[Col], side: str) -> list[tuple[int, int]]:
+    """Maximal runs of columns that have diffusion on one side ('n' or 'p')."""
+    runs, start = [], None
+    for i, col in enumerate(cols + [GAP]):
+        has = col.kind != "gap" and getattr(col, side) is not None
+        if has and start is None:
+            start = i
+        if not has and start is not None:
+            runs.append((start, i - 1))
+            start = None
+    return runs
+
+
+def build_row_cell(name: str, cols: list[Col], row: Row) -> RowCell:
+    width = snap(0.48 * (len(cols) + 1))
+    canvas = Canvas(name, width, row)
+    draw_frame(canvas)
+    rc = RowCell(canvas, cols)
+    for side in ("n", "p"):
+        for a, b in _runs(cols, side):
+            if cols[a].kind != "c" or cols[b].kind != "c":
+                raise ValueError(f"{name}: {side} diffusion run {a}..{b} must start and end at contacts")
+            _draw_run(rc, side, a, b)
+    for i, col in enumerate(cols):
+        if col.kind == "g":
+            _draw_gate(rc, i, col)
+    return rc
+
+
+def _width(col: Col, side: str) -> float:
+    return col.wn if side == "n" else col.wp
+
+
+def _draw_run(rc: RowCell, side: str, a: int, b: int) -> None:
+    cols, layer = rc.cols, ("ndiff" if side == "n" else "pdiff")
+    for i in range(a, b + 1):
+        col = cols[i]
+        if col.kind == "g":
+            w = _width(col, side)
+            if w <= 0:
+                raise ValueError(f"{rc.canvas.name}: gate column {i} has no {side} width")
+        else:
+            neighbours = [cols[j] for j in (i - 1, i + 1) if a <= j <= b and cols[j].kind == "g"]
+            w = max(_width(g, side) for g in neighbours) if neighbours else 0.30
+        lo, hi = (N_LO_UM, N_LO_UM + w) if side == "n" else (P_HI_UM - w, P_HI_UM)
+        if hi > N_HI_MAX_UM + 1e-9 and side == "n" or lo < P_LO_MIN_UM - 1e-9 and side == "p":
+            raise ValueError(f"{rc.canvas.name}: column {i} {side} width {w} exceeds the row")
+        x = rc.x(i)
+        left = x - DIFF_END_UM if i == a else x - 0.24
+        right = x + DIFF_END_UM if i == b else x + 0.24
+        rc.canvas.rect(layer, left, lo, right, hi)
+        net = getattr(col, side)
+        if col.kind == "c" and net != "~":
+            cut = "ndc" if side == "n" else "pdc"
+            centres = _cut_centres(lo, hi)
+            for y in centres:
+                rc.canvas.cut(cut, x, y)
+            (rc.n_cuts if side == "n" else rc.p_cuts)[i] = centres
+            y1 = centres[0] - CUT_UM / 2 - M1_END_UM
+            y2 = centres[-1] + CUT_UM / 2 + M1_END_UM
+            if net == "VSS":
+                y1 = 0.0
+            if net == "VDD":
+                y2 = rc.canvas.row.height_um
+            rc.m1_v(i, y1, y2)
+
+
+def _draw_gate(rc: RowCell, i: int, col: Col) -> None:
+    x, hl = rc.x(i), GATE_L_UM / 2
+    bottom, top = N_LO_UM - ENDCAP_UM, P_HI_UM + ENDCAP_UM
+    pad = CUT_UM / 2 + CUT_ENC_POLY_UM
+    if col.n is not None and col.p is not None and col.n == col.p:
+        rc.canvas.rect("poly", x - hl, bottom, x + hl, top)
+        return
+    if col.n is not None:   # N poly up to the lo pad (or mid, if the cell places its pc there)
+        rc.canvas.rect("poly", x - hl, bottom, x + hl, LEVEL_Y_UM["lo"] + pad)
+    if col.p is not None:
+        rc.canvas.rect("poly", x - hl, LEVEL_Y_UM["hi"] - pad, x + hl, top)
+
+
+# ---------------------------------------------------------------- Magic Tcl
+
+def to_tcl(c: Canvas, generator: str, port_order: list[str]) -> str:
+    """Magic Tcl that draws the cell; kuriv.magic adds the DRC, GDS and LEF steps.
+    Ports are numbered in port_order, the order of the hand schematic's .subckt line."""
+    names = [p.name for p in c.pins]
+    if sorted(set(names)) != sorted(port_order) or len(port_order) != len(set(port_order)):
+        raise ValueError(f"{c.name}: pins {sorted(set(names))} differ from ports {port_order}")
+    lines = [
+        f"# Generated by {generator} (kuriv); do not edit: change the generator and run `make views`.",
+        f"# cell {c.name}: {c.width_um:.2f} x {c.row.height_um:.2f} um",
+        "drc off",
+        "snap internal",
+        f"load {c.name} -silent",
+    ]
+    order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "psc", "nsc", "ndc", "pdc", "pc",
+             "m1", "via1", "m2"]
+    for layer in order:
+        for s in c.shapes:
+            if s.layer == layer:
+                lines.append(f"box {s.x1:.3f}um {s.y1:.3f}um {s.x2:.3f}um {s.y2:.3f}um; paint {layer}")
+    unknown = {s.layer for s in c.shapes} - set(order)
+    if unknown:
+        raise ValueError(f"{c.name}: unknown layers {sorted(unknown)}")
+    for p in c.pins:
+        k = port_order.index(p.name) + 1
+        s = p.shape
+        lines.append(f"box {s.x1:.3f}um {s.y1:.3f}um {s.x2:.3f}um {s.y2:.3f}um")
+        lines.append(f"label {p.name} c {s.layer}")
+        lines.append(f"port make {k}")
+        lines.append(f"port class {p.direction}")
+        lines.append(f"port use {p.use}")
+    hints = " ".join(f"{v:.3f}" for rect in psd_hints(c) for v in rect)
+    lines += [
+        f"box 0um 0um {c.width_um:.3f}um {c.row.height_um:.3f}um",
+        "property FIXED_BBOX [box values]",
+        f'property MASKHINTS_PSD "{hints}"',
+        "property LEFclass CORE",
+        "property LEFsite CoreSite",
+        'property LEFsymmetry "X Y"',
+    ]
+    return "\n".join(lines) + "\n"
