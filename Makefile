@@ -42,9 +42,12 @@ pytest: venv
 signoff:
 	signoff run signoff/kuriv.toml
 
-# The tests, a rebuild of every view from source, then signoff on what was just built.
-test: pytest layout verilog signoff
+# A rebuild of every view from source, the tests (which read the built GDS), then signoff on
+# what was just built; signoff/pending is printed whatever the verdict.
+test: layout verilog
+	$(PY) -m pytest -q
 	@echo "--- signoff/pending"; cat signoff/pending
+	signoff run signoff/kuriv.toml
 
 clean:
 	rm -rf build

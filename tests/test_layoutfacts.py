@@ -1,0 +1,110 @@
+"""kuriv.layoutfacts: built cells keep the row template; a frame moved 5 nm past any number fails."""
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from kuriv import ROOT, cells, layoutfacts, template
+
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "layoutfacts.toml").read_text())["case"]
+LAYER = {"boundary": (189, 4), "Metal1": (8, 0), "Activ": (1, 0), "Cont": (6, 0),
+         "NWell": (31, 0), "pSD": (14, 0)}
+
+
+def frame_shapes(row):
+    """A clean 1.44 um row frame with one pin, drawn from the template's numbers (um)."""
+    w, h = 3 * row.site_width_um, row.height_um
+    rw, th, c = row.rail_width_um / 2, row.tap_activ_height_um / 2, row.tap_cut_um / 2
+    o, no = row.psd_overhang_um, row.nwell_overhang_um
+    s = {
+        "boundary": ("boundary", 0, 0, w, h),
+        "vss_rail": ("Metal1", 0, -rw, w, rw),
+        "vdd_rail": ("Metal1", 0, h - rw, w, h + rw),
+        "vss_tap": ("Activ", 0, -th, w, th),
+        "vdd_tap": ("Activ", 0, h - th, w, h + th),
+        "nwell": ("NWell", -no, row.nwell_y_lo_um, w + no, row.nwell_y_hi_um),
+        "psd_lo": ("pSD", -o, *row.psd_band_lo_um[:1], w + o, row.psd_band_lo_um[1]),
+        "psd_hi": ("pSD", -o, *row.psd_band_hi_um[:1], w + o, row.psd_band_hi_um[1]),
+        # a pin exactly over two horizontal tracks at x = 1 pitch
+        "pin_A": ("Metal1", row.pin_track_x_pitch_um - 0.08, 2 * row.track_y_pitch_um,
+                  row.pin_track_x_pitch_um + 0.08, 3 * row.track_y_pitch_um),
+    }
+    for k in range(3):
+        x = row.tap_cut_x0_um + k * row.tap_cut_pitch_um
+        s[f"vss_cut{k}"] = ("Cont", x - c, -c, x + c, c)
+        s[f"vdd_cut{k}"] = ("Cont", x - c, h - c, x + c, h + c)
+    return s
+
+
+def write_frame(path: Path, shapes: dict) -> Path:
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("frame")
+    for name, (layer, x1, y1, x2, y2) in shapes.items():
+        box = kdb.DBox(x1, y1, x2, y2)
+        top.shapes(ly.layer(*LAYER[layer])).insert(box)
+        if name.startswith("pin_"):
+            top.shapes(ly.layer(8, 2)).insert(box)
+            top.shapes(ly.layer(8, 25)).insert(kdb.DText(name[4:], box.center().x, box.center().y))
+    ly.write(str(path))
+    return path
+
+
+def apply(shape, op, d):
+    layer, x1, y1, x2, y2 = shape
+    moves = {"top": (0, 0, 0, d), "bottom": (0, d, 0, 0), "left": (d, 0, 0, 0), "right": (0, 0, d, 0),
+             "move_x": (d, 0, d, 0), "move_y": (0, d, 0, d)}
+    dx1, dy1, dx2, dy2 = moves[op]
+    return (layer, x1 + dx1, y1 + dy1, x2 + dx2, y2 + dy2)
+
+
+@pytest.fixture(scope="module")
+def row():
+    return template.load()
+
+
+def test_clean_frame_passes(tmp_path, row):
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", frame_shapes(row)), row)
+    assert facts.findings == []
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
+def test_frame_past_limit_fails(tmp_path, row, case):
+    shapes = frame_shapes(row)
+    if case["op"] == "delete":
+        del shapes[case["shape"]]
+    else:
+        shapes[case["shape"]] = apply(shapes[case["shape"]], case["op"], case["delta_um"])
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", shapes), row)
+    assert any(case["expect"] in f for f in facts.findings), facts.findings
+
+
+@pytest.mark.parametrize("cell", list(cells.CELLS))
+def test_built_cell_keeps_template(cell, row):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    facts = layoutfacts.read(gds, row, cell)      # a missing GDS raises, and fails the test
+    assert facts.findings == [], facts.findings
+    want = {p for p in cells.get(cell).PORTS if p not in ("VDD", "VSS")}
+    assert {k.split()[1] for k in facts.measured if k.startswith("pin ")} == want
+
+
+def test_missing_gds_fails(tmp_path, row):
+    with pytest.raises(layoutfacts.LayoutError, match="no such GDS"):
+        layoutfacts.read(tmp_path / "absent.gds", row)
+
+
+def test_garbled_gds_fails(tmp_path, row):
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"not a stream file at all")
+    with pytest.raises(layoutfacts.LayoutError):
+        layoutfacts.read(bad, row)
+
+
+def test_command_line_fails_on_a_bad_cell(tmp_path, row, capsys):
+    shapes = frame_shapes(row)
+    shapes["nwell"] = apply(shapes["nwell"], "top", 0.005)
+    path = write_frame(tmp_path / "f.gds", shapes)
+    assert layoutfacts.main([str(path)]) == 1
+    assert "NWell top" in capsys.readouterr().out
+    assert layoutfacts.main([str(tmp_path / "absent.gds")]) == 1

@@ -1,0 +1,48 @@
+# kuriv
+
+kuriv is a cell library for IHP SG13G2 (the open kit under `$PDK_ROOT/ihp-sg13g2`) that isolates the
+carry path of an adder so that it can be measured on silicon across temperature. It implements the
+static multi-output carry-lookahead units of G.A. Ruiz, *New static multi-output carry lookahead CMOS
+adders* (IEE Proceedings, 1997): CLA-I and CLA-II, with and without the C0-to-C4 bypass, with the
+P/G/N generator and sum block around them, triple-redundant read-out cells and a test block for a
+shuttle. Today's cells synthesised from `sg13g2_stdcell` give ring frequencies but no cell that holds
+the carry chain alone; CLA-II passes the carry through NMOS pass transistors, and that weak high is
+what moves between -40 and 125 C.
+
+## Cells built
+
+| cell | function | size (um) |
+|---|---|---|
+| kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6) | 10.56 x 3.78 |
+| kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4 | 16.32 x 3.78 |
+
+Every other cell, view and study of the specification is listed in `signoff/pending` until built.
+
+## Commands
+
+On a fresh machine with the kit, Magic, ngspice, KLayout and `signoff` (the machine's EDA image):
+
+    make          # set up .venv, build every view under build/, copy the committed views out
+    make test     # rebuild every view from source, run the tests, print signoff/pending, run signoff
+
+`make` and `make test` create the virtual environment and install the Python packages themselves.
+Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/), `make verilog`,
+`make views`, `make extract` (`signoff extract`: the netlists that characterisation must simulate).
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off tool, and does not check what it checks.
+`make test` ends with `signoff run signoff/kuriv.toml`; its last line is the verdict, and only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, with its reason; no release is cut while that file holds a row.
+
+## Layout
+
+- `tech/row.toml`: the row template (the kit's row: 3.78 um, CoreSite 0.48 um, rails, tap cuts,
+  NWell and pSD edges, pin tracks). `python -m kuriv.layoutfacts build/gds/*.gds` reads every number
+  back from the GDS; the tests fail on any cell that differs.
+- `kuriv/cells/<cell>.py`: a cell's single description (pins, functions, legal inputs, step time)
+  and its layout in `kuriv.draw` columns; `kuriv.magic` runs `magic -dnull -noconsole` with the kit's
+  technology and fails on any Magic DRC error.
+- `cells/<cell>/<cell>.spice`: the schematic, written by hand. `cells/<cell>/<cell>.tcl`, `lef/`,
+  `verilog/`: generated views, committed by `make views` and compared with a fresh build by signoff.
