@@ -4,8 +4,7 @@ PYTHON ?= python3
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
 CELLS  := kuriv_pgn_1 kuriv_cla1_4
-export PDK_ROOT ?= /opt/pdk
-export PDK := ihp-sg13g2
+export PDK := ihp-sg13g2     # ngspice reads the kit by this name; the machine's $$PDK is another kit
 
 .PHONY: all venv layout verilog views extract test pytest signoff clean
 all: views

@@ -18,36 +18,24 @@ def test_missing_file_fails(tmp_path):
         template.load(tmp_path / "row.toml")
 
 
-def test_garbled_file_fails(tmp_path):
+# (text replaced, its replacement, the message that must come)
+GARBLED = [
+    ("height_um = 3.78", "height_um = 3.78 um", "not valid TOML"),
+    ("rail_width_um = 0.44", "", "no rail_width_um"),
+    ("tap_cut_um = 0.16", 'tap_cut_um = "0.16"', "must be a number"),
+    ("nwell_overhang_um = 0.24", "nwell_overhang_um = -0.24", "must be positive"),
+    ("[1.76, 3.60]", "[3.60, 1.76]", "must rise"),
+    ("pin_min_tracks = 2", "pin_min_tracks = 1.5", "whole number"),
+    ("[pins]", "[pins]\nrail_wdith_um = 0.44", "unknown keys"),
+    ("nwell_y_lo_um = 1.75", "nwell_y_lo_um = 4.20", "must lie below"),
+]
+
+
+@pytest.mark.parametrize("old,new,message", GARBLED, ids=[g[2] for g in GARBLED])
+def test_garbled_file_fails(tmp_path, old, new, message):
+    text = template.ROW_TOML.read_text()
+    assert old in text
     bad = tmp_path / "row.toml"
-    bad.write_text(template.ROW_TOML.read_text().replace("height_um = 3.78", "height_um = 3.78 um"))
-    with pytest.raises(template.TemplateError, match="not valid TOML"):
-        template.load(bad)
-
-
-def test_missing_number_fails(tmp_path):
-    bad = tmp_path / "row.toml"
-    bad.write_text(template.ROW_TOML.read_text().replace("rail_width_um = 0.44", ""))
-    with pytest.raises(template.TemplateError, match="no rail_width_um"):
-        template.load(bad)
-
-
-def test_text_for_number_fails(tmp_path):
-    bad = tmp_path / "row.toml"
-    bad.write_text(template.ROW_TOML.read_text().replace("tap_cut_um = 0.16", 'tap_cut_um = "0.16"'))
-    with pytest.raises(template.TemplateError, match="must be a number"):
-        template.load(bad)
-
-
-def test_unknown_key_fails(tmp_path):
-    bad = tmp_path / "row.toml"
-    bad.write_text(template.ROW_TOML.read_text() + "\n[extra]\nrail_wdith_um = 0.44\n")
-    with pytest.raises(template.TemplateError, match="unknown keys"):
-        template.load(bad)
-
-
-def test_band_that_falls_fails(tmp_path):
-    bad = tmp_path / "row.toml"
-    bad.write_text(template.ROW_TOML.read_text().replace("[1.76, 3.60]", "[3.60, 1.76]"))
-    with pytest.raises(template.TemplateError, match="must rise"):
+    bad.write_text(text.replace(old, new))
+    with pytest.raises(template.TemplateError, match=message):
         template.load(bad)

@@ -11,7 +11,7 @@ what moves between -40 and 125 C.
 
 ## Cells built
 
-| cell | function | size (um) |
+| cell | function | size (um), from the generator (`make layout`) |
 |---|---|---|
 | kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6) | 10.56 x 3.78 |
 | kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4 | 16.32 x 3.78 |
