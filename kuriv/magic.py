@@ -24,6 +24,9 @@ def magicrc() -> Path:
     return rc
 
 
+# Magic goes on after these; any of them in the log fails the cell
+BAD_LINE = re.compile(r"error|unrecognized|invalid|cannot|couldn't|not found|wrong # args|warning", re.I)
+
 DRIVER = """\
 source {cell_tcl}
 drc style drc(full)
@@ -72,13 +75,14 @@ def run(cell: str, tcl_text: str, out_root: Path = ROOT / "build", timeout_s: in
     m = re.search(r"KURIV_DRC_COUNT (\d+)", log)
     if proc.returncode != 0 or "KURIV_DONE" not in log or m is None:
         raise MagicError(f"{cell}: magic failed (exit {proc.returncode}); see {work / 'magic.out'}")
-    errors = [ln for ln in log.splitlines() if re.match(r"^(Error|.*error:)", ln)]
-    if errors:
-        raise MagicError(f"{cell}: magic reported errors: {errors[:5]}")
     count = int(m.group(1))
     if count:
         why = re.search(r"KURIV_DRC_WHY (.*)", log)
         raise MagicError(f"{cell}: {count} Magic DRC errors: {why.group(1)[:2000] if why else '?'}")
+    errors = [ln for ln in log.splitlines()
+              if BAD_LINE.search(ln) and "RLIMIT_NOFILE" not in ln and not ln.startswith("KURIV_")]
+    if errors:
+        raise MagicError(f"{cell}: magic reported errors: {errors[:5]}")
     for f in (work / f"{cell}.gds", work / f"{cell}.lef"):
         if not f.is_file() or f.stat().st_size == 0:
             raise MagicError(f"{cell}: magic wrote no {f.name}")

@@ -108,3 +108,26 @@ def test_command_line_fails_on_a_bad_cell(tmp_path, row, capsys):
     assert layoutfacts.main([str(path)]) == 1
     assert "NWell top" in capsys.readouterr().out
     assert layoutfacts.main([str(tmp_path / "absent.gds")]) == 1
+
+
+@pytest.mark.parametrize("order", ["short_first", "tall_first"])
+def test_pin_with_two_shapes_is_judged_by_its_tallest(tmp_path, row, order):
+    """A pin made of a one-track shape and a two-track shape spans two tracks, in either order."""
+    shapes = frame_shapes(row)
+    tall = shapes.pop("pin_A")
+    layer, x1, y1, x2, y2 = tall
+    short = (layer, x1, y1 - 0.08, x2, y1 + 0.10)     # covers the track at y1 only
+    pairs = [("pin_A", short), ("pin_A2", tall)] if order == "short_first" else [("pin_A", tall), ("pin_A2", short)]
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("frame")
+    for name, (lay, a, b, c, d) in shapes.items():
+        top.shapes(ly.layer(*LAYER[lay])).insert(kdb.DBox(a, b, c, d))
+    for _, (lay, a, b, c, d) in pairs:
+        for l in ((8, 0), (8, 2)):
+            top.shapes(ly.layer(*l)).insert(kdb.DBox(a, b, c, d))
+    top.shapes(ly.layer(8, 25)).insert(kdb.DText("A", x1 + 0.08, y1 + 0.05))
+    path = tmp_path / "two.gds"
+    ly.write(str(path))
+    facts = layoutfacts.read(path, row)
+    assert facts.findings == [] and facts.measured["pin A tracks"] == 2
