@@ -4,9 +4,10 @@ PYTHON ?= python3
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
 CELLS  := kuriv_pgn_1 kuriv_cla1_4
-export PDK := ihp-sg13g2     # ngspice reads the kit by this name; the machine's $$PDK is another kit
+# ngspice reads the kit by this name; the machine's PDK variable names another kit
+export PDK := ihp-sg13g2
 
-.PHONY: all venv layout verilog views extract test pytest signoff clean
+.PHONY: all venv layout verilog views extract test pytest signoff study-creep clean
 all: views
 
 venv: $(VENV)/.ok
@@ -47,6 +48,15 @@ test: layout verilog
 	$(PY) -m pytest -q
 	@echo "--- signoff/pending"; cat signoff/pending
 	signoff run signoff/kuriv.toml
+
+# Study decks of benches/creep on the hand schematic (review of the plan, case 2)
+study-creep:
+	rm -rf build/creep && mkdir -p build/creep
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/creep/
+	printf 'setcs sourcepath = ( $$sourcepath %s )\nset num_threads=1\n' "$(CURDIR)" >> build/creep/.spiceinit
+	cd build/creep && for d in restoring_vm cla1_weak_high; do \
+	  OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/benches/creep/$$d.sp > $$d.out 2>&1 || exit 1; \
+	  grep -E '^[a-z0-9_]+ = ' $$d.out; done
 
 clean:
 	rm -rf build
