@@ -17,7 +17,7 @@ from kuriv.template import Row
 
 GRID_UM = 0.005
 
-# Device rows, between the tap strips (Gat.c end cap 0.18 + Gat.d 0.07 from the tap Activ).
+# Device rows, between the tap strips.
 N_LO_UM = 0.48           # NMOS diffusion bottom (pSD.j + pSD.c1: nFET 0.33 from the tap Activ)
 N_HI_MAX_UM = 1.14       # Cnt.e: lo poly-contact cut 0.14 above
 P_HI_UM = 3.30           # PMOS diffusion top (pSD.i + pSD.d1: pFET 0.33 from the tap Activ)
@@ -35,8 +35,16 @@ DIFF_END_UM = CUT_UM / 2 + CUT_ENC_ACTIV_UM   # diffusion past a contact column'
 LEVEL_Y_UM = {"lo": 1.36, "mid": 1.77, "hi": 2.18}   # cut centres of poly contacts
 CHANNEL_POLY_W_UM = 0.14                          # poly channel: Gat.b 0.18 to lo and hi pads
 
-# Via1 (V1.a 0.19; M1 and M2 pads 0.05 past it in x, 0.01 in y)
+# Via1 (V1.a 0.19; M1 and M2 pads 0.05 past it in x, 0.01 in y); Metal2 bridge 0.20 wide (M2.a)
 VIA1_UM = 0.19
+VIA1_PAD_X_UM = VIA1_UM / 2 + 0.05     # half width of the Metal1 and Metal2 pads
+VIA1_PAD_Y_UM = VIA1_UM / 2 + 0.01
+M2_W_UM = 0.20
+
+# Pin strips of gate columns: lo pins cover the tracks at 0.84 and 1.26, hi pins 2.10 and 2.52
+# (M1.d: a hi strip of 0.16 x 0.59 um clears the 0.09 um2 area rule)
+PIN_LO_BOTTOM_UM = 0.76
+PIN_HI_TOP_UM = 2.64
 
 
 def snap(v: float) -> float:
@@ -188,15 +196,16 @@ class RowCell:
     # Metal2 bridge -------------------------------------------------------------
     def via1(self, i: int, y: float) -> None:
         x, v = self.x(i), VIA1_UM / 2
+        # Magic's via1 area is the cut plus 5 nm all round
         self.canvas.rect("via1", x - v - 0.005, y - v - 0.005, x + v + 0.005, y + v + 0.005)
-        self.canvas.rect("m1", x - v - 0.05, y - v - 0.01, x + v + 0.05, y + v + 0.01)
-        self.canvas.rect("m2", x - v - 0.05, y - v - 0.01, x + v + 0.05, y + v + 0.01)
+        for layer in ("m1", "m2"):
+            self.canvas.rect(layer, x - VIA1_PAD_X_UM, y - VIA1_PAD_Y_UM, x + VIA1_PAD_X_UM, y + VIA1_PAD_Y_UM)
 
     def m2_bridge(self, i1: int, i2: int, y: float) -> None:
         self.via1(i1, y)
         self.via1(i2, y)
         a, b = sorted((self.x(i1), self.x(i2)))
-        self.canvas.rect("m2", a - 0.145, y - 0.10, b + 0.145, y + 0.10)
+        self.canvas.rect("m2", a - VIA1_PAD_X_UM, y - M2_W_UM / 2, b + VIA1_PAD_X_UM, y + M2_W_UM / 2)
 
     # Pins ------------------------------------------------------------------
     def pin_strip(self, name: str, i: int, y1: float, y2: float, direction: str) -> None:
@@ -209,9 +218,9 @@ class RowCell:
         tracks 0.84 and 1.26) or hi (strip over the PMOS row, tracks 2.10 and 2.52)."""
         self.pc(i, level)
         if level == "lo":
-            self.pin_strip(name, i, 0.76, LEVEL_Y_UM["lo"] + CUT_UM / 2 + M1_END_UM, "input")
+            self.pin_strip(name, i, PIN_LO_BOTTOM_UM, LEVEL_Y_UM["lo"] + CUT_UM / 2 + M1_END_UM, "input")
         elif level == "hi":
-            self.pin_strip(name, i, LEVEL_Y_UM["hi"] - CUT_UM / 2 - M1_END_UM, 2.64, "input")
+            self.pin_strip(name, i, LEVEL_Y_UM["hi"] - CUT_UM / 2 - M1_END_UM, PIN_HI_TOP_UM, "input")
         else:
             raise ValueError(f"gate pin {name}: level must be lo or hi, not {level}")
 
