@@ -45,9 +45,9 @@ signoff:
 # A rebuild of every view from source, the tests (which read the built GDS), then signoff on
 # what was just built; signoff/pending is printed whatever the verdict.
 test: layout verilog
-	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory pytest
 	@echo "--- signoff/pending"; cat signoff/pending
-	signoff run signoff/kuriv.toml
+	$(MAKE) --no-print-directory signoff
 
 # Study decks of benches/creep on the hand schematic (review of the plan, case 2)
 study-creep:

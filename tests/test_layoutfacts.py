@@ -37,16 +37,22 @@ def frame_shapes(row):
     return s
 
 
-def write_frame(path: Path, shapes: dict) -> Path:
+def write_frame(path: Path, shapes: dict, labels: dict | None = None) -> Path:
+    """Shapes named pin_NAME go on Metal1 and its pin layer; NAME's label sits at the shape's centre
+    unless labels gives its place."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("frame")
+    labels = dict(labels or {})
     for name, (layer, x1, y1, x2, y2) in shapes.items():
         box = kdb.DBox(x1, y1, x2, y2)
         top.shapes(ly.layer(*LAYER[layer])).insert(box)
         if name.startswith("pin_"):
             top.shapes(ly.layer(8, 2)).insert(box)
-            top.shapes(ly.layer(8, 25)).insert(kdb.DText(name[4:], box.center().x, box.center().y))
+            pin = name[4:].split(".")[0]
+            labels.setdefault(pin, (box.center().x, box.center().y))
+    for pin, (x, y) in labels.items():
+        top.shapes(ly.layer(8, 25)).insert(kdb.DText(pin, x, y))
     ly.write(str(path))
     return path
 
@@ -117,17 +123,8 @@ def test_pin_with_two_shapes_is_judged_by_its_tallest(tmp_path, row, order):
     tall = shapes.pop("pin_A")
     layer, x1, y1, x2, y2 = tall
     short = (layer, x1, y1 - 0.08, x2, y1 + 0.10)     # covers the track at y1 only
-    pairs = [("pin_A", short), ("pin_A2", tall)] if order == "short_first" else [("pin_A", tall), ("pin_A2", short)]
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("frame")
-    for name, (lay, a, b, c, d) in shapes.items():
-        top.shapes(ly.layer(*LAYER[lay])).insert(kdb.DBox(a, b, c, d))
-    for _, (lay, a, b, c, d) in pairs:
-        for l in ((8, 0), (8, 2)):
-            top.shapes(ly.layer(*l)).insert(kdb.DBox(a, b, c, d))
-    top.shapes(ly.layer(8, 25)).insert(kdb.DText("A", x1 + 0.08, y1 + 0.05))
-    path = tmp_path / "two.gds"
-    ly.write(str(path))
+    first, second = (short, tall) if order == "short_first" else (tall, short)
+    shapes.update({"pin_A.1": first, "pin_A.2": second})
+    path = write_frame(tmp_path / "two.gds", shapes, labels={"A": (x1 + 0.08, y1 + 0.05)})  # in both
     facts = layoutfacts.read(path, row)
     assert facts.findings == [] and facts.measured["pin A tracks"] == 2
