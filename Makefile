@@ -7,7 +7,7 @@ CELLS  := kuriv_pgn_1 kuriv_cla1_4
 # ngspice reads the kit by this name; the machine's PDK variable names another kit
 export PDK := ihp-sg13g2
 
-.PHONY: all venv layout verilog views extract test pytest signoff study-creep clean
+.PHONY: all venv layout verilog compare benches views extract test pytest signoff study-creep study-restoring clean
 all: views
 
 venv: $(VENV)/.ok
@@ -24,14 +24,29 @@ layout: venv
 verilog: venv
 	$(PY) -m kuriv verilog $(CELLS)
 
+# The kit's 4-bit adder as Yosys maps it onto sg13g2_stdcell (typical Liberty); Yosys does not expand
+# $$PDK_ROOT inside a script, so the Liberty path comes in the environment
+compare: venv
+	mkdir -p build/compare
+	LIBERTY=$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  JSON=build/compare/kit_adder4.json yosys -q -l build/compare/yosys.log -c compare/synth.tcl
+	$(PY) -m kuriv.kitnet build/compare/kit_adder4.json build/compare/kit_adder4.spice
+
+# Bench decks of every CLA cell; delay_vectors carries the kit adder inline
+benches: compare
+	$(PY) -m kuriv.decks adder512 static --out build/benches
+	$(PY) -m kuriv.delays deck --out build/benches
+
 # Committed views are copies of build/; nothing writes them in place, so signoff's rebuilt check
 # compares a fresh build with what is committed.
-views: layout verilog
+views: layout verilog compare benches
 	for c in $(CELLS); do \
 	  cp build/tcl/$$c/$$c.tcl cells/$$c/$$c.tcl && \
 	  cp build/lef/$$c.lef lef/$$c.lef && \
 	  cp build/verilog/$$c.v verilog/$$c.v || exit 1; \
 	done
+	cp build/compare/kit_adder4.spice compare/kit_adder4.spice
+	cp build/benches/delay_vectors.sp build/benches/adder512.sp build/benches/static.sp benches/
 
 extract: layout
 	signoff extract signoff/kuriv.toml $(CELLS)
@@ -44,7 +59,7 @@ signoff:
 
 # A rebuild of every view from source, the tests (which read the built GDS), then signoff on
 # what was just built; signoff/pending is printed whatever the verdict.
-test: layout verilog
+test: layout verilog benches extract
 	$(MAKE) --no-print-directory pytest
 	@echo "--- signoff/pending"; cat signoff/pending
 	$(MAKE) --no-print-directory signoff
@@ -57,6 +72,11 @@ study-creep:
 	cd build/creep && for d in restoring_vm cla1_weak_high; do \
 	  OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/benches/creep/$$d.sp > $$d.out 2>&1 || exit 1; \
 	  grep -E '^[a-z0-9_]+ = ' $$d.out; done
+
+# Restoring-stage study of kuriv_cla1_4: every option drawn, extracted and simulated (about 20 minutes
+# on 8 cores); figures in build/study/restoring/results.json
+study-restoring: layout compare
+	$(PY) -m kuriv.study -j 6
 
 clean:
 	rm -rf build

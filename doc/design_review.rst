@@ -1,103 +1,185 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-The cases below came from a second reading of the plan and the specification, before anything was
-simulated. Each is entered here in our own words where it held for the plan, with what was run and
-where it stands. A rule for a part that is not built yet stands in that part's row of
-``signoff/pending`` and, where the specification gives a figure, as a row of
-``signoff/kuriv.limits.toml``.
+The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
+round, R1 to R4) and in a second reading of the plan and the specification before anything was
+simulated (rows S1 to S5, all of which held for the plan as written). Each row names the test or
+sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
+that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
+or a check would be wrong, and low where only run time or the order of work suffers.
 
-All five cases held for the plan as written.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
 
-1. The shuttle block is never timed where the carry is slowest
---------------------------------------------------------------
-
-The plan times the shuttle block at typ 25 C, slow 1.08 V 125 C and fast 1.32 V -40 C. The carry
-path's weak high is lowest at ss, 1.08 V, -40 C (case 2's run below: X4 still under the restoring
-inverter's switching point 3 ns after the edge), so a clock period that passes setup at 125 C can
-capture wrong sums at -40 C with every block timing check passing.
-
-*Rule:* the shuttle block also gets a setup check at ss, 1.08 V, -40 C, with kuriv's slow -40 C
-Liberty and the kit's cells from their slow file with a stated derate.
-
-*State:* not built yet (shuttle block, order-of-work step 10); pending row
-``project:block:shuttle-cold-setup``.
-
-2. One step time sets both the cold margin and the starting state of the arcs
------------------------------------------------------------------------------
-
-A CLA weak high keeps rising for microseconds, so the level from which a falling chain node starts
-depends on how long the vector was held, and a cold margin read after a long hold reads the DC value.
-
-*Run:* ``make study-creep`` (``benches/creep/cla1_weak_high.sp`` and ``restoring_vm.sp``, ngspice 45)
-on the hand schematic of kuriv_cla1_4 as of commit 95574f0, run 2026-12-19; ss, 1.08 V, all P high,
-2 fF on each carry. Figures in mV and ps as printed:
-
-=====================================  ==========  ==========
-figure                                 -40 C       27 C
-=====================================  ==========  ==========
-X4, 1 ns after C0 falls                429.8       452.6
-X4, 3 ns                               484.3       495.7
-X4, 29 ns                              526.9       591.6
-X4, 10 us                              696.9       772.8
-X4, DC (C0 = 0)                        783.6       877.9
-restoring inverter switching point     509.7       502.2
-C0 fall to C4 fall                     16683.5     5617.9
-=====================================  ==========  ==========
-
-At -40 C, with C0 low for 3 ns, 29 ns or 1 us before it rises again, X4 stands at 484.1, 526.9 and
-643.0 mV, and C0 rise to C4 rise takes: none (C4 had not yet fallen after 3 ns), 282.9 ps and
-376.3 ps. The rising carry's delay grows by a third between a 29 ns and a 1 us hold: the case holds.
-The same run shows that CLA-I's cold margin at 3 ns is about -25 mV on the schematic (484.3 mV against
-509.7 mV), and ``restoring_vm.sp`` shows that sizing moves the switching point little: 498.6 mV with a
-0.15 um PMOS, 506.8 mV with a 0.15/0.30 um PMOS and 481.6 mV with a 0.15/0.50 um PMOS and a 1.32 um
-NMOS, at -40 C. The switching point sits near the NMOS threshold whatever the ratio, so the margin may
-be out of reach at 1.08 V; it is listed, not redefined.
-
-*Rule:* two times. The cold-margin figure is taken at a fixed 3 ns after the carry edge, and that time
-is in the name of the row's figure (``cold_margin.<cell>_margin_3ns_mv``) in the specification's
-limits file. Maximum-delay arcs, and their re-simulation, start from the settled state.
-
-*State:* still open, and listed: the characteriser and the cold-margin bench are not built (pending
-rows ``project:study:characterisation-start``, ``kuriv:spec:*_cold_margin``). kuriv_cla1_4 holds
-every vector for 20 ns today, long enough for its slowest fall at the slow corner (5.6 ns above) in
-signoff's logic check; at -40 C the same fall takes 16.7 ns.
-
-3. A setup time found by capture alone hides a late clock-to-Q
---------------------------------------------------------------
-
-Bisection on "all three copies capture" converges on the edge of metastability, where each copy
-captures but resolves late; the clock-to-Q table is measured with early data and misses that delay.
-
-*Rule:* a setup, hold or recovery limit of kuriv_tmrdfrtp_1 is met only when clock-to-Q, and each
-copy's clock-to-output, stays within 10% of its value with early data. Row ``tmr_clkq_at_setup``
-(max 1.10) in the limits file.
-
-*State:* not built yet (kuriv_tmrdfrtp_1, step 5); pending rows ``kuriv:spec:tmr_clkq_at_setup`` and
-``project:cell:kuriv_tmrdfrtp_1``.
-
-4. The natural cold-margin vector hides the fast cell's worst node
-------------------------------------------------------------------
-
-With every P high the bypass of kuriv_cla2f_4 is on, so no chain node is more than two pass devices
-from a driver. With P1..P3 high and bit 4 killed, or with bit 1 moving from N to G and P2..P4 high,
-a node charges through three devices, lower and later.
-
-*Rule:* the cold-margin bench measures every chain node over every legal state and transition that
-drives it high through pass devices, bypass on and off, and the row holds the smallest margin.
-
-*State:* not built yet (kuriv_cla2f_4 is step 2, the bench step 4); the rule stands in the pending row
-``kuriv:spec:*_cold_margin`` and in the row's description in the limits file.
-
-5. Nothing tests that kuriv_tfilt_1 filters a glitch
-----------------------------------------------------
-
-In steady state the filter follows its input, so logic, arcs and LVS all pass on a filter that lets a
-200 ps glitch through, and no rejected width is stated for designer and user to share.
-
-*Rule:* kuriv_tfilt_1's description and datasheet state the rejected pulse width; a bench applies
-pulses of that width, both polarities, at every corner, and the output must not move. Row
-``tfilt_rejects_glitch`` (max 0 passed pulses) in the limits file.
-
-*State:* not built yet (step 8); pending rows ``kuriv:spec:tfilt_rejects_glitch`` and
-``project:cell:kuriv_tfilt_1``.
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - O1
+     - C0 of CLA-II sits on a pass-transistor terminal. It takes 10.8 fF a swing with P high and
+       1.1 fF with P low at tt 27 C, so no single Liberty capacitance fits.
+     - high
+     - C0 is buffered by an inverter pair in cla2_4 and cla2f_4. Every input pin is a gate.
+     - ``tests/test_cells.py::test_every_input_pin_is_a_gate`` on the cells drawn. Pending
+       ``project:cell:kuriv_cla2f_4`` and ``project:cell:kuriv_cla2_4``.
+   * - O2
+     - No kuriv Liberty exists at the shuttle block's corners, so hold timing of the TMR chain has
+       nothing to read.
+     - high
+     - ``make lib-temps`` adds the kit's block corners, judged by ``signoff/kuriv-temps.toml``.
+     - Not built. Pending ``project:view:lib-temps``.
+   * - O3
+     - CLA-I's weak high into an inverter of Wp/Wn 1.0 leaves the output at 0.77 V 6.1 ns after the
+       edge at ss 1.08 V 27 C, so ``logic`` fails at the slow corner.
+     - high
+     - The output inverters of kuriv_cla1_4 are restoring stages (PMOS 0.30 um, NMOS 0.66 um). The
+       restoring-stage study chooses the final stage.
+     - Signoff ``logic`` of kuriv_cla1_4 at typ and slow. The restoring-stage study is not built and
+       has no pending row yet. Cold margin pending ``project:bench:cold_margin`` and
+       ``kuriv:spec:*_cold_margin``.
+   * - O4
+     - Pins on x = 0.48k meet the block flow's 0.42 um Metal2 tracks only every 3.36 um.
+     - medium
+     - Pins on x = 0.48k span two 0.42 um y-tracks, the block takes its tracks from the technology
+       LEF, and cells use Metal1 only.
+     - ``tests/test_layoutfacts.py::test_frame_past_limit_fails`` (cases ``pin_off_track`` and
+       ``pin_one_track``) and ``tests/test_layoutfacts.py::test_built_cell_keeps_template``.
+       kuriv_pgn_1 still has two Metal2 bridges, pending ``project:layout:kuriv_pgn_1-metal1``.
+       Signoff ``routed`` pending ``kuriv:routed``.
+   * - O5
+     - Tcl regenerated in place before sign-off makes ``rebuilt`` compare a file with itself, and a
+       stale generator lands.
+     - high
+     - Everything is built under build/, ``make views`` copies it out, and ``[[rebuilt]]`` compares
+       committed with built.
+     - Signoff ``rebuilt`` on ``cells/*/*.tcl``, ``lef/*.lef`` and ``verilog/*.v``. Signoff
+       ``faults`` with ``tests/faults/stale_tcl.patch``.
+   * - L1
+     - A weak high creeps with the time the carry was high (0.41 V at 1 ns, 0.79 V at DC, ss -40 C),
+       so arcs start from different levels.
+     - medium
+     - Each CLA cell states ``step_ns`` (20 ns for kuriv_cla1_4) and every vector is held that long.
+       The start state of arcs is set by S2.
+     - Signoff ``logic`` holds each vector for ``step_ns``. Arcs pending ``kuriv:arcs`` and
+       ``project:study:characterisation-start``.
+   * - L2
+     - The -40, 125 and 150 C files were in no configuration, and a measure that never crossed gave
+       a clipped table entry.
+     - high
+     - A second configuration runs on every landing. A measure that does not cross fails the cell.
+     - Not built. Pending ``project:view:lib-temps`` and ``project:view:liberty``.
+   * - L3
+     - In propagate mode C4 = C0, so a ring of slices is a latch, and free-running rings pull on
+       each other.
+     - high
+     - Each ring is closed through a kit NAND2 with its own enable, and one ring runs at a time.
+     - Not built. Pending ``project:bench:ring``, ``project:block:core`` and
+       ``kuriv:spec:ring_*_vs_liberty``.
+   * - L4
+     - Critical-charge bisection on a node that cannot flip returns its own ceiling.
+     - high
+     - The strike comes in the holding phase against the stored value and is judged at the struck
+       copy's node. Both ends of the bracket are checked.
+     - Not built. Pending ``project:bench:seu`` and ``kuriv:spec:tmr_qcrit_min``.
+   * - L5
+     - TMR setup judged at Q is the median copy's, so at the limit one copy has missed.
+     - high
+     - A constraint is met only when all three copies capture, judged at each copy's node. Strikes
+       follow a capture and a reset release.
+     - Not built. Pending ``project:cell:kuriv_tmrdfrtp_1``, ``project:bench:seu`` and
+       ``kuriv:spec:tmr_q_upsets``.
+   * - B1
+     - Characterisation at one process a point takes about 2.6 h on 2 cores.
+     - low
+     - One ngspice process serves an arc with slew and load swept inside, one-hot transitions are
+       shared, and run counts and seconds are logged.
+     - Not built. Pending ``project:view:liberty``.
+   * - B2
+     - adder512 as a transient takes 40 to 80 CPU-minutes, and serial SEU bisection about 5 min a
+       corner.
+     - low
+     - adder512 runs as 512 operating points in one process. SEU bisection starts from a hand
+       bracket with a fixed count.
+     - Not built. Pending ``project:bench:adder512`` and ``project:bench:seu``.
+   * - B3
+     - Eight more corners at full characterisation take hours and would be rebuilt by CI.
+     - low
+     - They are committed under lib/temps/, built by resumable per-cell targets and judged on every
+       landing by re-simulation.
+     - Not built. Pending ``project:view:lib-temps`` and ``project:fault:stale_temperature_lib``.
+   * - B4
+     - One library per corner re-characterises every cell after any edit.
+     - low
+     - Per-cell, per-corner fragments are remade only when that cell's netlist changes.
+     - Not built. Pending ``project:test:makefile-one-cell``.
+   * - B5
+     - Signing off the shuttle block on every landing takes over 60 min on 2 cores.
+     - low
+     - CI signs off the padless core through ``routed``. The shuttle joins CI once its time fits.
+     - Not built. Pending ``project:block:core`` and ``project:block:shuttle``.
+   * - R1
+     - X4 of cla1_4 stands at 0.749 or 1.364 V by entry path. C0 rise to C4 rise takes 372 or
+       486 ps at typ and 552 or 796 ps at slow, and static current is 1.97 uA or 0.38 nA.
+     - high
+     - Every entry path is judged. A stage that depends on the path is characterised from its
+       slowest entry.
+     - The restoring-stage study and the ``static`` bench are not built and have no pending row
+       yet. Arcs pending ``kuriv:arcs``.
+   * - R2
+     - A low switching point on CLA-I's pin driver moved tp_C1 from 407 to 1219 ps at typ for
+       11 mV of cold margin.
+     - medium
+     - A low switching point in CLA-I gets a driver of its own behind it. The plan's 0.43 V is
+       corrected to 468.5 mV.
+     - The restoring-stage study is not built and has no pending row yet.
+   * - R3
+     - At ss -40 C, C0 fall to C4 fall takes 25.0 ns at 10 fF against ``step_ns = 20``.
+     - medium
+     - ``step_ns`` is set per cell in each configuration from the slowest settling at the largest
+       table load, with a margin.
+     - Not built. Pending ``project:view:lib-temps``. The study's settling figures are not built
+       and have no pending row yet.
+   * - R4
+     - tp_wc and adder512 need a sum block, and kuriv_sum4_1 comes after the first cells.
+     - low
+     - The kit's ``sg13g2_xor2_1`` stands in as the sum block until kuriv_sum4_1 exists.
+     - Not built. Pending ``project:bench:delay_vectors``, ``project:bench:adder512``,
+       ``kuriv:spec:*_tp_wc_vs_kit`` and ``kuriv:spec:*_adder512_mismatches``. The stand-in has
+       no pending row yet.
+   * - S1
+     - The shuttle block is not timed at ss 1.08 V -40 C, where the carry is slowest, so wrong sums
+       can pass every timing check.
+     - high
+     - A setup check at ss 1.08 V -40 C uses kuriv's slow -40 C Liberty and the kit cells' slow
+       file with a stated derate.
+     - Not built. Pending ``project:block:shuttle-cold-setup``.
+   * - S2
+     - One step time sets both the cold margin and the start of the arcs. C0 rise to C4 rise takes
+       282.9 ps after a 29 ns hold and 376.3 ps after 1 us (ss -40 C).
+     - medium
+     - The cold margin is taken at a fixed 3 ns (``cold_margin.<cell>_margin_3ns_mv``).
+       Maximum-delay arcs and their re-simulation start from the settled state.
+     - ``make study-creep``, reported in *Weak high creep of the kuriv_cla1_4 carry chain*. Pending
+       ``project:study:characterisation-start`` and ``kuriv:spec:*_cold_margin``.
+   * - S3
+     - A setup time found by capture alone sits at the edge of metastability, where clock-to-Q is
+       late.
+     - high
+     - A limit of kuriv_tmrdfrtp_1 holds only while clock-to-Q and each copy's output stay within
+       10% of their early-data values (``tmr_clkq_at_setup``, max 1.10).
+     - Not built. Pending ``kuriv:spec:tmr_clkq_at_setup`` and ``project:cell:kuriv_tmrdfrtp_1``.
+   * - S4
+     - With every P high the bypass of cla2f_4 is on. P1..P3 high with bit 4 killed, or bit 1 moving
+       from N to G with P2..P4 high, charges a node through three pass devices instead.
+     - high
+     - The cold margin covers every chain node and every legal state and transition that drives it
+       high, bypass on and off. The row holds the smallest.
+     - Not built. Pending ``kuriv:spec:*_cold_margin`` and ``project:bench:cold_margin``.
+   * - S5
+     - A kuriv_tfilt_1 that passes a 200 ps glitch still passes logic, arcs and LVS.
+     - high
+     - The description and datasheet state the rejected pulse width. Pulses of that width, both
+       polarities, run at every corner (``tfilt_rejects_glitch``, max 0).
+     - Not built. Pending ``kuriv:spec:tfilt_rejects_glitch`` and ``project:cell:kuriv_tfilt_1``.

@@ -23,6 +23,7 @@ N_HI_MAX_UM = 1.14       # Cnt.e: lo poly-contact cut 0.14 above
 P_HI_UM = 3.30           # PMOS diffusion top (pSD.i + pSD.d1: pFET 0.33 from the tap Activ)
 P_LO_MIN_UM = 2.40       # Cnt.e: hi poly-contact cut 0.14 below
 GATE_L_UM = 0.13         # Gat.a
+GATE_L_MAX_UM = 0.50     # Cnt.f 0.11 to the next contact column at the 0.48 um pitch
 ENDCAP_UM = 0.18         # Gat.c
 CUT_UM = 0.16            # Cnt.a
 CUT_SPACE_UM = 0.18      # Cnt.b
@@ -31,6 +32,7 @@ CUT_ENC_POLY_UM = 0.07   # Cnt.d
 M1_END_UM = 0.05         # M1.c1
 M1_W_UM = 0.16           # M1.a
 DIFF_END_UM = CUT_UM / 2 + CUT_ENC_ACTIV_UM   # diffusion past a contact column's centre
+CONTACT_ACTIV_MIN_UM = 0.30   # Cnt.a and Cnt.c
 
 LEVEL_Y_UM = {"lo": 1.36, "mid": 1.77, "hi": 2.18}   # cut centres of poly contacts
 CHANNEL_POLY_W_UM = 0.14                          # poly channel: Gat.b 0.18 to lo and hi pads
@@ -124,20 +126,27 @@ def psd_hints(c: Canvas) -> list[tuple[float, float, float, float]]:
 @dataclass
 class Col:
     """One column. kind 'c': contacts n/p (net, '~' for uncontacted diffusion, None for none).
-    kind 'g': gate n/p (net or None) with widths wn/wp. kind 'gap': nothing."""
+    kind 'g': gate n/p (net or None) with widths wn/wp and lengths ln/lp. kind 'gap': nothing.
+    split: a gate whose n and p poly stop at the lo and hi pads even on one net, leaving mid free."""
     kind: str
     n: str | None = None
     p: str | None = None
     wn: float = 0.0
     wp: float = 0.0
+    ln: float = GATE_L_UM
+    lp: float = GATE_L_UM
+    split: bool = False
 
 
 def C(n=None, p=None) -> Col:
     return Col("c", n, p)
 
 
-def G(n=None, p=None, wn=0.0, wp=0.0) -> Col:
-    return Col("g", n, p, wn, wp)
+def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM, split=False) -> Col:
+    for length in (ln, lp):
+        if not GATE_L_UM - 1e-9 <= length <= GATE_L_MAX_UM + 1e-9:
+            raise ValueError(f"gate length {length} um outside {GATE_L_UM} to {GATE_L_MAX_UM} um")
+    return Col("g", n, p, wn, wp, ln, lp, split)
 
 
 GAP = Col("gap")
@@ -188,6 +197,16 @@ class RowCell:
         self.canvas.cut("pc", x, y)
         self.m1_v(i, y - CUT_UM / 2 - M1_END_UM, y + CUT_UM / 2 + M1_END_UM)
 
+    def poly_join(self, i: int) -> None:
+        """NMOS and PMOS contacts of one column joined through poly (lo and hi poly contacts), so that
+        Metal1 can cross the middle band at mid."""
+        self.pc(i, "lo")
+        self.pc(i, "hi")
+        x, hw = self.x(i), CHANNEL_POLY_W_UM / 2 + 0.01
+        self.canvas.rect("poly", x - hw, LEVEL_Y_UM["lo"], x + hw, LEVEL_Y_UM["hi"])
+        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, LEVEL_Y_UM["lo"])
+        self.m1_v(i, LEVEL_Y_UM["hi"], self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
+
     def poly_channel(self, i1: int, i2: int) -> None:
         a, b = sorted((self.x(i1), self.x(i2)))
         y, hw = LEVEL_Y_UM["mid"], CHANNEL_POLY_W_UM / 2
@@ -223,6 +242,11 @@ class RowCell:
             self.pin_strip(name, i, LEVEL_Y_UM["hi"] - CUT_UM / 2 - M1_END_UM, PIN_HI_TOP_UM, "input")
         else:
             raise ValueError(f"gate pin {name}: level must be lo or hi, not {level}")
+
+    def n_out_pin(self, name: str, i: int) -> None:
+        """An output pin on the NMOS drain strip of a poly-joined column (tracks 0.84 and 1.26)."""
+        y1 = min(self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, PIN_LO_BOTTOM_UM)
+        self.pin_strip(name, i, y1, LEVEL_Y_UM["lo"] + CUT_UM / 2 + M1_END_UM, "output")
 
     def out_pin(self, name: str, i: int) -> None:
         """An output pin on the joined drain strip of contact column i (tracks 1.26 and 1.68 at least)."""
@@ -275,6 +299,11 @@ def _width(col: Col, side: str) -> float:
     return col.wn if side == "n" else col.wp
 
 
+def _gate_reach(col: Col, side: str) -> float:
+    length = col.ln if side == "n" else col.lp
+    return max(0.24, length / 2 + CUT_ENC_ACTIV_UM)
+
+
 def _draw_run(rc: RowCell, side: str, a: int, b: int) -> None:
     cols, layer = rc.cols, ("ndiff" if side == "n" else "pdiff")
     for i in range(a, b + 1):
@@ -285,13 +314,21 @@ def _draw_run(rc: RowCell, side: str, a: int, b: int) -> None:
                 raise ValueError(f"{rc.canvas.name}: gate column {i} has no {side} width")
         else:
             neighbours = [cols[j] for j in (i - 1, i + 1) if a <= j <= b and cols[j].kind == "g"]
-            w = max(_width(g, side) for g in neighbours) if neighbours else 0.30
+            w = max([_width(g, side) for g in neighbours] + [CONTACT_ACTIV_MIN_UM])
         lo, hi = (N_LO_UM, N_LO_UM + w) if side == "n" else (P_HI_UM - w, P_HI_UM)
         if hi > N_HI_MAX_UM + 1e-9 and side == "n" or lo < P_LO_MIN_UM - 1e-9 and side == "p":
             raise ValueError(f"{rc.canvas.name}: column {i} {side} width {w} exceeds the row")
         x = rc.x(i)
-        left = x - DIFF_END_UM if i == a else x - 0.24
-        right = x + DIFF_END_UM if i == b else x + 0.24
+        reach = _gate_reach(col, side) if col.kind == "g" else 0.24
+        left = x - DIFF_END_UM if i == a else x - reach
+        right = x + DIFF_END_UM if i == b else x + reach
+        if col.kind != "g":
+            # a long gate's own diffusion reaches into its contact neighbours, so that no width step
+            # lies under its poly
+            if i > a and cols[i - 1].kind == "g":
+                left = x - 0.48 + _gate_reach(cols[i - 1], side)
+            if i < b and cols[i + 1].kind == "g":
+                right = x + 0.48 - _gate_reach(cols[i + 1], side)
         rc.canvas.rect(layer, left, lo, right, hi)
         net = getattr(col, side)
         if col.kind == "c" and net != "~":
@@ -310,16 +347,34 @@ def _draw_run(rc: RowCell, side: str, a: int, b: int) -> None:
 
 
 def _draw_gate(rc: RowCell, i: int, col: Col) -> None:
-    x, hl = rc.x(i), GATE_L_UM / 2
-    bottom, top = N_LO_UM - ENDCAP_UM, P_HI_UM + ENDCAP_UM
+    x, hn, hp = rc.x(i), col.ln / 2, col.lp / 2
+    bottom, top, mid = N_LO_UM - ENDCAP_UM, P_HI_UM + ENDCAP_UM, LEVEL_Y_UM["mid"]
     pad = CUT_UM / 2 + CUT_ENC_POLY_UM
-    if col.n is not None and col.p is not None and col.n == col.p:
-        rc.canvas.rect("poly", x - hl, bottom, x + hl, top)
+    if col.n is not None and col.p is not None and col.n == col.p and not col.split:
+        if hn == hp:
+            rc.canvas.rect("poly", x - hn, bottom, x + hn, top)
+        else:
+            rc.canvas.rect("poly", x - hn, bottom, x + hn, mid)
+            rc.canvas.rect("poly", x - hp, mid, x + hp, top)
         return
     if col.n is not None:   # N poly up to the lo pad (or mid, if the cell places its pc there)
-        rc.canvas.rect("poly", x - hl, bottom, x + hl, LEVEL_Y_UM["lo"] + pad)
+        _gate_poly(rc, x, hn, bottom, LEVEL_Y_UM["lo"] + pad, N_LO_UM + col.wn + ENDCAP_UM, None)
     if col.p is not None:
-        rc.canvas.rect("poly", x - hl, LEVEL_Y_UM["hi"] - pad, x + hl, top)
+        _gate_poly(rc, x, hp, LEVEL_Y_UM["hi"] - pad, top, None, P_HI_UM - col.wp - ENDCAP_UM)
+
+
+def _gate_poly(rc, x, half, y1, y2, wide_top, wide_bottom) -> None:
+    """A gate's poly; a long gate is full length only over its diffusion and endcap and narrows to
+    Gat.a towards its poly contact, which keeps Gat.b to the neighbours' contact pads."""
+    h = GATE_L_UM / 2
+    if half <= h + 1e-9:
+        rc.canvas.rect("poly", x - half, y1, x + half, y2)
+    elif wide_top is not None:
+        rc.canvas.rect("poly", x - half, y1, x + half, wide_top)
+        rc.canvas.rect("poly", x - h, wide_top, x + h, y2)
+    else:
+        rc.canvas.rect("poly", x - h, y1, x + h, wide_bottom)
+        rc.canvas.rect("poly", x - half, wide_bottom, x + half, y2)
 
 
 # ---------------------------------------------------------------- Magic Tcl

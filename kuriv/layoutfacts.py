@@ -1,12 +1,15 @@
-"""Read the row template's numbers back from a built GDS with KLayout, and compare them.
+"""Read the row template's numbers and the drawn devices back from a built GDS with KLayout.
 
-Each fact is measured from the layout alone (kit layers: Activ 1/0, Cont 6/0, Metal1 8/0 with pins
-on 8/2, pSD 14/0, NWell 31/0, prBoundary 189/4) and compared with tech/row.toml; any difference is
-a finding. A layout that cannot be read, or lacks a layer that a fact needs, fails.
+Each fact is measured from the layout alone (kit layers: Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1
+8/0 with pins on 8/2, pSD 14/0, NWell 31/0, prBoundary 189/4) and compared with tech/row.toml, or,
+for device sizes, with the hand schematic; any difference is a finding. A layout or schematic that
+cannot be read, or lacks what a fact needs, fails.
 """
 from __future__ import annotations
 
+import re
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +17,7 @@ import klayout.db as kdb
 
 from kuriv import template
 
-LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
           "Metal1.text": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4)}
 TOL_UM = 0.001        # numbers are on the 5 nm grid; anything 5 nm off is a finding
 SUPPLIES = ("VDD", "VSS")
@@ -22,6 +25,10 @@ SUPPLIES = ("VDD", "VSS")
 
 class LayoutError(RuntimeError):
     """The layout can't be read or lacks what a fact needs."""
+
+
+class SchematicError(ValueError):
+    """The hand schematic can't be read, or a line of it can't be sized."""
 
 
 @dataclass
@@ -55,9 +62,7 @@ def _covered_interval(region: kdb.Region, x1: int, x2: int, y_from: int, y_to: i
     return ys[0], ys[-1] + step
 
 
-def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None = None) -> Facts:
-    gds = Path(gds)
-    row = row or template.load()
+def _open(gds: Path, cell_name: str | None) -> tuple[kdb.Layout, kdb.Cell]:
     if not gds.is_file():
         raise LayoutError(f"{gds}: no such GDS")
     layout = kdb.Layout()
@@ -74,6 +79,25 @@ def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None
         cell = tops[0]
     else:
         raise LayoutError(f"{gds}: {len(tops)} top cells; name one")
+    return layout, cell
+
+
+def _device_rows(layout: kdb.Layout, cell: kdb.Cell, row: template.Row) -> kdb.Region:
+    """Activ of the device rows: everything between the two tap strips."""
+    dbu, bb = layout.dbu, cell.bbox()
+    y_lo = int(round(row.tap_activ_height_um / 2 / dbu))
+    y_hi = int(round((row.height_um - row.tap_activ_height_um / 2) / dbu))
+    return _region(layout, cell, "Activ") & kdb.Region(kdb.Box(bb.left, y_lo, bb.right, y_hi))
+
+
+def _side(y_um: float, row: template.Row) -> str:
+    return "PMOS" if y_um > row.nwell_y_lo_um else "NMOS"
+
+
+def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None = None) -> Facts:
+    gds = Path(gds)
+    row = row or template.load()
+    layout, cell = _open(gds, cell_name)
     dbu = layout.dbu
     to_db = lambda um: int(round(um / dbu))
     findings: list[str] = []
@@ -175,6 +199,22 @@ def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None
         differs(f"{name} left overhang", -_um(b.left, dbu), row.psd_overhang_um)
         differs(f"{name} right overhang", _um(b.right - W, dbu), row.psd_overhang_um)
 
+    # Columns: gates and diffusion contacts of the device rows centred on x = pitch * (i + 1)
+    pitch = row.pin_track_x_pitch_um
+    last_column = round(w_um / pitch) - 1
+    rows_activ = _device_rows(layout, cell, row)
+    gates = (_region(layout, cell, "GatPoly") & rows_activ).merged()
+    cuts = _region(layout, cell, "Cont").overlapping(rows_activ)
+    for what, shapes in (("gate", gates), ("contact", cuts)):
+        columns = {(_side(_um(b.center().y, dbu), row), (b.left + b.right) / 2 * dbu)
+                   for b in (p.bbox() for p in shapes.each())}
+        for side, cx in sorted(columns, key=lambda c: (c[1], c[0])):
+            k = cx / pitch
+            if abs(k - round(k)) * pitch > TOL_UM or not 1 <= round(k) <= last_column:
+                findings.append(f"{side} {what} column at x {cx:.3f} is off the column grid "
+                                f"{pitch} * (i + 1), i = 0 .. {last_column - 1}")
+        measured[f"{what} columns"] = len(columns)
+
     # Pins: each signal pin a Metal1 pin shape centred on x = k * pitch over >= pin_min_tracks tracks
     pin_idx = layout.find_layer(*LAYERS["Metal1.pin"])
     txt_idx = layout.find_layer(*LAYERS["Metal1.text"])
@@ -207,6 +247,151 @@ def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None
             findings.append(f"pin {name}: spans {len(tracks)} horizontal tracks (y {y1:.3f}..{y2:.3f}), "
                             f"fewer than {row.pin_min_tracks}")
     return Facts(cell.name, findings, measured)
+
+
+# device sizes
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+# instance parameters of the kit's sg13_lv_nmos and sg13_lv_pmos; only w, l, ng and m set drawn sizes
+MODEL_PARAMETERS = {"w", "l", "ng", "m", "mm_ok", "as", "ad", "pd", "ps", "trise", "z1", "z2", "wmin",
+                    "rfmode", "pre_layout"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str       # nmos, pmos
+    w_nm: int       # along the poly line
+    l_nm: int       # across it
+    where: str      # schematic instance, or the gate's place in the layout
+
+    @property
+    def size(self) -> tuple[str, int, int]:
+        return self.kind, self.w_nm, self.l_nm
+
+
+def _spice_value(text: str) -> float:
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+
+
+def _whole(value: float, what: str) -> int:
+    n = round(value)
+    if abs(value - n) > 1e-6 or n < 1:
+        raise ValueError(f"{what} {value:g}")
+    return n
+
+
+def schematic_devices(spice: Path | str, cell: str) -> list[Device]:
+    """Devices of one .subckt of a hand schematic, one per drawn gate (m copies of ng fingers)."""
+    spice = Path(spice)
+    try:
+        text = spice.read_text()
+    except OSError as err:
+        raise SchematicError(f"{spice}: cannot read it: {err.strerror}") from err
+
+    # continuation lines join the line above
+    lines: list[tuple[int, str]] = []
+    for n, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((n, line))
+
+    devices: list[Device] = []
+    inside = False
+    for n, line in lines:
+        words = re.sub(r"\s*=\s*", "=", line.strip()).split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if not inside:
+            inside = head == ".subckt" and len(words) > 1 and words[1] == cell
+            continue
+        if head == ".ends":
+            break
+        where = f"{spice}:{n}"
+        if head[0] not in "xm" or len(words) < 6 or any("=" in w for w in words[:6]):
+            raise SchematicError(f"{where}: not a device line: {line.strip()}")
+        name, model = words[0], words[5].lower()
+        if model not in MODELS:
+            raise SchematicError(f"{where}: {name} is a {words[5]}, not one of {', '.join(MODELS)}")
+        params = {}
+        for word in words[6:]:
+            key, eq, value = word.partition("=")
+            if not eq or key.lower() not in MODEL_PARAMETERS:
+                raise SchematicError(f"{where}: {name}: cannot read {word!r}")
+            try:
+                params[key.lower()] = _spice_value(value)
+            except ValueError:
+                raise SchematicError(f"{where}: {name}: cannot read {word!r}") from None
+        if "w" not in params or "l" not in params:
+            raise SchematicError(f"{where}: {name} has no {'w' if 'w' not in params else 'l'}")
+        try:
+            ng, m = _whole(params.get("ng", 1), "ng"), _whole(params.get("m", 1), "m")
+            w_nm = _whole(params["w"] * 1e9 / ng, "finger width (nm)")
+            l_nm = _whole(params["l"] * 1e9, "length (nm)")
+        except ValueError as err:
+            raise SchematicError(f"{where}: {name}: {err} is not a whole number") from None
+        devices += [Device(MODELS[model], w_nm, l_nm, name)] * (ng * m)
+    else:
+        raise SchematicError(f"{spice}: no .subckt {cell} ... .ends")
+    if not devices:
+        raise SchematicError(f"{spice}: .subckt {cell} has no devices")
+    return devices
+
+
+def drawn_devices(gds: Path | str, row: template.Row | None = None,
+                  cell_name: str | None = None) -> list[Device]:
+    """One device per gate (GatPoly over Activ of the device rows); PMOS inside NWell."""
+    gds = Path(gds)
+    row = row or template.load()
+    layout, cell = _open(gds, cell_name)
+    dbu = layout.dbu
+    gates = (_region(layout, cell, "GatPoly") & _device_rows(layout, cell, row)).merged()
+    if gates.is_empty():
+        raise LayoutError(f"{gds}: no gates (GatPoly over Activ in the device rows)")
+    nwell = _region(layout, cell, "NWell")
+    nm = lambda v: int(round(v * dbu * 1000))
+    devices = []
+    for gate in sorted(gates.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        b = gate.bbox()
+        where = f"gate at x {(b.left + b.right) / 2 * dbu:.3f}, y {(b.bottom + b.top) / 2 * dbu:.3f}"
+        if not gate.is_box():
+            raise LayoutError(f"{gds}: {where} is not a rectangle; its W and L can't be read")
+        inside = kdb.Region(gate) & nwell
+        if inside.is_empty():
+            kind = "nmos"
+        elif inside.area() == gate.area():
+            kind = "pmos"
+        else:
+            raise LayoutError(f"{gds}: {where} lies partly in NWell")
+        devices.append(Device(kind, nm(b.height()), nm(b.width()), where))
+    return devices
+
+
+def compare_devices(drawn: list[Device], wanted: list[Device]) -> list[str]:
+    """One finding for each size (kind, W, L) drawn a different number of times than the schematic has it."""
+    have, want = Counter(d.size for d in drawn), Counter(d.size for d in wanted)
+    findings = []
+    for size in sorted(set(have) | set(want)):
+        if have[size] == want[size]:
+            continue
+        kind, w_nm, l_nm = size
+        names = sorted({d.where for d in wanted if d.size == size})
+        places = [d.where for d in drawn if d.size == size]
+        findings.append(f"{kind} W {w_nm / 1000:.3f} um L {l_nm / 1000:.3f} um: {have[size]} drawn, "
+                        f"{want[size]} in the schematic"
+                        + (f" ({', '.join(names)})" if names else "")
+                        + (f"; drawn as {'; '.join(places)}" if places else ""))
+    return findings
+
+
+def check_devices(gds: Path | str, spice: Path | str, cell: str,
+                  row: template.Row | None = None) -> list[str]:
+    return compare_devices(drawn_devices(gds, row, cell), schematic_devices(spice, cell))
 
 
 def main(argv: list[str]) -> int:

@@ -1,4 +1,5 @@
-"""kuriv.layoutfacts: built cells keep the row template; a frame moved 5 nm past any number fails."""
+"""kuriv.layoutfacts: built cells keep the row template and the column grid; a frame moved 5 nm past
+any number fails."""
 import tomllib
 from pathlib import Path
 
@@ -8,13 +9,14 @@ import pytest
 from kuriv import ROOT, cells, layoutfacts, template
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "layoutfacts.toml").read_text())["case"]
-LAYER = {"boundary": (189, 4), "Metal1": (8, 0), "Activ": (1, 0), "Cont": (6, 0),
+LAYER = {"boundary": (189, 4), "Metal1": (8, 0), "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
          "NWell": (31, 0), "pSD": (14, 0)}
 
 
 def frame_shapes(row):
-    """A clean 1.44 um row frame with one pin, drawn from the template's numbers (um)."""
-    w, h = 3 * row.site_width_um, row.height_um
+    """A clean 1.92 um row frame with one pin and an inverter's two devices on columns 0 to 2,
+    drawn from the template's numbers (um)."""
+    w, h = 4 * row.site_width_um, row.height_um
     rw, th, c = row.rail_width_um / 2, row.tap_activ_height_um / 2, row.tap_cut_um / 2
     o, no = row.psd_overhang_um, row.nwell_overhang_um
     s = {
@@ -30,10 +32,18 @@ def frame_shapes(row):
         "pin_A": ("Metal1", row.pin_track_x_pitch_um - 0.08, 2 * row.track_y_pitch_um,
                   row.pin_track_x_pitch_um + 0.08, 3 * row.track_y_pitch_um),
     }
-    for k in range(3):
+    for k in range(4):
         x = row.tap_cut_x0_um + k * row.tap_cut_pitch_um
         s[f"vss_cut{k}"] = ("Cont", x - c, -c, x + c, c)
         s[f"vdd_cut{k}"] = ("Cont", x - c, h - c, x + c, h + c)
+
+    # devices: contact columns at x 0.48 and 1.44, one gate line at x 0.96 over both rows
+    s["n_activ"] = ("Activ", 0.33, 0.48, 1.59, 0.90)
+    s["p_activ"] = ("Activ", 0.33, 2.66, 1.59, 3.30)
+    s["gate"] = ("GatPoly", 0.895, 0.30, 1.025, 3.48)
+    for k, x in enumerate((0.48, 1.44)):
+        s[f"n_cont{k}"] = ("Cont", x - 0.08, 0.61, x + 0.08, 0.77)
+        s[f"p_cont{k}"] = ("Cont", x - 0.08, 2.90, x + 0.08, 3.06)
     return s
 
 
@@ -93,6 +103,36 @@ def test_built_cell_keeps_template(cell, row):
     assert facts.findings == [], facts.findings
     want = {p for p in cells.get(cell).PORTS if p not in ("VDD", "VSS")}
     assert {k.split()[1] for k in facts.measured if k.startswith("pin ")} == want
+
+
+def test_clean_frame_counts_its_columns(tmp_path, row):
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", frame_shapes(row)), row)
+    assert facts.measured["gate columns"] == 2 and facts.measured["contact columns"] == 4
+
+
+def test_long_gate_centred_on_its_column_passes(tmp_path, row):
+    """A long-channel gate (L 0.35 um) whose edges are both 110 nm out is still on its column."""
+    shapes = frame_shapes(row)
+    shapes["gate"] = apply(apply(shapes["gate"], "left", -0.11), "right", 0.11)
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", shapes), row)
+    assert facts.findings == []
+
+
+@pytest.mark.parametrize("x_um, column", [(0.0, "first"), (1.92, "last")])
+def test_contact_column_past_the_row_fails(tmp_path, row, x_um, column):
+    """On the 0.48 um pitch, but one column before the first or after the last."""
+    shapes = frame_shapes(row)
+    shapes["edge_activ"] = ("Activ", x_um - 0.15, 0.48, x_um + 0.15, 0.90)
+    shapes["edge_cut"] = ("Cont", x_um - 0.08, 0.61, x_um + 0.08, 0.77)
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", shapes), row)
+    assert [f for f in facts.findings if "column" in f] == [
+        f"NMOS contact column at x {x_um:.3f} is off the column grid 0.48 * (i + 1), i = 0 .. 2"]
+
+
+def test_tap_cuts_are_not_contact_columns(tmp_path, row):
+    """Tap cuts sit on x = 0.24 + 0.48 k, between columns; they belong to the tap strips."""
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", frame_shapes(row)), row)
+    assert facts.measured["VSS tap strip cuts"] == 4 and facts.measured["contact columns"] == 4
 
 
 def test_missing_gds_fails(tmp_path, row):

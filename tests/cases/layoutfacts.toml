@@ -1,5 +1,6 @@
 # Cases for kuriv.layoutfacts: each moves one shape of a clean row frame (tests/test_layoutfacts.py
-# draws it from tech/row.toml) 5 nm past the template's number, and names the finding it must raise.
+# draws it from tech/row.toml, with one gate column and two contact columns) 5 nm past the template's
+# number or the column grid, and names the finding it must raise.
 # op: top, bottom, left, right (move that edge by delta_um), move_x, move_y, delete.
 
 [[case]]
@@ -134,3 +135,38 @@ shape = "pin_A"
 op = "top"
 delta_um = -0.005
 expect = "fewer than 2"
+
+[[case]]
+name = "gate_column_right"
+shape = "gate"
+op = "move_x"
+delta_um = 0.005
+expect = "NMOS gate column at x 0.965"
+
+[[case]]
+name = "gate_column_left"
+shape = "gate"
+op = "move_x"
+delta_um = -0.005
+expect = "PMOS gate column at x 0.955"
+
+[[case]]
+name = "gate_long_off_centre"
+shape = "gate"
+op = "right"
+delta_um = 0.005
+expect = "NMOS gate column at x 0.96"
+
+[[case]]
+name = "contact_column_right"
+shape = "n_cont0"
+op = "move_x"
+delta_um = 0.005
+expect = "NMOS contact column at x 0.485"
+
+[[case]]
+name = "contact_column_left"
+shape = "p_cont1"
+op = "move_x"
+delta_um = -0.005
+expect = "PMOS contact column at x 1.435"
