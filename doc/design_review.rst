@@ -2,8 +2,9 @@ Design review
 =============
 
 The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
-round, R1 to R4) and in a second reading of the plan and the specification before anything was
-simulated (rows S1 to S5, all of which held for the plan as written). Each row names the test or
+round, R1 to R4), in a second reading of the plan and the specification before anything was
+simulated (rows S1 to S5, all of which held for the plan as written), and by a random fault draw on
+the first cells (rows F1 and F2). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
 or a check would be wrong, and low where only run time or the order of work suffers.
@@ -34,11 +35,10 @@ or a check would be wrong, and low where only run time or the order of work suff
      - CLA-I's weak high into an inverter of Wp/Wn 1.0 leaves the output at 0.77 V 6.1 ns after the
        edge at ss 1.08 V 27 C, so ``logic`` fails at the slow corner.
      - high
-     - The output inverters of kuriv_cla1_4 are restoring stages (PMOS 0.30 um, NMOS 0.66 um). The
-       restoring-stage study chooses the final stage.
-     - Signoff ``logic`` of kuriv_cla1_4 at typ and slow. The restoring-stage study is not built and
-       has no pending row yet. Cold margin pending ``project:bench:cold_margin`` and
-       ``kuriv:spec:*_cold_margin``.
+     - Each stage of kuriv_cla1_4 ends in a restoring inverter (PMOS 0.30 um, NMOS 0.66 um) with a
+       PMOS level restorer, chosen by the study in *Restoring stage of kuriv_cla1_4*.
+     - Signoff ``logic`` of kuriv_cla1_4 at typ and slow. ``make study-restoring``. Cold margin
+       pending ``project:bench:cold_margin`` and ``kuriv:spec:cla1_4_cold_margin``.
    * - O4
      - Pins on x = 0.48k meet the block flow's 0.42 um Metal2 tracks only every 3.36 um.
      - medium
@@ -102,7 +102,8 @@ or a check would be wrong, and low where only run time or the order of work suff
      - low
      - adder512 runs as 512 operating points in one process. SEU bisection starts from a hand
        bracket with a fixed count.
-     - Not built. Pending ``project:bench:adder512`` and ``project:bench:seu``.
+     - ``adder512`` in ``signoff run`` (512 operating points, about 1.5 min a corner). SEU pending
+       ``project:bench:seu``.
    * - B3
      - Eight more corners at full characterisation take hours and would be rebuilt by CI.
      - low
@@ -125,29 +126,31 @@ or a check would be wrong, and low where only run time or the order of work suff
      - high
      - Every entry path is judged. A stage that depends on the path is characterised from its
        slowest entry.
-     - The restoring-stage study and the ``static`` bench are not built and have no pending row
-       yet. Arcs pending ``kuriv:arcs``.
+     - The level restorer holds every chain node at VDD, so X4 and tp_C1 no longer depend on the
+       path (paths deck of ``make study-restoring``). ``static`` in ``signoff run`` enters every
+       legal state from every neighbour. Arcs pending ``kuriv:arcs``.
    * - R2
      - A low switching point on CLA-I's pin driver moved tp_C1 from 407 to 1219 ps at typ for
        11 mV of cold margin.
      - medium
      - A low switching point in CLA-I gets a driver of its own behind it. The plan's 0.43 V is
        corrected to 468.5 mV.
-     - The restoring-stage study is not built and has no pending row yet.
+     - ``make study-restoring`` draws a low switching point with a driver of its own
+       (``driver_lowvm``): tp_C1 822 ps against 575 ps without the low point at typ, reported in
+       *Restoring stage of kuriv_cla1_4*.
    * - R3
      - At ss -40 C, C0 fall to C4 fall takes 25.0 ns at 10 fF against ``step_ns = 20``.
      - medium
      - ``step_ns`` is set per cell in each configuration from the slowest settling at the largest
        table load, with a margin.
-     - Not built. Pending ``project:view:lib-temps``. The study's settling figures are not built
-       and have no pending row yet.
+     - Settling figures of ``make study-restoring`` (19.4 ns for the chosen stage at ss -40 C).
+       Pending ``project:study:step-ns-cold`` and ``project:view:lib-temps``.
    * - R4
      - tp_wc and adder512 need a sum block, and kuriv_sum4_1 comes after the first cells.
      - low
      - The kit's ``sg13g2_xor2_1`` stands in as the sum block until kuriv_sum4_1 exists.
-     - Not built. Pending ``project:bench:delay_vectors``, ``project:bench:adder512``,
-       ``kuriv:spec:*_tp_wc_vs_kit`` and ``kuriv:spec:*_adder512_mismatches``. The stand-in has
-       no pending row yet.
+     - ``delay_vectors`` and ``adder512`` in ``signoff run``, each saying so in a comment.
+       Pending ``project:stand-in:sum-block``.
    * - S1
      - The shuttle block is not timed at ss 1.08 V -40 C, where the carry is slowest, so wrong sums
        can pass every timing check.
@@ -162,7 +165,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - The cold margin is taken at a fixed 3 ns (``cold_margin.<cell>_margin_3ns_mv``).
        Maximum-delay arcs and their re-simulation start from the settled state.
      - ``make study-creep``, reported in *Weak high creep of the kuriv_cla1_4 carry chain*. Pending
-       ``project:study:characterisation-start`` and ``kuriv:spec:*_cold_margin``.
+       ``project:study:characterisation-start`` and ``kuriv:spec:cla1_4_cold_margin``.
    * - S3
      - A setup time found by capture alone sits at the edge of metastability, where clock-to-Q is
        late.
@@ -176,10 +179,22 @@ or a check would be wrong, and low where only run time or the order of work suff
      - high
      - The cold margin covers every chain node and every legal state and transition that drives it
        high, bypass on and off. The row holds the smallest.
-     - Not built. Pending ``kuriv:spec:*_cold_margin`` and ``project:bench:cold_margin``.
+     - Not built. Pending ``kuriv:spec:cla1_4_cold_margin``, ``kuriv:spec:cla2f_4_*`` and
+       ``project:bench:cold_margin``.
    * - S5
      - A kuriv_tfilt_1 that passes a 200 ps glitch still passes logic, arcs and LVS.
      - high
      - The description and datasheet state the rejected pulse width. Pulses of that width, both
        polarities, run at every corner (``tfilt_rejects_glitch``, max 0).
      - Not built. Pending ``kuriv:spec:tfilt_rejects_glitch`` and ``project:cell:kuriv_tfilt_1``.
+   * - F1
+     - A PMOS of kuriv_pgn_1 drawn 5 nm narrow (0.635 against 0.64 um) passes, because signoff's LVS
+       allows 1%.
+     - medium
+     - Every drawn device's W and L must equal the hand schematic's on the 5 nm grid.
+     - ``tests/test_devices.py`` (built cells, and cases 5 nm past each size).
+   * - F2
+     - A gate column of kuriv_pgn_1 moved 5 nm off its 0.48 um grid passes.
+     - low
+     - The layout read-back checks every gate and contact column centre against x = 0.48 (i + 1).
+     - ``tests/test_layoutfacts.py::test_frame_past_limit_fails`` (column cases 5 nm off).

@@ -284,13 +284,20 @@ def static_walk(mods, walks) -> list[str]:
              f"if t_last_s < {(stop_ns - grid_ns / 2) * 1e-9:.9e}",
              '  echo "static: the transient stopped at $&t_last_s s"', "else"]
     # the pwl corners fall on the grid, so the linearized points are computed ones
-    reads = ["linearize " + " ".join(f"vdd_{short(mod.NAME)}#branch" for mod in mods)]
+    outputs = {mod.NAME: [f"{short(mod.NAME)}_{o.lower()}" for o in mod.FUNCTIONS] for mod in mods}
+    reads = ["linearize " + " ".join(f"vdd_{short(mod.NAME)}#branch " + " ".join(outputs[mod.NAME])
+                                     for mod in mods)]
     for mod in mods:
         tag, holds = short(mod.NAME), len(walks[mod.NAME]) - 1
         per_hold = int(mod.STEP_NS) // grid_ns
+        levels = []
+        for k, net in enumerate(outputs[mod.NAME]):
+            levels += [f"  let v{k} = {net}[($j + 1)*{per_hold}]"]
+        words = " ".join(f"$&v{k}" for k in range(len(outputs[mod.NAME])))
         reads += [f"* {tag}: hold j ends at (j + 1) * {mod.STEP_NS} ns", "set j = 1", f"while $j <= {holds}",
                   f"  let i_a = -vdd_{tag}#branch[($j + 1)*{per_hold}]",
-                  f'  echo "{tag} entry $j $&i_a" >> {STATIC_FILE}',
+                  f'  echo "{tag} entry $j $&i_a" >> {STATIC_FILE}', *levels,
+                  f'  echo "{tag} level $j {words}" >> {STATIC_FILE}',
                   "  let next = $j + 1", '  set j = "$&next"', "end"]
     return lines + [f"  {line}" for line in reads] + ["end"]
 

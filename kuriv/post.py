@@ -87,12 +87,23 @@ def adder512(run_dir: Path, cell_names: list[str]) -> dict[str, float]:
 
 def static(run_dir: Path, cell_names: list[str]) -> dict[str, float]:
     path = run_dir / decks.STATIC_FILE
-    _, rows = read_rows(path)
+    vdd, rows = read_rows(path)
     mods = {decks.short(c): cells.get(c) for c in cell_names}
     count = {tag: {"op": len(decks.legal_states(mod.INPUTS, mod.LEGAL)),
                    "entry": len(decks.cell_walk(mod)) - 1} for tag, mod in mods.items()}
     seen = {tag: {"op": {}, "entry": {}} for tag in mods}
+    levels = {tag: {} for tag in mods}
     for line, words in rows:
+        if len(words) >= 2 and words[0] in mods and words[1] == "level":
+            tag = words[0]
+            outs = list(mods[tag].FUNCTIONS)
+            if len(words) != 3 + len(outs):
+                raise PostError(f"{path}:{line}: not `CELL level INDEX {' '.join(outs)}`")
+            k = index(words[2], count[tag]["entry"] + 1, path, line)
+            if k < 1 or k in levels[tag]:
+                raise PostError(f"{path}:{line}: {tag} level {k} out of order or a second time")
+            levels[tag][k] = [number(w, path, line) for w in words[3:]]
+            continue
         if len(words) != 4 or words[0] not in mods or words[1] not in ("op", "entry"):
             raise PostError(f"{path}:{line}: not `CELL op|entry INDEX AMPERES`")
         tag, kind = words[0], words[1]
@@ -110,6 +121,14 @@ def static(run_dir: Path, cell_names: list[str]) -> dict[str, float]:
         figures[f"{tag}_max_na"] = max(op_na, entry_na)
         figures[f"{tag}_max_op_na"] = op_na
         figures[f"{tag}_max_entry_na"] = entry_na
+        complete(levels[tag], count[tag]["entry"], f"{tag} level", path, first=1)
+        walk = decks.cell_walk(mods[tag])
+        bad = 0
+        for k, volts in levels[tag].items():
+            values = dict(zip(mods[tag].INPUTS, walk[k]))
+            expected = [decks.evaluate(f, values) for f in mods[tag].FUNCTIONS.values()]
+            bad += any(wrong(v, e, vdd) for v, e in zip(volts, expected))
+        figures[f"{tag}_walk_mismatches"] = bad
     return figures
 
 

@@ -26,7 +26,7 @@ CORNERS = {
     "sf_150": ("sf", 1.20, 150), "fs_150": ("fs", 1.20, 150),
 }
 RELEASE_CORNERS = [c for c in CORNERS if c.endswith(("_m40", "_150"))]
-BENCH_CORNERS = {"delay_vectors": ["typ", "slow", "cold"], "static": ["typ", "slow"],
+BENCH_CORNERS = {"delay_vectors": ["typ", "slow", "cold"], "static": ["typ", "slow"] + RELEASE_CORNERS,
                  "paths": ["typ", "slow", "cold"], "release": RELEASE_CORNERS}
 
 
@@ -213,12 +213,65 @@ def run(options: list[str], workers: int = 4, benches: list[str] | None = None) 
     return results
 
 
+def _fmt(value, scale=1.0, digits=0) -> str:
+    return "none" if value is None else f"{value * scale:.{digits}f}"
+
+
+def tables(results: dict) -> str:
+    """The report's tables (reStructuredText), one row an option."""
+    head = ["option", "tp_C1 ps (ratio)", "tp_C0 ps (ratio)", "tp_wc ps (ratio)", "static nA"]
+    out = []
+    for corner in ("typ", "slow", "cold"):
+        rows = []
+        for opt, r in results.items():
+            d = r.get(f"delay_vectors/{corner}", {})
+            cell = []
+            for edge in ("tp_c1", "tp_c0", "tp_wc"):
+                ps, ratio = d.get(f"cla1_4_{edge}_ps"), d.get(f"cla1_4_{edge}_vs_kit")
+                cell.append("no figure" if ps is None else f"{ps:.0f} ({ratio:.2f})")
+            st = r.get(f"static/{corner}", {}).get("cla1_4_max_na")
+            rows.append([opt] + cell + ["not run" if st is None else f"{st:.3g}"])
+        kit = next((r.get(f"delay_vectors/{corner}") for r in results.values()
+                    if "kit_tp_c1_ps" in r.get(f"delay_vectors/{corner}", {})), {})
+        rows.append(["kit adder"] + [f"{kit.get(f'kit_{e}_ps', 0):.0f}" for e in ("tp_c1", "tp_c0", "tp_wc")] + [""])
+        out += [f"{corner} ({' '.join(str(v) for v in CORNERS[corner])})", "", _grid(head, rows), ""]
+    head = ["option", "switching point mV", "lowest node at 3 ns mV", "margin mV", "settling ns",
+            "X4 before, C0 / bit 4 entry mV", "tp_C1, C0 / bit 4 entry ps", "released"]
+    for corner in ("typ", "slow", "cold"):
+        rows = []
+        for opt, r in results.items():
+            p = r.get(f"paths/{corner}", {})
+            lowest = None if "margin_3ns_mv" not in p else p["margin_3ns_mv"] + p["vm_mv"]
+            held = [r.get(f"release/{c}", {}).get("release_held") for c in RELEASE_CORNERS]
+            walk = [r.get(f"static/{c}", {}).get("cla1_4_walk_mismatches") for c in RELEASE_CORNERS]
+            released = "not run" if None in held + walk else \
+                f"{sum(1 for h, w in zip(held, walk) if h == 0 and w == 0)} of {len(held)}"
+            rows.append([opt, _fmt(p.get("vm_mv"), digits=1), _fmt(lowest, digits=1),
+                         _fmt(p.get("margin_3ns_mv"), digits=1), _fmt(p.get("settle_c0_ns"), digits=1),
+                         f"{_fmt(p.get('x4_before_c0_mv'))} / {_fmt(p.get('x4_before_bit4_mv'))}",
+                         f"{_fmt(p.get('tp_c1_c0_ps'))} / {_fmt(p.get('tp_c1_bit4_ps'))}",
+                         released if corner == "typ" else ""])
+        out += [f"paths, {corner}", "", _grid(head, rows), ""]
+    return "\n".join(out)
+
+
+def _grid(head: list[str], rows: list[list[str]]) -> str:
+    widths = [max(len(str(x)) for x in col) for col in zip(head, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    line = lambda cells: "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(head), rule] + [line(r) for r in rows] + [rule])
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="kuriv.study")
     ap.add_argument("options", nargs="*", default=list(cla1.OPTIONS))
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--benches", nargs="*", choices=list(BENCH_CORNERS), default=None)
+    ap.add_argument("--tables", action="store_true", help="print the report's tables from results.json")
     args = ap.parse_args(argv)
+    if args.tables:
+        print(tables(json.loads((OUT / "results.json").read_text())))
+        return 0
     OUT.mkdir(parents=True, exist_ok=True)
     results = run(args.options, args.j, args.benches)
     failed = [(o, k) for o, r in results.items() for k, f in r.items() if "error" in f]

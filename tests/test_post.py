@@ -84,14 +84,41 @@ def counts():
     return len(decks.legal_states(mod.INPUTS, mod.LEGAL)), len(decks.cell_walk(mod)) - 1
 
 
-def static_rows(op_a=None, entry_a=None):
-    """Every state and hold at 1 nA, but for the currents given by index."""
+def static_rows(op_a=None, entry_a=None, wrong_hold=None):
+    """Every state and hold at 1 nA with its outputs right, but for the currents given by index and
+    one output of wrong_hold."""
     n_op, n_entry = counts()
     op_a, entry_a = op_a or {}, entry_a or {}
+    mod = cells.get(CLA)
+    walk = decks.cell_walk(mod)
     rows = [f"vdd {VDD}"]
     rows += [f"cla1_4 op {k} {op_a.get(k, 1e-9):.6g}" for k in range(n_op)]
+    for j in range(1, n_entry + 1):
+        values = dict(zip(mod.INPUTS, walk[j]))
+        bits = [decks.evaluate(f, values) for f in mod.FUNCTIONS.values()]
+        if j == wrong_hold:
+            bits[-1] ^= 1
+        rows.append(f"cla1_4 level {j} " + " ".join(f"{VDD * b:.5g}" for b in bits))
     rows += [f"cla1_4 entry {j} {entry_a.get(j, 1e-9):.6g}" for j in range(1, n_entry + 1)]
     return rows
+
+
+def test_walk_outputs_against_the_function(tmp_path):
+    write(tmp_path, decks.STATIC_FILE, static_rows())
+    assert post.static(tmp_path, [CLA])["cla1_4_walk_mismatches"] == 0
+    write(tmp_path, decks.STATIC_FILE, static_rows(wrong_hold=700))
+    assert post.static(tmp_path, [CLA])["cla1_4_walk_mismatches"] == 1
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda r: [w for w in r if not w.startswith("cla1_4 level 9 ")], "1 of 1458 cla1_4 level rows missing"),
+    (lambda r: r + ["cla1_4 level 3 0 0 0"], "not `CELL level INDEX C1 C2 C3 C4`"),
+    (lambda r: r + ["cla1_4 level 3 0 0 0 0"], "a second time"),
+])
+def test_garbled_level_rows_fail(tmp_path, edit, message):
+    write(tmp_path, decks.STATIC_FILE, edit(static_rows()))
+    with pytest.raises(post.PostError, match=message):
+        post.static(tmp_path, [CLA])
 
 
 @pytest.mark.parametrize("op_a,entry_a,figures", [

@@ -128,9 +128,6 @@ def layout(row, stage: dict | None = None):
                 rc.poly_channel(b + 2, b + 5)
             rc.join(b + 6)
             rc.out_pin(f"C{k}", b + 6)
-            if s["r_p"]:
-                rc.pc(b + 3, "hi")
-                rc.m1_h(b + 3, b + 6, LEVEL_Y_UM["hi"])
         else:
             # Xk: Metal1 at mid to the restoring inverter and on to the next pass transistor,
             # over poly-joined drains; Yk and Zk run as poly at mid under it
@@ -144,9 +141,10 @@ def layout(row, stage: dict | None = None):
             rc.poly_channel(b + 10, b + 13)
             rc.poly_join(b + 14)
             rc.n_out_pin(f"C{k}", b + 14)
-            if s["r_p"]:
-                rc.pc(b + 3, "hi")
-                rc.m1_h(b + 3, b + 6, LEVEL_Y_UM["hi"])
+        # restorer gate: the restoring inverter's output (column b + 6) at hi
+        if s["r_p"]:
+            rc.pc(b + 3, "hi")
+            rc.m1_h(b + 3, b + 6, LEVEL_Y_UM["hi"])
     return rc
 
 

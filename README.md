@@ -14,7 +14,7 @@ what moves between -40 and 125 C.
 | cell | function | size (um), from the generator (`make layout`) |
 |---|---|---|
 | kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6) | 10.56 x 3.78 |
-| kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4 | 16.32 x 3.78 |
+| kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4; each stage a restoring inverter with a PMOS level restorer | 16.32 x 3.78 |
 
 Every other cell, view and study of the specification is listed in `signoff/pending` until built.
 
@@ -27,7 +27,10 @@ On a fresh machine with the kit, Magic, ngspice, KLayout and `signoff` (the mach
 
 `make` and `make test` create the virtual environment and install the Python packages themselves.
 Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/), `make verilog`,
-`make views`, `make extract` (`signoff extract`: the netlists that characterisation must simulate).
+`make compare` (the kit's 4-bit adder mapped by Yosys onto sg13g2_stdcell, as a SPICE subcircuit),
+`make benches` (the decks delay_vectors, adder512 and static), `make views`, `make extract`
+(`signoff extract`: the netlists that characterisation must simulate), and `make study-restoring`
+(the restoring-stage study of kuriv_cla1_4, about 20 minutes on 8 cores).
 
 ## Sign-off
 
@@ -40,9 +43,11 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 
 - `tech/row.toml`: the row template (the kit's row: 3.78 um, CoreSite 0.48 um, rails, tap cuts,
   NWell and pSD edges, pin tracks). `python -m kuriv.layoutfacts build/gds/*.gds` reads every number
-  back from the GDS; the tests fail on any cell that differs.
+  back from the GDS, and gate and contact column centres too; the tests fail on any cell that differs,
+  and on any drawn device whose W or L differs from the hand schematic's.
 - `kuriv/cells/<cell>.py`: a cell's single description (pins, functions, legal inputs, step time)
   and its layout in `kuriv.draw` columns; `kuriv.magic` runs `magic -dnull -noconsole` with the kit's
   technology and fails on any Magic DRC error.
 - `cells/<cell>/<cell>.spice`: the schematic, written by hand. `cells/<cell>/<cell>.tcl`, `lef/`,
-  `verilog/`: generated views, committed by `make views` and compared with a fresh build by signoff.
+  `verilog/`, `benches/*.sp` and `compare/kit_adder4.spice`: generated, committed by `make views` and
+  compared with a fresh build by signoff.
