@@ -26,8 +26,11 @@ CORNERS = {
     "sf_150": ("sf", 1.20, 150), "fs_150": ("fs", 1.20, 150),
 }
 RELEASE_CORNERS = [c for c in CORNERS if c.endswith(("_m40", "_150"))]
-BENCH_CORNERS = {"delay_vectors": ["typ", "slow", "cold"], "static": ["typ", "slow"] + RELEASE_CORNERS,
+BENCH_CORNERS = {"delay_vectors": ["typ", "slow", "cold"], "static": ["typ", "slow"],
                  "paths": ["typ", "slow", "cold"], "release": RELEASE_CORNERS}
+# the static walk, which checks every output after every legal move, runs at the restorer's corners
+# for the library's stage only: it takes minutes a corner
+WALK_CORNERS = RELEASE_CORNERS
 
 
 class StudyError(RuntimeError):
@@ -191,7 +194,12 @@ def run(options: list[str], workers: int = 4, benches: list[str] | None = None) 
         build(opt)
     jobs = [(o, b, c) for o in options for b, cs in BENCH_CORNERS.items() for c in cs
             if benches is None or b in benches]
-    results: dict = {o: {} for o in options}
+    if cla1.STAGE in options and (benches is None or "static" in benches):
+        jobs += [(cla1.STAGE, "static", c) for c in WALK_CORNERS]
+    path = OUT / "results.json"
+    results = json.loads(path.read_text()) if path.exists() else {}
+    for o in options:
+        results[o] = {}
 
     def one(job):
         o, b, c = job
@@ -204,12 +212,7 @@ def run(options: list[str], workers: int = 4, benches: list[str] | None = None) 
         for (o, b, c), figures in pool.map(one, jobs):
             results[o][f"{b}/{c}"] = figures
             print(f"{o} {b} {c}: {figures}", flush=True)
-    path = OUT / "results.json"
-    old = json.loads(path.read_text()) if path.exists() else {}
-    for o, figures in results.items():
-        old.setdefault(o, {}).update(figures)
-    path.write_text(json.dumps(old, indent=1))
-    results = old
+            path.write_text(json.dumps(results, indent=1))
     return results
 
 
@@ -274,7 +277,7 @@ def main(argv=None) -> int:
         return 0
     OUT.mkdir(parents=True, exist_ok=True)
     results = run(args.options, args.j, args.benches)
-    failed = [(o, k) for o, r in results.items() for k, f in r.items() if "error" in f]
+    failed = [(o, k) for o, r in results.items() if o in args.options for k, f in r.items() if "error" in f]
     for o, k in failed:
         print(f"kuriv.study: {o} {k}: {results[o][k]['error']}", file=sys.stderr)
     return 1 if failed else 0
