@@ -55,7 +55,7 @@ devices already are, so wider ones need two fingers and a new arrangement of the
 Method
 ------
 
-All figures below come from one run of ``make study-restoring`` at commit b5cd986 on 2026-12-20,
+All figures below come from one run of ``make study-restoring`` at commit c89f6c0 on 2026-12-20,
 which writes ``build/study/restoring/results.json``; ``python -m kuriv.study --tables`` prints the
 tables from it. The corners are typ (tt 1.20 V 27 C), slow (ss 1.08 V 27 C) and cold
 (ss 1.08 V -40 C). Four decks run on each option:
@@ -64,9 +64,9 @@ tables from it. The corners are typ (tt 1.20 V 27 C), slow (ss 1.08 V 27 C) and 
   ``sg13g2_xor2_1`` beside the kit's Yosys-mapped adder, 50 ps ramps, 10 fF on every output, 20 ns
   holds. A figure that does not cross within its 20 ns window fails the whole deck ("no figure").
 * ``static``, the sign-off bench: every legal state as an operating point, and every legal move
-  once in a 29 us walk, the current read 1 ns before the next move. At the eight corners ss, ff, sf
-  and fs at -40 and 150 C the same walk also checks every output against the function at the end
-  of each hold.
+  once in a 29 us walk, the current read 1 ns before the next move. The walk also reads every
+  output against the function at the end of each hold. For the library's stage it runs at the eight
+  corners ss, ff, sf and fs at -40 and 150 C too.
 * ``paths``: the cell alone with 10 fF on each carry. C0 falls with every P high, and the chain
   nodes are read 3 ns after the edge against the switching point of the restoring inverter alone
   (its input tied to its output). Settling is C0 falling to C4 within 10% of VSS. The state C0 low,
@@ -74,7 +74,8 @@ tables from it. The corners are typ (tt 1.20 V 27 C), slow (ss 1.08 V 27 C) and 
   and X4, the supply current and tp_C1 are read for each entry.
 * ``release``: C0 rising through four pass devices, G4 rising and G1 rising, each pulling chain
   nodes low against their restorers, at the eight corners above. "Released" counts the corners at
-  which C4 rose every time in this deck and the static walk found no wrong output.
+  which C4 rose every time in this deck and, for the library's stage, the static walk found no wrong
+  output either.
 
 Results
 -------
