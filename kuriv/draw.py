@@ -126,8 +126,7 @@ def psd_hints(c: Canvas) -> list[tuple[float, float, float, float]]:
 @dataclass
 class Col:
     """One column. kind 'c': contacts n/p (net, '~' for uncontacted diffusion, None for none).
-    kind 'g': gate n/p (net or None) with widths wn/wp and lengths ln/lp. kind 'gap': nothing.
-    split: a gate whose n and p poly stop at the lo and hi pads even on one net, leaving mid free."""
+    kind 'g': gate n/p (net or None) with widths wn/wp and lengths ln/lp. kind 'gap': nothing."""
     kind: str
     n: str | None = None
     p: str | None = None
@@ -135,18 +134,17 @@ class Col:
     wp: float = 0.0
     ln: float = GATE_L_UM
     lp: float = GATE_L_UM
-    split: bool = False
 
 
 def C(n=None, p=None) -> Col:
     return Col("c", n, p)
 
 
-def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM, split=False) -> Col:
+def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM) -> Col:
     for length in (ln, lp):
         if not GATE_L_UM - 1e-9 <= length <= GATE_L_MAX_UM + 1e-9:
             raise ValueError(f"gate length {length} um outside {GATE_L_UM} to {GATE_L_MAX_UM} um")
-    return Col("g", n, p, wn, wp, ln, lp, split)
+    return Col("g", n, p, wn, wp, ln, lp)
 
 
 GAP = Col("gap")
@@ -350,7 +348,7 @@ def _draw_gate(rc: RowCell, i: int, col: Col) -> None:
     x, hn, hp = rc.x(i), col.ln / 2, col.lp / 2
     bottom, top, mid = N_LO_UM - ENDCAP_UM, P_HI_UM + ENDCAP_UM, LEVEL_Y_UM["mid"]
     pad = CUT_UM / 2 + CUT_ENC_POLY_UM
-    if col.n is not None and col.p is not None and col.n == col.p and not col.split:
+    if col.n is not None and col.p is not None and col.n == col.p:
         if hn == hp:
             rc.canvas.rect("poly", x - hn, bottom, x + hn, top)
         else:

@@ -40,3 +40,22 @@ def test_ports_must_match_pins():
     assert "port make 1" in draw.to_tcl(rc.canvas, "test", ["A", "Y", "VDD", "VSS"])
     with pytest.raises(ValueError, match="differ from ports"):
         draw.to_tcl(rc.canvas, "test", ["A", "Z", "VDD", "VSS"])
+
+
+@pytest.mark.parametrize("length_um,ok", [(0.13, True), (0.125, False), (0.50, True), (0.505, False)])
+def test_gate_length_limits(length_um, ok):
+    if ok:
+        draw.G("A", "A", 0.5, 0.5, lp=length_um)
+    else:
+        with pytest.raises(ValueError, match="gate length"):
+            draw.G("A", "A", 0.5, 0.5, lp=length_um)
+
+
+def test_long_gate_keeps_its_width_step_off_the_poly():
+    # a 0.15 um PMOS of L 0.50 between 0.30 um contact columns: the narrow diffusion reaches past the
+    # poly edge by Cnt.c, so that no step of Activ lies under the gate
+    rc = draw.build_row_cell("t", [draw.C("VSS", "VDD"), draw.G("A", "A", 0.3, 0.15, lp=0.50),
+                                   draw.C("Y", "Y")], template.load())
+    x = rc.x(1)
+    wide = [s for s in rc.canvas.shapes if s.layer == "pdiff" and s.y2 - s.y1 > 0.2]
+    assert all(s.x2 <= x - 0.25 - 0.07 + 1e-9 or s.x1 >= x + 0.25 + 0.07 - 1e-9 for s in wide)
