@@ -188,6 +188,26 @@ def pwl(points: list[tuple[int, str]], per_line: int = 6) -> list[str]:
     return [f"+ {line}" for line in lines]
 
 
+def adder(mod, a_net, b_net) -> list[str]:
+    """One CLA adder: kuriv_pgn_1 per bit on nets a_net(k), b_net(k), the CLA cell, and the sum block;
+    its nets are TAG_s1.. and TAG_cN, carry in c0."""
+    tag, n = short(mod.NAME), bits(mod)
+    lines = ["", f"* {tag} adder"]
+    for k in range(1, n + 1):
+        nets = {"A": a_net(k), "B": b_net(k), "VDD": "vdd", "VSS": "vss"}
+        nets |= {out: f"{tag}_{out.lower()}{k}" for out in pgn.FUNCTIONS}
+        lines.append(instance(f"{tag}_pgn{k}", PGN, pgn.PORTS, nets))
+    nets = {"C0": "c0", "VDD": "vdd", "VSS": "vss"}
+    nets |= {pin: f"{tag}_{signal.lower()}{k}" for pin, (signal, k) in bit_inputs(mod).items()}
+    nets |= {f"C{k}": f"{tag}_c{k}" for k in range(1, n + 1)}
+    lines.append(instance(tag, mod.NAME, mod.PORTS, nets))
+    for k in range(1, n + 1):
+        carry_in = "c0" if k == 1 else f"{tag}_c{k - 1}"
+        nets = {"X": f"{tag}_s{k}", "A": f"{tag}_p{k}", "B": carry_in, "VDD": "vdd", "VSS": "vss"}
+        lines.append(instance(f"{tag}_sum{k}", SUM_CELL, SUM_PORTS, nets))
+    return lines
+
+
 def adder512(cell_names: list[str]) -> str:
     lines = title("adder512", f"all {VECTORS} A[3:0], B[3:0], C0 through {PGN}, each CLA cell and the sum")
     lines += [f"* the kit's {SUM_CELL} is the sum block (S = P xor carry in) until kuriv_sum4_1 is drawn",
@@ -201,20 +221,7 @@ def adder512(cell_names: list[str]) -> str:
     lines += [f"v{s} {s} 0 dc 0" for s in sources]
 
     for mod in mods:
-        tag = short(mod.NAME)
-        lines += ["", f"* {tag} adder"]
-        for k in range(1, n + 1):
-            nets = {"A": f"a{k}", "B": f"b{k}", "VDD": "vdd", "VSS": "vss"}
-            nets |= {out: f"{tag}_{out.lower()}{k}" for out in pgn.FUNCTIONS}
-            lines.append(instance(f"{tag}_pgn{k}", PGN, pgn.PORTS, nets))
-        nets = {"C0": "c0", "VDD": "vdd", "VSS": "vss"}
-        nets |= {pin: f"{tag}_{signal.lower()}{k}" for pin, (signal, k) in bit_inputs(mod).items()}
-        nets |= {f"C{k}": f"{tag}_c{k}" for k in range(1, n + 1)}
-        lines.append(instance(tag, mod.NAME, mod.PORTS, nets))
-        for k in range(1, n + 1):
-            carry_in = "c0" if k == 1 else f"{tag}_c{k - 1}"
-            nets = {"X": f"{tag}_s{k}", "A": f"{tag}_p{k}", "B": carry_in, "VDD": "vdd", "VSS": "vss"}
-            lines.append(instance(f"{tag}_sum{k}", SUM_CELL, SUM_PORTS, nets))
+        lines += adder(mod, lambda k: f"a{k}", lambda k: f"b{k}")
 
     lines += ["", *control(), "op", "let vdd_v = v(vdd)", 'set vdd_v = "$&vdd_v"',
               f'echo "vdd $vdd_v" > {ADDER_FILE}', "destroy $curplot", "set n = 0", f"while $n < {VECTORS}"]

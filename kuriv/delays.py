@@ -14,7 +14,6 @@ from pathlib import Path
 import numpy as np
 
 from kuriv import ROOT, cells, decks
-from kuriv.cells import pgn
 
 KIT = "kit"
 KIT_NETLIST = ROOT / "build" / "compare" / "kit_adder4.spice"
@@ -79,19 +78,7 @@ def deck(cell_names: list[str]) -> str:
     for cell in cell_names:
         mod = cells.get(cell)
         tag = decks.short(cell)
-        lines += ["", f"* {tag} adder"]
-        for k in range(1, BITS + 1):
-            nets = {"A": "a", "B": "b", "VDD": "vdd", "VSS": "vss"}
-            nets |= {out: f"{tag}_{out.lower()}{k}" for out in pgn.FUNCTIONS}
-            lines.append(decks.instance(f"{tag}_pgn{k}", decks.PGN, pgn.PORTS, nets))
-        nets = {"C0": "c0", "VDD": "vdd", "VSS": "vss"}
-        nets |= {pin: f"{tag}_{signal.lower()}{k}" for pin, (signal, k) in decks.bit_inputs(mod).items()}
-        nets |= {f"C{k}": f"{tag}_c{k}" for k in range(1, BITS + 1)}
-        lines.append(decks.instance(tag, cell, mod.PORTS, nets))
-        for k in range(1, BITS + 1):
-            carry_in = "c0" if k == 1 else f"{tag}_c{k - 1}"
-            nets = {"X": f"{tag}_s{k}", "A": f"{tag}_p{k}", "B": carry_in, "VDD": "vdd", "VSS": "vss"}
-            lines.append(decks.instance(f"{tag}_sum{k}", decks.SUM_CELL, decks.SUM_PORTS, nets))
+        lines += decks.adder(mod, lambda k: "a", lambda k: "b")
         for out in [f"s{k}" for k in range(1, BITS + 1)] + ["c4"]:
             lines.append(f"cl_{tag}_{out} {tag}_{out} 0 {LOAD_FF}f")
             probes.append(f"v({tag}_{out})")
