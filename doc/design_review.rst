@@ -102,7 +102,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - low
      - adder512 runs as 512 operating points in one process. SEU bisection starts from a hand
        bracket with a fixed count.
-     - ``adder512`` in ``signoff run`` (512 operating points, about 1.5 min a corner). SEU pending
+     - ``adder512`` in ``signoff run`` (512 operating points, 82 and 99 s at typ and slow in signoff sim on commit a9c0387 with this issue's benches). SEU pending
        ``project:bench:seu``.
    * - B3
      - Eight more corners at full characterisation take hours and would be rebuilt by CI.
@@ -135,7 +135,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - A low switching point in CLA-I gets a driver of its own behind it. The plan's 0.43 V is
        corrected to 468.5 mV.
-     - ``make study-restoring`` draws a low switching point with a driver of its own
+     - ``make study-restoring`` at commit c89f6c0 draws a low switching point with a driver of its own
        (``driver_lowvm``): tp_C1 822 ps against 575 ps without the low point at typ, reported in
        *Restoring stage of kuriv_cla1_4*.
    * - R3
@@ -143,7 +143,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - ``step_ns`` is set per cell in each configuration from the slowest settling at the largest
        table load, with a margin.
-     - Settling figures of ``make study-restoring`` (19.4 ns for the chosen stage at ss -40 C).
+     - Settling figures of ``make study-restoring`` at commit c89f6c0 (19.4 ns for the chosen stage at ss -40 C).
        Pending ``project:study:step-ns-cold`` and ``project:view:lib-temps``.
    * - R4
      - tp_wc and adder512 need a sum block, and kuriv_sum4_1 comes after the first cells.
