@@ -136,7 +136,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - A low switching point in CLA-I gets a driver of its own behind it. The plan's 0.43 V is
        corrected to 468.5 mV.
      - ``make study-restoring`` at commit c89f6c0 draws a low switching point with a driver of its own
-       (``driver_lowvm``): tp_C1 822 ps against 575 ps without the low point at typ, reported in
+       (``driver_lowvm``): tp_C1 822 ps against 576 ps without the low point at typ, reported in
        *Restoring stage of kuriv_cla1_4*.
    * - R3
      - At ss -40 C, C0 fall to C4 fall takes 25.0 ns at 10 fF against ``step_ns = 20``.
