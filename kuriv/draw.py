@@ -1,13 +1,9 @@
 """Drawing primitives for kuriv row cells, emitted as Magic Tcl.
 
-A row cell is a line of columns on the 0.48 um pin grid (x = 0.48 * (i + 1)): contact columns
-(diffusion contacts of the NMOS and PMOS rows), gate columns (a poly line over one or both rows)
-and gaps (a diffusion break). Between the rows lies the middle band with three levels:
-  lo   poly contacts whose pin strips run down over the NMOS row   (cut centre y = 1.36)
-  mid  the channel: one Metal1 and one GatPoly track               (y = 1.77)
-  hi   poly contacts whose pin strips run up over the PMOS row     (cut centre y = 2.18)
-Cells route on Metal1 and poly; a Metal2 bridge is used only where a net must cross both.
-All numbers are um; rule names are the kit's (SG13G2 layout rules).
+A row cell is a line of columns on the 0.48 um pin grid (x = 0.48 * (i + 1)): contact columns,
+gate columns and gaps (a diffusion break). Between the device rows lie the levels of poly contacts
+and horizontal routes (lo, mid, hi; t0 and t4 too in a five-track cell). Cells route on Metal1 and
+GatPoly only. Numbers are um; rule names are the kit's.
 """
 from __future__ import annotations
 
@@ -35,13 +31,10 @@ DIFF_END_UM = CUT_UM / 2 + CUT_ENC_ACTIV_UM   # diffusion past a contact column'
 CONTACT_ACTIV_MIN_UM = 0.30   # Cnt.a and Cnt.c
 
 LEVEL_Y_UM = {"lo": 1.36, "mid": 1.77, "hi": 2.18}   # cut centres of poly contacts
+# five tracks for a cell that needs Metal1 over the device rows too (t0 and t4 carry Metal1 only):
+# the lo and hi pads keep M1.b to t0 and t4, and Gat.b to a poly channel at mid
+FIVE_TRACK_Y_UM = {"t0": 1.08, "lo": 1.47, "mid": 1.87, "hi": 2.27, "t4": 2.66}
 CHANNEL_POLY_W_UM = 0.14                          # poly channel: Gat.b 0.18 to lo and hi pads
-
-# Via1 (V1.a 0.19; M1 and M2 pads 0.05 past it in x, 0.01 in y); Metal2 bridge 0.20 wide (M2.a)
-VIA1_UM = 0.19
-VIA1_PAD_X_UM = VIA1_UM / 2 + 0.05     # half width of the Metal1 and Metal2 pads
-VIA1_PAD_Y_UM = VIA1_UM / 2 + 0.01
-M2_W_UM = 0.20
 
 # Pin strips of gate columns: lo pins cover the tracks at 0.84 and 1.26, hi pins 2.10 and 2.52
 # (M1.d: a hi strip of 0.16 x 0.59 um clears the 0.09 um2 area rule)
@@ -55,7 +48,7 @@ def snap(v: float) -> float:
 
 @dataclass
 class Shape:
-    layer: str          # Magic type: ndiff pdiff poly ndc pdc pc psd psc nsd nsc nwell m1 m2 via1
+    layer: str          # Magic type: ndiff pdiff poly ndc pdc pc psd psc nsd nsc nwell m1
     x1: float
     y1: float
     x2: float
@@ -126,7 +119,9 @@ def psd_hints(c: Canvas) -> list[tuple[float, float, float, float]]:
 @dataclass
 class Col:
     """One column. kind 'c': contacts n/p (net, '~' for uncontacted diffusion, None for none).
-    kind 'g': gate n/p (net or None) with widths wn/wp and lengths ln/lp. kind 'gap': nothing."""
+    kind 'g': gate n/p (net or None) with widths wn/wp and lengths ln/lp; split draws the NMOS and PMOS
+    gates of one net as two poly pieces, so that a poly channel at mid passes between them.
+    kind 'gap': nothing."""
     kind: str
     n: str | None = None
     p: str | None = None
@@ -134,17 +129,18 @@ class Col:
     wp: float = 0.0
     ln: float = GATE_L_UM
     lp: float = GATE_L_UM
+    split: bool = False
 
 
 def C(n=None, p=None) -> Col:
     return Col("c", n, p)
 
 
-def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM) -> Col:
+def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM, split=False) -> Col:
     for length in (ln, lp):
         if not GATE_L_UM - 1e-9 <= length <= GATE_L_MAX_UM + 1e-9:
             raise ValueError(f"gate length {length} um outside {GATE_L_UM} to {GATE_L_MAX_UM} um")
-    return Col("g", n, p, wn, wp, ln, lp)
+    return Col("g", n, p, wn, wp, ln, lp, split)
 
 
 GAP = Col("gap")
@@ -157,6 +153,7 @@ class RowCell:
     cols: list[Col]
     n_cuts: dict[int, list[float]] = field(default_factory=dict)   # column -> cut centres (NMOS row)
     p_cuts: dict[int, list[float]] = field(default_factory=dict)
+    levels: dict[str, float] = field(default_factory=lambda: dict(LEVEL_Y_UM))
 
     def x(self, i: int) -> float:
         return snap(0.48 * (i + 1))
@@ -170,16 +167,21 @@ class RowCell:
         a, b = sorted((self.x(i1), self.x(i2)))
         self.canvas.rect("m1", a - M1_W_UM / 2, y - w / 2, b + M1_W_UM / 2, y + w / 2)
 
-    def channel(self, i1: int, i2: int) -> None:
-        """Metal1 channel at mid between two columns."""
-        self.m1_h(i1, i2, LEVEL_Y_UM["mid"])
+    def channel(self, i1: int, i2: int, level: str = "mid") -> None:
+        """Metal1 channel at a level between two columns."""
+        self.m1_h(i1, i2, self.levels[level])
 
-    def n_up(self, i: int) -> None:
-        """Drain strip of an NMOS contact up to the channel."""
-        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, LEVEL_Y_UM["mid"] + M1_W_UM / 2)
+    def n_up(self, i: int, level: str = "mid") -> None:
+        """Drain strip of an NMOS contact up to a level."""
+        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, self.levels[level] + M1_W_UM / 2)
 
-    def p_down(self, i: int) -> None:
-        self.m1_v(i, LEVEL_Y_UM["mid"] - M1_W_UM / 2, self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
+    def p_down(self, i: int, level: str = "mid") -> None:
+        self.m1_v(i, self.levels[level] - M1_W_UM / 2, self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
+
+    def link(self, i: int, lo: str = "lo", hi: str = "hi") -> None:
+        """Metal1 from the pad at one level up to the pad at another in column i."""
+        h = CUT_UM / 2 + M1_END_UM
+        self.m1_v(i, self.levels[lo] - h, self.levels[hi] + h)
 
     def join(self, i: int) -> None:
         """NMOS and PMOS contacts of one column joined through the middle band."""
@@ -189,7 +191,7 @@ class RowCell:
     # Poly ------------------------------------------------------------------
     def pc(self, i: int, level: str) -> None:
         """A poly contact on column i at a level, with its poly and Metal1 pads."""
-        x, y = self.x(i), LEVEL_Y_UM[level]
+        x, y = self.x(i), self.levels[level]
         e = CUT_UM / 2 + CUT_ENC_POLY_UM
         self.canvas.rect("poly", x - e, y - e, x + e, y + e)
         self.canvas.cut("pc", x, y)
@@ -201,28 +203,14 @@ class RowCell:
         self.pc(i, "lo")
         self.pc(i, "hi")
         x, hw = self.x(i), CHANNEL_POLY_W_UM / 2 + 0.01
-        self.canvas.rect("poly", x - hw, LEVEL_Y_UM["lo"], x + hw, LEVEL_Y_UM["hi"])
-        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, LEVEL_Y_UM["lo"])
-        self.m1_v(i, LEVEL_Y_UM["hi"], self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
+        self.canvas.rect("poly", x - hw, self.levels["lo"], x + hw, self.levels["hi"])
+        self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, self.levels["lo"])
+        self.m1_v(i, self.levels["hi"], self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
 
-    def poly_channel(self, i1: int, i2: int) -> None:
+    def poly_channel(self, i1: int, i2: int, level: str = "mid") -> None:
         a, b = sorted((self.x(i1), self.x(i2)))
-        y, hw = LEVEL_Y_UM["mid"], CHANNEL_POLY_W_UM / 2
+        y, hw = self.levels[level], CHANNEL_POLY_W_UM / 2
         self.canvas.rect("poly", a, y - hw, b, y + hw)
-
-    # Metal2 bridge -------------------------------------------------------------
-    def via1(self, i: int, y: float) -> None:
-        x, v = self.x(i), VIA1_UM / 2
-        # Magic's via1 area is the cut plus 5 nm all round
-        self.canvas.rect("via1", x - v - 0.005, y - v - 0.005, x + v + 0.005, y + v + 0.005)
-        for layer in ("m1", "m2"):
-            self.canvas.rect(layer, x - VIA1_PAD_X_UM, y - VIA1_PAD_Y_UM, x + VIA1_PAD_X_UM, y + VIA1_PAD_Y_UM)
-
-    def m2_bridge(self, i1: int, i2: int, y: float) -> None:
-        self.via1(i1, y)
-        self.via1(i2, y)
-        a, b = sorted((self.x(i1), self.x(i2)))
-        self.canvas.rect("m2", a - VIA1_PAD_X_UM, y - M2_W_UM / 2, b + VIA1_PAD_X_UM, y + M2_W_UM / 2)
 
     # Pins ------------------------------------------------------------------
     def pin_strip(self, name: str, i: int, y1: float, y2: float, direction: str) -> None:
@@ -235,16 +223,16 @@ class RowCell:
         tracks 0.84 and 1.26) or hi (strip over the PMOS row, tracks 2.10 and 2.52)."""
         self.pc(i, level)
         if level == "lo":
-            self.pin_strip(name, i, PIN_LO_BOTTOM_UM, LEVEL_Y_UM["lo"] + CUT_UM / 2 + M1_END_UM, "input")
+            self.pin_strip(name, i, PIN_LO_BOTTOM_UM, self.levels["lo"] + CUT_UM / 2 + M1_END_UM, "input")
         elif level == "hi":
-            self.pin_strip(name, i, LEVEL_Y_UM["hi"] - CUT_UM / 2 - M1_END_UM, PIN_HI_TOP_UM, "input")
+            self.pin_strip(name, i, self.levels["hi"] - CUT_UM / 2 - M1_END_UM, PIN_HI_TOP_UM, "input")
         else:
             raise ValueError(f"gate pin {name}: level must be lo or hi, not {level}")
 
     def n_out_pin(self, name: str, i: int) -> None:
         """An output pin on the NMOS drain strip of a poly-joined column (tracks 0.84 and 1.26)."""
         y1 = min(self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, PIN_LO_BOTTOM_UM)
-        self.pin_strip(name, i, y1, LEVEL_Y_UM["lo"] + CUT_UM / 2 + M1_END_UM, "output")
+        self.pin_strip(name, i, y1, self.levels["lo"] + CUT_UM / 2 + M1_END_UM, "output")
 
     def out_pin(self, name: str, i: int) -> None:
         """An output pin on the joined drain strip of contact column i (tracks 1.26 and 1.68 at least)."""
@@ -277,11 +265,11 @@ def _runs(cols: list[Col], side: str) -> list[tuple[int, int]]:
     return runs
 
 
-def build_row_cell(name: str, cols: list[Col], row: Row) -> RowCell:
+def build_row_cell(name: str, cols: list[Col], row: Row, levels: dict | None = None) -> RowCell:
     width = snap(0.48 * (len(cols) + 1))
     canvas = Canvas(name, width, row)
     draw_frame(canvas)
-    rc = RowCell(canvas, cols)
+    rc = RowCell(canvas, cols, levels=dict(levels or LEVEL_Y_UM))
     for side in ("n", "p"):
         for a, b in _runs(cols, side):
             if cols[a].kind != "c" or cols[b].kind != "c":
@@ -346,9 +334,9 @@ def _draw_run(rc: RowCell, side: str, a: int, b: int) -> None:
 
 def _draw_gate(rc: RowCell, i: int, col: Col) -> None:
     x, hn, hp = rc.x(i), col.ln / 2, col.lp / 2
-    bottom, top, mid = N_LO_UM - ENDCAP_UM, P_HI_UM + ENDCAP_UM, LEVEL_Y_UM["mid"]
+    bottom, top, mid = N_LO_UM - ENDCAP_UM, P_HI_UM + ENDCAP_UM, rc.levels["mid"]
     pad = CUT_UM / 2 + CUT_ENC_POLY_UM
-    if col.n is not None and col.p is not None and col.n == col.p:
+    if col.n is not None and col.p is not None and col.n == col.p and not col.split:
         if hn == hp:
             rc.canvas.rect("poly", x - hn, bottom, x + hn, top)
         else:
@@ -356,9 +344,9 @@ def _draw_gate(rc: RowCell, i: int, col: Col) -> None:
             rc.canvas.rect("poly", x - hp, mid, x + hp, top)
         return
     if col.n is not None:   # N poly up to the lo pad (or mid, if the cell places its pc there)
-        _gate_poly(rc, x, hn, bottom, LEVEL_Y_UM["lo"] + pad, N_LO_UM + col.wn + ENDCAP_UM, None)
+        _gate_poly(rc, x, hn, bottom, rc.levels["lo"] + pad, N_LO_UM + col.wn + ENDCAP_UM, None)
     if col.p is not None:
-        _gate_poly(rc, x, hp, LEVEL_Y_UM["hi"] - pad, top, None, P_HI_UM - col.wp - ENDCAP_UM)
+        _gate_poly(rc, x, hp, rc.levels["hi"] - pad, top, None, P_HI_UM - col.wp - ENDCAP_UM)
 
 
 def _gate_poly(rc, x, half, y1, y2, wide_top, wide_bottom) -> None:
@@ -390,8 +378,7 @@ def to_tcl(c: Canvas, generator: str, port_order: list[str]) -> str:
         "snap internal",
         f"load {c.name} -silent",
     ]
-    order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "psc", "nsc", "ndc", "pdc", "pc",
-             "m1", "via1", "m2"]
+    order = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "psc", "nsc", "ndc", "pdc", "pc", "m1"]
     for layer in order:
         for s in c.shapes:
             if s.layer == layer:

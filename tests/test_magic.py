@@ -40,3 +40,38 @@ def test_no_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(magic.MagicError, match="no Magic technology"):
         run(tmp_path, "t_kit", CLEAN)
+
+
+PORTS = """  PIN A
+    PORT
+      LAYER GatPoly ;
+        RECT 0.1 0.1 0.2 0.2 ;
+      LAYER Metal1 ;
+        RECT 0.0 0.0 0.3 0.3 ;
+    END
+  END A
+  OBS
+      LAYER GatPoly ;
+        RECT 0.5 0.5 0.6 0.6 ;
+      LAYER Metal1 ;
+        RECT 0.4 0.4 0.7 0.7 ;
+  END
+"""
+
+
+def test_lef_keeps_metal_only():
+    out = magic.metal_only(PORTS)
+    assert "GatPoly" not in out and "0.1 0.1" not in out and "0.5 0.5" not in out
+    assert out.count("LAYER Metal1") == 2 and "RECT 0.0 0.0 0.3 0.3" in out
+
+
+def test_lef_port_of_poly_alone_fails():
+    with pytest.raises(magic.MagicError, match="no shape"):
+        magic.metal_only(PORTS.replace("      LAYER Metal1 ;\n        RECT 0.0 0.0 0.3 0.3 ;\n", ""))
+
+
+def test_built_lefs_carry_metal1_only():
+    from kuriv import ROOT
+    for lef in (ROOT / "lef").glob("*.lef"):
+        layers = {ln.split()[1] for ln in lef.read_text().splitlines() if ln.strip().startswith("LAYER")}
+        assert layers == {"Metal1"}, (lef.name, layers)

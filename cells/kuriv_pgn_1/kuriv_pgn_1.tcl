@@ -8,58 +8,71 @@ box 0.000um -0.150um 10.560um 0.150um; paint psd
 box 0.000um 3.630um 10.560um 3.930um; paint nsd
 box 0.330um 0.480um 0.720um 0.900um; paint ndiff
 box 0.720um 0.480um 1.200um 0.900um; paint ndiff
-box 1.200um 0.480um 1.680um 0.900um; paint ndiff
-box 1.680um 0.480um 2.160um 0.900um; paint ndiff
-box 2.160um 0.480um 2.640um 0.900um; paint ndiff
-box 2.640um 0.480um 3.120um 0.900um; paint ndiff
-box 3.120um 0.480um 3.510um 0.900um; paint ndiff
-box 4.170um 0.480um 4.560um 1.120um; paint ndiff
-box 4.560um 0.480um 5.040um 1.120um; paint ndiff
-box 5.040um 0.480um 5.520um 1.120um; paint ndiff
-box 5.520um 0.480um 6.000um 1.120um; paint ndiff
-box 6.000um 0.480um 6.480um 1.120um; paint ndiff
-box 6.480um 0.480um 6.960um 0.900um; paint ndiff
-box 6.960um 0.480um 7.350um 0.900um; paint ndiff
-box 8.010um 0.480um 8.400um 0.900um; paint ndiff
+box 1.200um 0.480um 1.590um 0.900um; paint ndiff
+box 2.250um 0.480um 2.640um 1.120um; paint ndiff
+box 2.640um 0.480um 3.120um 1.120um; paint ndiff
+box 3.120um 0.480um 3.600um 1.120um; paint ndiff
+box 3.600um 0.480um 4.080um 1.120um; paint ndiff
+box 4.080um 0.480um 4.560um 1.120um; paint ndiff
+box 4.560um 0.480um 5.040um 0.900um; paint ndiff
+box 5.040um 0.480um 5.520um 0.900um; paint ndiff
+box 5.520um 0.480um 6.000um 0.900um; paint ndiff
+box 6.000um 0.480um 6.390um 0.900um; paint ndiff
+box 7.050um 0.480um 7.440um 0.900um; paint ndiff
+box 7.440um 0.480um 7.920um 0.900um; paint ndiff
+box 7.920um 0.480um 8.400um 0.900um; paint ndiff
 box 8.400um 0.480um 8.880um 0.900um; paint ndiff
 box 8.880um 0.480um 9.360um 0.900um; paint ndiff
 box 9.360um 0.480um 9.840um 0.900um; paint ndiff
 box 9.840um 0.480um 10.230um 0.900um; paint ndiff
 box 0.330um 2.660um 0.720um 3.300um; paint pdiff
 box 0.720um 2.660um 1.200um 3.300um; paint pdiff
-box 1.200um 2.460um 1.680um 3.300um; paint pdiff
-box 1.680um 2.460um 2.160um 3.300um; paint pdiff
-box 2.160um 2.460um 2.640um 3.300um; paint pdiff
-box 2.640um 2.460um 3.120um 3.300um; paint pdiff
-box 3.120um 2.460um 3.510um 3.300um; paint pdiff
-box 4.170um 2.800um 4.560um 3.300um; paint pdiff
-box 4.560um 2.800um 5.040um 3.300um; paint pdiff
-box 5.040um 2.800um 5.520um 3.300um; paint pdiff
-box 5.520um 2.800um 6.000um 3.300um; paint pdiff
-box 6.000um 2.660um 6.480um 3.300um; paint pdiff
-box 6.480um 2.660um 6.960um 3.300um; paint pdiff
-box 6.960um 2.660um 7.350um 3.300um; paint pdiff
-box 8.010um 2.460um 8.400um 3.300um; paint pdiff
-box 8.400um 2.460um 8.880um 3.300um; paint pdiff
-box 8.880um 2.460um 9.360um 3.300um; paint pdiff
-box 9.360um 2.460um 9.840um 3.300um; paint pdiff
-box 9.840um 2.460um 10.230um 3.300um; paint pdiff
+box 1.200um 2.660um 1.590um 3.300um; paint pdiff
+box 2.250um 2.800um 2.640um 3.300um; paint pdiff
+box 2.640um 2.800um 3.120um 3.300um; paint pdiff
+box 3.120um 2.800um 3.600um 3.300um; paint pdiff
+box 3.600um 2.800um 4.080um 3.300um; paint pdiff
+box 4.080um 2.500um 4.560um 3.300um; paint pdiff
+box 4.560um 2.500um 5.040um 3.300um; paint pdiff
+box 5.040um 2.500um 5.520um 3.300um; paint pdiff
+box 5.520um 2.500um 6.000um 3.300um; paint pdiff
+box 6.000um 2.500um 6.390um 3.300um; paint pdiff
+box 7.050um 2.660um 7.440um 3.300um; paint pdiff
+box 7.440um 2.660um 7.920um 3.300um; paint pdiff
+box 7.920um 2.500um 8.400um 3.300um; paint pdiff
+box 8.400um 2.500um 8.880um 3.300um; paint pdiff
+box 8.880um 2.500um 9.360um 3.300um; paint pdiff
+box 9.360um 2.500um 9.840um 3.300um; paint pdiff
+box 9.840um 2.500um 10.230um 3.300um; paint pdiff
 box 0.895um 0.300um 1.025um 3.480um; paint poly
-box 1.855um 0.300um 1.985um 3.480um; paint poly
-box 2.815um 0.300um 2.945um 3.480um; paint poly
+box 2.815um 0.300um 2.945um 1.620um; paint poly
+box 2.815um 2.120um 2.945um 3.480um; paint poly
+box 3.775um 0.300um 3.905um 3.480um; paint poly
 box 4.735um 0.300um 4.865um 3.480um; paint poly
-box 5.695um 0.300um 5.825um 3.480um; paint poly
-box 6.655um 0.300um 6.785um 3.480um; paint poly
-box 8.575um 0.300um 8.705um 3.480um; paint poly
+box 5.695um 0.300um 5.825um 1.620um; paint poly
+box 5.695um 2.120um 5.825um 3.480um; paint poly
+box 7.615um 0.300um 7.745um 1.620um; paint poly
+box 7.615um 2.120um 7.745um 3.480um; paint poly
+box 8.575um 0.300um 8.705um 1.620um; paint poly
+box 8.575um 2.120um 8.705um 3.480um; paint poly
 box 9.535um 0.300um 9.665um 3.480um; paint poly
-box 0.810um 1.620um 1.110um 1.920um; paint poly
-box 1.770um 2.030um 2.070um 2.330um; paint poly
-box 5.610um 2.030um 5.910um 2.330um; paint poly
-box 2.730um 1.210um 3.030um 1.510um; paint poly
-box 2.880um 1.700um 4.800um 1.840um; paint poly
-box 6.570um 1.620um 6.870um 1.920um; paint poly
-box 8.490um 1.620um 8.790um 1.920um; paint poly
-box 9.450um 2.030um 9.750um 2.330um; paint poly
+box 1.770um 1.720um 2.070um 2.020um; paint poly
+box 1.920um 1.800um 3.360um 1.940um; paint poly
+box 3.210um 1.720um 3.510um 2.020um; paint poly
+box 5.130um 1.720um 5.430um 2.020um; paint poly
+box 5.280um 1.800um 9.600um 1.940um; paint poly
+box 0.810um 2.120um 1.110um 2.420um; paint poly
+box 2.730um 1.320um 3.030um 1.620um; paint poly
+box 2.730um 2.120um 3.030um 2.420um; paint poly
+box 5.610um 1.320um 5.910um 1.620um; paint poly
+box 5.610um 2.120um 5.910um 2.420um; paint poly
+box 3.840um 1.400um 4.800um 1.540um; paint poly
+box 3.690um 1.320um 3.990um 1.620um; paint poly
+box 6.570um 2.120um 6.870um 2.420um; paint poly
+box 6.720um 2.200um 8.640um 2.340um; paint poly
+box 7.680um 1.400um 8.640um 1.540um; paint poly
+box 8.010um 1.320um 8.310um 1.620um; paint poly
+box 8.010um 2.120um 8.310um 2.420um; paint poly
 box 0.160um -0.080um 0.320um 0.080um; paint psc
 box 0.640um -0.080um 0.800um 0.080um; paint psc
 box 1.120um -0.080um 1.280um 0.080um; paint psc
@@ -106,103 +119,103 @@ box 9.760um 3.700um 9.920um 3.860um; paint nsc
 box 10.240um 3.700um 10.400um 3.860um; paint nsc
 box 0.400um 0.610um 0.560um 0.770um; paint ndc
 box 1.360um 0.610um 1.520um 0.770um; paint ndc
-box 2.320um 0.610um 2.480um 0.770um; paint ndc
-box 3.280um 0.610um 3.440um 0.770um; paint ndc
+box 2.320um 0.550um 2.480um 0.710um; paint ndc
+box 2.320um 0.890um 2.480um 1.050um; paint ndc
 box 4.240um 0.550um 4.400um 0.710um; paint ndc
 box 4.240um 0.890um 4.400um 1.050um; paint ndc
-box 6.160um 0.550um 6.320um 0.710um; paint ndc
-box 6.160um 0.890um 6.320um 1.050um; paint ndc
+box 5.200um 0.610um 5.360um 0.770um; paint ndc
+box 6.160um 0.610um 6.320um 0.770um; paint ndc
 box 7.120um 0.610um 7.280um 0.770um; paint ndc
 box 8.080um 0.610um 8.240um 0.770um; paint ndc
 box 9.040um 0.610um 9.200um 0.770um; paint ndc
 box 10.000um 0.610um 10.160um 0.770um; paint ndc
 box 0.400um 2.730um 0.560um 2.890um; paint pdc
 box 0.400um 3.070um 0.560um 3.230um; paint pdc
-box 1.360um 2.630um 1.520um 2.790um; paint pdc
-box 1.360um 2.970um 1.520um 3.130um; paint pdc
-box 3.280um 2.630um 3.440um 2.790um; paint pdc
+box 1.360um 2.730um 1.520um 2.890um; paint pdc
+box 1.360um 3.070um 1.520um 3.230um; paint pdc
+box 2.320um 2.970um 2.480um 3.130um; paint pdc
 box 3.280um 2.970um 3.440um 3.130um; paint pdc
-box 4.240um 2.970um 4.400um 3.130um; paint pdc
-box 5.200um 2.970um 5.360um 3.130um; paint pdc
-box 6.160um 2.730um 6.320um 2.890um; paint pdc
-box 6.160um 3.070um 6.320um 3.230um; paint pdc
+box 4.240um 2.650um 4.400um 2.810um; paint pdc
+box 4.240um 2.990um 4.400um 3.150um; paint pdc
+box 6.160um 2.650um 6.320um 2.810um; paint pdc
+box 6.160um 2.990um 6.320um 3.150um; paint pdc
 box 7.120um 2.730um 7.280um 2.890um; paint pdc
 box 7.120um 3.070um 7.280um 3.230um; paint pdc
-box 8.080um 2.630um 8.240um 2.790um; paint pdc
-box 8.080um 2.970um 8.240um 3.130um; paint pdc
-box 10.000um 2.630um 10.160um 2.790um; paint pdc
-box 10.000um 2.970um 10.160um 3.130um; paint pdc
-box 0.880um 1.690um 1.040um 1.850um; paint pc
-box 1.840um 2.100um 2.000um 2.260um; paint pc
-box 5.680um 2.100um 5.840um 2.260um; paint pc
-box 2.800um 1.280um 2.960um 1.440um; paint pc
-box 6.640um 1.690um 6.800um 1.850um; paint pc
-box 8.560um 1.690um 8.720um 1.850um; paint pc
-box 9.520um 2.100um 9.680um 2.260um; paint pc
+box 8.080um 2.650um 8.240um 2.810um; paint pdc
+box 8.080um 2.990um 8.240um 3.150um; paint pdc
+box 10.000um 2.650um 10.160um 2.810um; paint pdc
+box 10.000um 2.990um 10.160um 3.150um; paint pdc
+box 1.840um 1.790um 2.000um 1.950um; paint pc
+box 3.280um 1.790um 3.440um 1.950um; paint pc
+box 5.200um 1.790um 5.360um 1.950um; paint pc
+box 0.880um 2.190um 1.040um 2.350um; paint pc
+box 2.800um 1.390um 2.960um 1.550um; paint pc
+box 2.800um 2.190um 2.960um 2.350um; paint pc
+box 5.680um 1.390um 5.840um 1.550um; paint pc
+box 5.680um 2.190um 5.840um 2.350um; paint pc
+box 3.760um 1.390um 3.920um 1.550um; paint pc
+box 6.640um 2.190um 6.800um 2.350um; paint pc
+box 8.080um 1.390um 8.240um 1.550um; paint pc
+box 8.080um 2.190um 8.240um 2.350um; paint pc
 box 0.000um -0.220um 10.560um 0.220um; paint m1
 box 0.000um 3.560um 10.560um 4.000um; paint m1
 box 0.400um 0.560um 0.560um 0.820um; paint m1
 box 1.360um 0.000um 1.520um 0.820um; paint m1
-box 2.320um 0.560um 2.480um 0.820um; paint m1
-box 3.280um 0.000um 3.440um 0.820um; paint m1
-box 4.240um 0.500um 4.400um 1.100um; paint m1
-box 6.160um 0.000um 6.320um 1.100um; paint m1
+box 2.320um 0.500um 2.480um 1.100um; paint m1
+box 4.240um 0.000um 4.400um 1.100um; paint m1
+box 5.200um 0.560um 5.360um 0.820um; paint m1
+box 6.160um 0.000um 6.320um 0.820um; paint m1
 box 7.120um 0.560um 7.280um 0.820um; paint m1
 box 8.080um 0.000um 8.240um 0.820um; paint m1
 box 9.040um 0.560um 9.200um 0.820um; paint m1
 box 10.000um 0.000um 10.160um 0.820um; paint m1
 box 0.400um 2.680um 0.560um 3.280um; paint m1
-box 1.360um 2.580um 1.520um 3.780um; paint m1
-box 3.280um 2.580um 3.440um 3.180um; paint m1
-box 4.240um 2.920um 4.400um 3.780um; paint m1
-box 5.200um 2.920um 5.360um 3.180um; paint m1
-box 6.160um 2.680um 6.320um 3.780um; paint m1
+box 1.360um 2.680um 1.520um 3.780um; paint m1
+box 2.320um 2.920um 2.480um 3.780um; paint m1
+box 3.280um 2.920um 3.440um 3.180um; paint m1
+box 4.240um 2.600um 4.400um 3.780um; paint m1
+box 6.160um 2.600um 6.320um 3.200um; paint m1
 box 7.120um 2.680um 7.280um 3.280um; paint m1
-box 8.080um 2.580um 8.240um 3.780um; paint m1
-box 10.000um 2.580um 10.160um 3.180um; paint m1
+box 8.080um 2.600um 8.240um 3.780um; paint m1
+box 10.000um 2.600um 10.160um 3.200um; paint m1
 box 0.400um 0.560um 0.560um 3.280um; paint m1
 box 0.400um 0.560um 0.560um 3.280um; paint m1
-box 0.880um 1.640um 1.040um 1.900um; paint m1
-box 2.320um 0.560um 2.480um 1.850um; paint m1
-box 3.280um 1.690um 3.440um 3.180um; paint m1
-box 0.880um 1.690um 3.440um 1.850um; paint m1
-box 2.320um 0.560um 2.480um 1.850um; paint m1
-box 1.840um 2.050um 2.000um 2.310um; paint m1
-box 1.840um 2.050um 2.000um 2.640um; paint m1
-box 5.680um 2.050um 5.840um 2.310um; paint m1
-box 1.840um 2.050um 2.000um 2.840um; paint m1
-box 5.680um 2.050um 5.840um 2.840um; paint m1
-box 1.775um 2.635um 2.065um 2.845um; paint m1
-box 5.615um 2.635um 5.905um 2.845um; paint m1
-box 2.800um 1.230um 2.960um 1.490um; paint m1
-box 2.800um 0.760um 2.960um 1.490um; paint m1
-box 4.240um 0.500um 4.400um 1.850um; paint m1
-box 5.200um 1.690um 5.360um 3.180um; paint m1
-box 4.240um 1.690um 6.800um 1.850um; paint m1
-box 6.640um 1.640um 6.800um 1.900um; paint m1
-box 4.240um 0.500um 4.400um 1.850um; paint m1
+box 0.400um 1.790um 2.000um 1.950um; paint m1
+box 1.840um 1.740um 2.000um 2.000um; paint m1
+box 3.280um 1.740um 3.440um 2.000um; paint m1
+box 3.280um 1.790um 5.360um 1.950um; paint m1
+box 5.200um 1.740um 5.360um 2.000um; paint m1
+box 2.320um 0.500um 2.480um 2.740um; paint m1
+box 2.320um 2.580um 3.440um 2.740um; paint m1
+box 3.280um 2.580um 3.440um 3.180um; paint m1
+box 0.880um 2.190um 2.480um 2.350um; paint m1
+box 0.880um 2.140um 1.040um 2.400um; paint m1
+box 2.320um 0.500um 2.480um 2.740um; paint m1
+box 2.800um 1.340um 2.960um 1.600um; paint m1
+box 2.800um 2.140um 2.960um 2.400um; paint m1
+box 2.800um 1.340um 2.960um 2.400um; paint m1
+box 5.680um 1.340um 5.840um 1.600um; paint m1
+box 5.680um 2.140um 5.840um 2.400um; paint m1
+box 5.680um 1.340um 5.840um 2.400um; paint m1
+box 2.800um 2.190um 5.840um 2.350um; paint m1
+box 2.800um 1.340um 2.960um 2.400um; paint m1
+box 3.760um 1.340um 3.920um 1.600um; paint m1
+box 3.760um 0.760um 3.920um 1.600um; paint m1
+box 5.200um 0.560um 5.360um 1.160um; paint m1
+box 5.200um 1.000um 6.320um 1.160um; paint m1
+box 6.160um 1.000um 6.320um 3.200um; paint m1
+box 6.160um 2.190um 6.800um 2.350um; paint m1
+box 6.640um 2.140um 6.800um 2.400um; paint m1
+box 8.080um 1.340um 8.240um 1.600um; paint m1
+box 8.080um 2.140um 8.240um 2.400um; paint m1
+box 8.080um 1.340um 8.240um 2.400um; paint m1
+box 8.080um 1.340um 8.240um 2.400um; paint m1
 box 7.120um 0.560um 7.280um 3.280um; paint m1
 box 7.120um 0.560um 7.280um 3.280um; paint m1
-box 7.120um 1.690um 8.720um 1.850um; paint m1
-box 8.560um 1.640um 8.720um 1.900um; paint m1
-box 9.520um 2.050um 9.680um 2.310um; paint m1
-box 9.520um 2.050um 9.680um 3.255um; paint m1
-box 3.215um 3.050um 3.505um 3.260um; paint m1
-box 9.455um 3.050um 9.745um 3.260um; paint m1
-box 9.040um 0.560um 9.200um 1.850um; paint m1
-box 10.000um 1.690um 10.160um 3.180um; paint m1
-box 9.040um 1.690um 10.160um 1.850um; paint m1
-box 9.040um 0.560um 9.200um 1.850um; paint m1
-box 1.820um 2.640um 2.020um 2.840um; paint via1
-box 5.660um 2.640um 5.860um 2.840um; paint via1
-box 3.260um 3.055um 3.460um 3.255um; paint via1
-box 9.500um 3.055um 9.700um 3.255um; paint via1
-box 1.775um 2.635um 2.065um 2.845um; paint m2
-box 5.615um 2.635um 5.905um 2.845um; paint m2
-box 1.775um 2.640um 5.905um 2.840um; paint m2
-box 3.215um 3.050um 3.505um 3.260um; paint m2
-box 9.455um 3.050um 9.745um 3.260um; paint m2
-box 3.215um 3.055um 9.745um 3.255um; paint m2
+box 9.040um 0.560um 9.200um 2.740um; paint m1
+box 9.040um 2.580um 10.160um 2.740um; paint m1
+box 10.000um 2.580um 10.160um 3.200um; paint m1
+box 9.040um 0.560um 9.200um 2.740um; paint m1
 box 0.000um -0.220um 10.560um 0.220um
 label VSS c m1
 port make 9
@@ -214,36 +227,36 @@ port make 8
 port class inout
 port use power
 box 0.400um 0.560um 0.560um 3.280um
-label NB c m1
-port make 7
-port class output
-port use signal
-box 2.320um 0.560um 2.480um 1.850um
-label N c m1
-port make 6
-port class output
-port use signal
-box 1.840um 2.050um 2.000um 2.640um
-label A c m1
-port make 1
-port class input
-port use signal
-box 2.800um 0.760um 2.960um 1.490um
-label B c m1
-port make 2
-port class input
-port use signal
-box 4.240um 0.500um 4.400um 1.850um
-label GB c m1
-port make 5
-port class output
-port use signal
-box 7.120um 0.560um 7.280um 3.280um
 label G c m1
 port make 4
 port class output
 port use signal
-box 9.040um 0.560um 9.200um 1.850um
+box 2.320um 0.500um 2.480um 2.740um
+label GB c m1
+port make 5
+port class output
+port use signal
+box 2.800um 1.340um 2.960um 2.400um
+label B c m1
+port make 2
+port class input
+port use signal
+box 3.760um 0.760um 3.920um 1.600um
+label A c m1
+port make 1
+port class input
+port use signal
+box 8.080um 1.340um 8.240um 2.400um
+label N c m1
+port make 6
+port class output
+port use signal
+box 7.120um 0.560um 7.280um 3.280um
+label NB c m1
+port make 7
+port class output
+port use signal
+box 9.040um 0.560um 9.200um 2.740um
 label P c m1
 port make 3
 port class output
