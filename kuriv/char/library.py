@@ -1,0 +1,81 @@
+"""Cell specs for the characteriser, and Liberty from its results."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from kuriv import ROOT, cells, liberty
+from kuriv.char import run, sim
+
+# table indices: a subset of the kit's slews, and loads that every kuriv cell settles within its
+# step_ns at the slow corner
+SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
+LOADS_PF = [0.001, 0.006, 0.015, 0.03, 0.06]
+DEFAULT_STEP_NS = 6.0
+
+
+def library_name(corner: sim.Corner) -> str:
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    temp = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
+    return f"kuriv_{corner.name}_{volts}V_{temp}C"
+
+
+def lef_area_um2(lef: Path) -> float:
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text()) if lef.is_file() else None
+    if not m:
+        raise sim.SimError(f"no SIZE in {lef}")
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+def spec(name: str, netlist: Path) -> run.CellSpec:
+    mod = cells.get(name)
+    if not netlist.is_file():
+        raise sim.SimError(f"no netlist {netlist}: run make extract")
+    return run.CellSpec(
+        name=name, ports=list(mod.PORTS), inputs=list(mod.INPUTS), functions=dict(mod.FUNCTIONS),
+        legal=mod.LEGAL, step_ns=float(mod.STEP_NS or DEFAULT_STEP_NS),
+        slews_ns=list(getattr(mod, "SLEWS_NS", SLEWS_NS)), loads_pf=list(getattr(mod, "LOADS_PF", LOADS_PF)),
+        netlist=netlist, area_um2=lef_area_um2(ROOT / "build" / "lef" / f"{name}.lef"))
+
+
+def _table(r: dict, key: str, slews, loads, scale: float = 1.0) -> liberty.Table:
+    return liberty.Table(slews, loads, [[v * scale for v in row] for row in r[key]])
+
+
+def cell(result: dict) -> liberty.Cell:
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    pins = []
+    for p in result["inputs"]:
+        c = result["capacitance"][p]
+        pins.append(liberty.Pin(p, "input", capacitance_pf=(c["rise_pf"] + c["fall_pf"]) / 2,
+                                rise_capacitance_pf=c["rise_pf"], fall_capacitance_pf=c["fall_pf"],
+                                max_transition_ns=max(slews)))
+    for o, f in result["functions"].items():
+        timings, energies = [], []
+        for a in result["arcs"]:
+            if a["output"] != o:
+                continue
+            t = liberty.Timing(a["related"], a["sense"], a["when"])
+            e = liberty.Energy(a["related"], a["when"])
+            if "rise" in a:
+                t.cell_rise = _table(a["rise"], "delay_ns", slews, loads)
+                t.rise_transition = _table(a["rise"], "slew_ns", slews, loads)
+                e.rise = _table(a["rise"], "energy_pj", slews, loads)
+            if "fall" in a:
+                t.cell_fall = _table(a["fall"], "delay_ns", slews, loads)
+                t.fall_transition = _table(a["fall"], "slew_ns", slews, loads)
+                e.fall = _table(a["fall"], "energy_pj", slews, loads)
+            timings.append(t)
+            energies.append(e)
+        pins.append(liberty.Pin(o, "output", function=f, max_capacitance_pf=max(loads),
+                                timings=timings, energies=energies))
+    return liberty.Cell(result["cell"], result["area_um2"], [tuple(x) for x in result["leakage_pw"]], pins)
+
+
+def text(corner: sim.Corner, results: list[dict]) -> str:
+    for r in results:
+        c = r["corner"]
+        if (c["process"], c["vdd"], c["temp"]) != (corner.process, corner.vdd, corner.temp):
+            raise sim.SimError(f"{r['cell']} was characterised at {c}, not at {corner}")
+    lc = liberty.Corner(library_name(corner), corner.process, corner.vdd, corner.temp)
+    return liberty.text(lc, [cell(r) for r in results], "kuriv.char")

@@ -1,0 +1,264 @@
+"""Liberty boolean expressions, legal states, one-hot moves and the arcs that they drive."""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def parse(expr: str):
+    """A Liberty function as a nested tuple; precedence ! ^ & |, as Liberty gives it."""
+    tokens = []
+    for name, const, op in TOKEN.findall(expr):
+        if name:
+            tokens.append(("pin", name))
+        elif const:
+            tokens.append(("const", int(const)))
+        elif op.strip():
+            if op not in "!^&|()":
+                raise ValueError(f"{expr!r}: unknown operator {op!r}")
+            tokens.append(("op", op))
+    pos = 0
+
+    def peek():
+        return tokens[pos] if pos < len(tokens) else ("end", None)
+
+    def take(op):
+        nonlocal pos
+        if peek() != ("op", op):
+            raise ValueError(f"{expr!r}: expected {op!r} at token {pos}")
+        pos += 1
+
+    def atom():
+        nonlocal pos
+        kind, value = peek()
+        if kind in ("pin", "const"):
+            pos += 1
+            return (kind, value)
+        if (kind, value) == ("op", "!"):
+            pos += 1
+            return ("not", atom())
+        if (kind, value) == ("op", "("):
+            pos += 1
+            node = disj()
+            take(")")
+            return node
+        raise ValueError(f"{expr!r}: unexpected {value!r} at token {pos}")
+
+    def binary(sub, op, name):
+        def level():
+            nonlocal pos
+            node = sub()
+            while peek() == ("op", op):
+                pos += 1
+                node = (name, node, sub())
+            return node
+        return level
+
+    xor = binary(atom, "^", "xor")
+    conj = binary(xor, "&", "and")
+    disj = binary(conj, "|", "or")
+    if not tokens:
+        raise ValueError("empty expression")
+    tree = disj()
+    if pos != len(tokens):
+        raise ValueError(f"{expr!r}: trailing tokens from {pos}")
+    return tree
+
+
+def evaluate(tree, values: dict[str, int]) -> int:
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in values:
+            raise KeyError(f"pin {tree[1]} has no value")
+        return values[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+
+def pins_of(tree) -> set[str]:
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(pins_of(t) for t in tree[1:]))
+
+
+@dataclass(frozen=True)
+class Move:
+    """A legal change of one pin, or of two where neither may move alone."""
+    before: tuple[int, ...]
+    after: tuple[int, ...]
+    pins: tuple[str, ...]
+
+
+@dataclass
+class Transition:
+    move: Move
+    outputs: dict[str, str]          # output -> "rise" or "fall"
+
+
+class Cell:
+    def __init__(self, name: str, inputs: list[str], functions: dict[str, str], legal: str | None):
+        self.name, self.inputs = name, list(inputs)
+        self.functions = {o: parse(f) for o, f in functions.items()}
+        self.function_text = dict(functions)
+        self.legal_tree = parse(legal) if legal else None
+        for o, t in self.functions.items():
+            if not pins_of(t) <= set(self.inputs):
+                raise ValueError(f"{name}: {o} reads pins that are not inputs: {pins_of(t) - set(self.inputs)}")
+
+    def values(self, state) -> dict[str, int]:
+        return dict(zip(self.inputs, state))
+
+    def legal(self, state) -> bool:
+        return self.legal_tree is None or bool(evaluate(self.legal_tree, self.values(state)))
+
+    @lru_cache(maxsize=None)
+    def states(self) -> list[tuple[int, ...]]:
+        return [s for s in itertools.product((0, 1), repeat=len(self.inputs)) if self.legal(s)]
+
+    def output(self, state) -> dict[str, int]:
+        v = self.values(state)
+        return {o: evaluate(t, v) for o, t in self.functions.items()}
+
+    def moves_from(self, state) -> list[Move]:
+        out, n = [], len(self.inputs)
+        singles = set()
+        for i in range(n):
+            s = list(state)
+            s[i] ^= 1
+            if self.legal(tuple(s)):
+                out.append(Move(state, tuple(s), (self.inputs[i],)))
+                singles.add(i)
+        for i, j in itertools.combinations(range(n), 2):
+            if i in singles or j in singles:
+                continue
+            s = list(state)
+            s[i] ^= 1
+            s[j] ^= 1
+            if self.legal(tuple(s)):
+                out.append(Move(state, tuple(s), (self.inputs[i], self.inputs[j])))
+        return out
+
+    def moves_into(self, state) -> list[Move]:
+        return [Move(m.after, m.before, m.pins) for m in self.moves_from(state)]
+
+    @lru_cache(maxsize=None)
+    def transitions(self) -> list[Transition]:
+        out = []
+        for s in self.states():
+            before = self.output(s)
+            for m in self.moves_from(s):
+                after = self.output(m.after)
+                changed = {o: ("rise" if after[o] else "fall") for o in before if before[o] != after[o]}
+                if changed:
+                    out.append(Transition(m, changed))
+        return out
+
+
+def edge(move: Move, cell: Cell, pin: str) -> str:
+    i = cell.inputs.index(pin)
+    return "rise" if move.after[i] else "fall"
+
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    sense: str                      # positive_unate or negative_unate
+    when: str | None
+    transitions: list[Transition]
+
+
+def arcs(cell: Cell) -> list[Arc]:
+    """One arc per output, related pin and sense; where a pin drives an output both ways, each sense
+    gets a when over the pins that stay still, the least set of them that decides the sense."""
+    groups: dict[tuple[str, str], list[tuple[str, Transition]]] = {}
+    for t in cell.transitions():
+        for o, e_out in t.outputs.items():
+            for r in t.move.pins:
+                sense = "positive_unate" if edge(t.move, cell, r) == e_out else "negative_unate"
+                groups.setdefault((o, r), []).append((sense, t))
+    out = []
+    for (o, r), items in groups.items():
+        senses = sorted({s for s, _ in items})
+        if len(senses) == 1:
+            out.append(Arc(o, r, senses[0], None, [t for _, t in items]))
+            continue
+        moving = set().union(*(t.move.pins for _, t in items))
+        side = [p for p in cell.inputs if p not in moving]
+        cond = _deciding_when(cell, side, items)
+        for sense in senses:
+            out.append(Arc(o, r, sense, cond[sense], [t for s, t in items if s == sense]))
+    order = {p: k for k, p in enumerate(cell.inputs)}
+    outs = list(cell.functions)
+    out.sort(key=lambda a: (outs.index(a.output), order[a.related], a.sense))
+    return out
+
+
+def _deciding_when(cell: Cell, side: list[str], items) -> dict[str, str]:
+    for size in range(1, len(side) + 1):
+        for subset in itertools.combinations(side, size):
+            idx = [cell.inputs.index(p) for p in subset]
+            seen: dict[tuple, str] = {}
+            ok = True
+            for sense, t in items:
+                key = tuple(t.move.before[i] for i in idx)
+                if seen.setdefault(key, sense) != sense:
+                    ok = False
+                    break
+            if not ok:
+                continue
+            reachable = {tuple(s[i] for i in idx) for s in cell.states()}
+            result = {}
+            for sense in set(seen.values()):
+                on = {k for k, s in seen.items() if s == sense}
+                dont_care = reachable - set(seen)
+                dont_care |= set(itertools.product((0, 1), repeat=size)) - reachable
+                result[sense] = sop(list(subset), on, dont_care)
+            return result
+    raise ValueError(f"{cell.name}: no pins that stay still decide the sense of an arc")
+
+
+def sop(names: list[str], on: set[tuple], dont_care: set[tuple]) -> str:
+    """A small sum of products for the minterms on (Quine-McCluskey, then a greedy cover)."""
+    n = len(names)
+    terms = {tuple(m) for m in on | dont_care}
+    primes = set()
+    while terms:
+        merged, used = set(), set()
+        tl = sorted(terms, key=str)
+        for a, b in itertools.combinations(tl, 2):
+            diff = [k for k in range(n) if a[k] != b[k]]
+            if len(diff) == 1 and "-" not in (a[diff[0]], b[diff[0]]):
+                m = list(a)
+                m[diff[0]] = "-"
+                merged.add(tuple(m))
+                used |= {a, b}
+        primes |= terms - used
+        terms = merged
+
+    def covers(p, m):
+        return all(pc == "-" or pc == mc for pc, mc in zip(p, m))
+
+    left, chosen = set(on), []
+    while left:
+        best = max(sorted(primes, key=str), key=lambda p: (sum(covers(p, m) for m in left),
+                                                           sum(c == "-" for c in p)))
+        chosen.append(best)
+        left = {m for m in left if not covers(best, m)}
+    products = []
+    for p in chosen:
+        lits = [(names[k] if c == 1 else "!" + names[k]) for k, c in enumerate(p) if c != "-"]
+        products.append("&".join(lits) if lits else "1")
+    if len(products) == 1:
+        return products[0]
+    return "|".join(f"({p})" if "&" in p else p for p in products)

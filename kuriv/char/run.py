@@ -1,0 +1,288 @@
+"""Characterisation of one cell at one corner: side-state search, entry paths, tables, leakage."""
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kuriv.char import logic, sim
+
+ENTRY_SLEW_NS = 0.1          # the move that enters a side state
+EDGE_AT_NS = 0.5             # first edge after the operating point
+RUNS_PER_DECK = 24
+DECK_TIMEOUT_S = 3600
+
+
+@dataclass
+class CellSpec:
+    """What the characteriser needs of a cell; kuriv cells and kit cells alike."""
+    name: str
+    ports: list[str]                 # subcircuit order, supplies included
+    inputs: list[str]
+    functions: dict[str, str]
+    legal: str | None
+    step_ns: float                   # hold before an edge, and the window after it
+    slews_ns: list[float]
+    loads_pf: list[float]
+    netlist: Path
+    area_um2: float
+
+
+@dataclass
+class Measure:
+    delay_ns: float
+    slew_ns: float
+    energy_pj: float
+
+
+@dataclass
+class Result:
+    """Measures of one transition: per output that moves, and the charge of each moving pin."""
+    outputs: dict[str, Measure]
+    charge_pf: dict[str, float]
+
+
+@dataclass
+class Log:
+    runs: int = 0
+    decks: int = 0
+    seconds: float = 0.0
+    steps: dict[str, int] = field(default_factory=dict)
+
+
+def _waves(cell: logic.Cell, vdd: float, path: list[logic.Move], slew_ns: float, step_ns: float,
+           first_state) -> tuple[dict, float]:
+    """PWL of every input for a path of moves: the first at EDGE_AT_NS, each next step_ns later with
+    ENTRY_SLEW_NS ramps, and the last (the edge measured) with the table's slew. Returns the waves
+    and the time at which the measured edge starts."""
+    waves = {p: [(0.0, vdd * v)] for p, v in zip(cell.inputs, first_state)}
+    t = EDGE_AT_NS * 1e-9
+    for k, m in enumerate(path):
+        ramp = (slew_ns if k == len(path) - 1 else ENTRY_SLEW_NS) / 0.6 * 1e-9
+        for p in m.pins:
+            i = cell.inputs.index(p)
+            waves[p] += [(t, vdd * m.before[i]), (t + ramp, vdd * m.after[i])]
+        if k < len(path) - 1:
+            t += step_ns * 1e-9
+    edge_t = t
+    for p in waves:
+        waves[p].append((1e-3, waves[p][-1][1]))
+    return waves, edge_t
+
+
+def measure(cell: logic.Cell, vdd: float, w: sim.Wave, t_edge: float, slew_ns: float, move: logic.Move,
+            load_pf: float, t_end: float) -> Result:
+    ramp = slew_ns / 0.6 * 1e-9
+    t_in50 = t_edge + ramp / 2
+    before, after = cell.output(move.before), cell.output(move.after)
+    outs = {}
+    rising_loads = 0.0
+    for o in before:
+        v = w.v[o.upper()]
+        if before[o] == after[o]:
+            if abs(v[-1] - vdd * after[o]) > 0.1 * vdd:
+                raise sim.SimError(f"{o} should rest at {after[o]} but ends at {v[-1]:.3f} V")
+            continue
+        up = bool(after[o])
+        t50 = sim.crossing(w.time, v, 0.5 * vdd, up, t_edge)
+        lo_level, hi_level = (0.2, 0.8) if up else (0.8, 0.2)
+        t_a = sim.crossing(w.time, v, lo_level * vdd, up, t_edge)
+        t_b = sim.crossing(w.time, v, hi_level * vdd, up, t_edge)
+        if t50 is None or t_a is None or t_b is None:
+            raise sim.SimError(f"{o} does not cross its thresholds within the window")
+        if abs(v[-1] - vdd * after[o]) > 0.1 * vdd:
+            raise sim.SimError(f"{o} has not settled within 10% of the rail at the end of the window")
+        if up:
+            rising_loads += load_pf
+        outs[o] = Measure((t50 - t_in50) * 1e9, (t_b - t_a) * 1e9, 0.0)
+    t0 = t_edge
+    idd = -w.i["VDD"]
+    e_supply = vdd * sim.integral(w.time, idd, t0, t_end)
+    e_leak = vdd * idd[-1] * (t_end - t0)
+    energy_pj = (e_supply - e_leak) * 1e12 - rising_loads * vdd * vdd
+    for m in outs.values():
+        m.energy_pj = energy_pj
+    charges = {p: abs(sim.integral(w.time, w.i[p.upper()], t0, t_end)) / vdd * 1e12 for p in move.pins}
+    return Result(outs, charges)
+
+
+def _deck_job(args):
+    folder, name, text, nruns = args
+    waves, seconds = sim.run(Path(folder), name, text, nruns, DECK_TIMEOUT_S)
+    return waves, seconds
+
+
+class Characteriser:
+    def __init__(self, spec: CellSpec, corner: sim.Corner, work: Path, jobs: int):
+        self.spec, self.corner, self.work, self.jobs = spec, corner, work, max(1, jobs)
+        self.cell = logic.Cell(spec.name, spec.inputs, spec.functions, spec.legal)
+        self.outputs = list(spec.functions)
+        self.log = Log()
+        self.deck_count = 0
+
+    # runs -------------------------------------------------------------------------------------
+    def simulate(self, jobs: list[tuple[list[logic.Move], tuple, float, float]], step: str) -> list[Result]:
+        """Each job: a path of moves (the last measured), the first state, slew (ns), load (pF)."""
+        vdd, spec = self.corner.vdd, self.spec
+        runs, meta = [], []
+        for path, first, slew, load in jobs:
+            waves, t_edge = _waves(self.cell, vdd, path, slew, spec.step_ns, first)
+            t_stop = t_edge + slew / 0.6 * 1e-9 + spec.step_ns * 1e-9
+            runs.append(sim.Run(waves, load, t_stop, max(0.0, t_edge - 0.2e-9)))
+            meta.append((path[-1], t_edge, slew, load, t_stop))
+        batches = [list(range(k, min(k + RUNS_PER_DECK, len(runs)))) for k in range(0, len(runs), RUNS_PER_DECK)]
+        args = []
+        for b in batches:
+            self.deck_count += 1
+            name = f"d{self.deck_count:04d}"
+            folder = self.work / f"w{self.deck_count % self.jobs}"
+            text = sim.deck(f"{spec.name} {step} at {self.corner.name}", spec.netlist, spec.name, spec.ports,
+                            spec.inputs, self.outputs, self.corner, [runs[k] for k in b], name)
+            args.append((str(folder), name, text, len(b)))
+        results: list[Result] = [None] * len(runs)
+        t0 = time.monotonic()
+        with ProcessPoolExecutor(max_workers=self.jobs) as pool:
+            for b, (waves, _) in zip(batches, pool.map(_deck_job, args)):
+                for k, w in zip(b, waves):
+                    move, t_edge, slew, load, t_stop = meta[k]
+                    try:
+                        results[k] = measure(self.cell, vdd, w, t_edge, slew, move, load, t_stop)
+                    except sim.SimError as err:
+                        raise sim.SimError(f"{spec.name} {self.corner.name} {step}: move {move.pins} from "
+                                           f"{self._state_text(move.before)}, slew {slew} ns, load {load} pF: "
+                                           f"{err}") from err
+        self.log.runs += len(runs)
+        self.log.decks += len(batches)
+        self.log.seconds += time.monotonic() - t0
+        self.log.steps[step] = self.log.steps.get(step, 0) + len(runs)
+        return results
+
+    def _state_text(self, state) -> str:
+        return " ".join(f"{p}={v}" for p, v in zip(self.cell.inputs, state))
+
+    # the steps --------------------------------------------------------------------------------
+    def characterise(self) -> dict:
+        spec = self.spec
+        s_mid = spec.slews_ns[len(spec.slews_ns) // 2]
+        l_mid = spec.loads_pf[len(spec.loads_pf) // 2]
+        arcs = logic.arcs(self.cell)
+        transitions = self.cell.transitions()
+
+        # slowest side state of every arc and edge at one grid point, from the operating point
+        found = self.simulate([([t.move], t.move.before, s_mid, l_mid) for t in transitions], "search")
+        chosen: dict[tuple[int, str], int] = {}
+        for a_k, arc in enumerate(arcs):
+            ids = {id(t) for t in arc.transitions}
+            for e in ("rise", "fall"):
+                cands = [k for k, t in enumerate(transitions) if id(t) in ids and t.outputs[arc.output] == e]
+                if cands:
+                    chosen[(a_k, e)] = max(cands, key=lambda k: (found[k].outputs[arc.output].delay_ns, -k))
+
+        # slowest entry into each chosen side state: from its operating point, or by any legal move
+        # held step_ns before the edge
+        picks = sorted(set(chosen.values()))
+        entry_jobs, entry_keys = [], []
+        for k in picks:
+            t = transitions[k]
+            for m in self.cell.moves_into(t.move.before):
+                entry_jobs.append(([m, t.move], m.before, s_mid, l_mid))
+                entry_keys.append((k, m))
+        entries = self.simulate(entry_jobs, "entry") if entry_jobs else []
+        path_of: dict[tuple[int, str], list[logic.Move]] = {}
+        for (a_k, e), k in chosen.items():
+            out = arcs[a_k].output
+            best, best_path = found[k].outputs[out].delay_ns, [transitions[k].move]
+            for (kk, m), r in zip(entry_keys, entries):
+                if kk == k and r.outputs[out].delay_ns > best:
+                    best, best_path = r.outputs[out].delay_ns, [m, transitions[k].move]
+            path_of[(a_k, e)] = best_path
+
+        # tables: every grid point of each distinct path, all outputs read from one run
+        paths = sorted({tuple(p) for p in path_of.values()}, key=str)
+        grid = [(s, l) for s in spec.slews_ns for l in spec.loads_pf]
+        table_jobs = [(list(p), p[0].before, s, l) for p in paths for s, l in grid]
+        tables = self.simulate(table_jobs, "tables")
+        at = {(p, g): tables[n * len(grid) + j] for n, p in enumerate(paths) for j, g in enumerate(grid)}
+
+        arc_out = []
+        for a_k, arc in enumerate(arcs):
+            item = {"output": arc.output, "related": arc.related, "sense": arc.sense, "when": arc.when}
+            for e in ("rise", "fall"):
+                if (a_k, e) not in path_of:
+                    continue
+                p = tuple(path_of[(a_k, e)])
+                rows = [[at[(p, (s, l))].outputs[arc.output] for l in spec.loads_pf] for s in spec.slews_ns]
+                item[e] = {"delay_ns": [[m.delay_ns for m in r] for r in rows],
+                           "slew_ns": [[m.slew_ns for m in r] for r in rows],
+                           "energy_pj": [[m.energy_pj for m in r] for r in rows],
+                           "from": self._state_text(p[-1].before),
+                           "entry": "operating point" if len(p) == 1 else " ".join(p[0].pins)}
+            arc_out.append(item)
+
+        # pin capacitance from the search runs: charge over swing of each moving pin
+        caps = {}
+        for p in spec.inputs:
+            rise = [r.charge_pf[p] for t, r in zip(transitions, found) if p in t.move.pins
+                    and logic.edge(t.move, self.cell, p) == "rise"]
+            fall = [r.charge_pf[p] for t, r in zip(transitions, found) if p in t.move.pins
+                    and logic.edge(t.move, self.cell, p) == "fall"]
+            if not rise or not fall:
+                raise sim.SimError(f"{spec.name}: pin {p} never moves in a transition")
+            caps[p] = {"rise_pf": float(np.mean(rise)), "fall_pf": float(np.mean(fall))}
+
+        leakage = self.leakage()
+        return {"cell": spec.name, "corner": asdict(self.corner), "area_um2": spec.area_um2,
+                "inputs": spec.inputs, "functions": spec.functions, "slews_ns": spec.slews_ns,
+                "loads_pf": spec.loads_pf, "step_ns": spec.step_ns, "arcs": arc_out,
+                "capacitance": caps, "leakage_pw": leakage,
+                "log": {"runs": self.log.runs, "decks": self.log.decks,
+                        "seconds": round(self.log.seconds, 1), "steps": self.log.steps, "jobs": self.jobs}}
+
+    def leakage(self) -> list[tuple[str, float]]:
+        """Power from every source at the operating point of each legal state (pW)."""
+        spec, vdd = self.spec, self.corner.vdd
+        states = self.cell.states()
+        lines = [f"* {spec.name} leakage at {self.corner.name}"] + sim.header(self.corner) + [
+            f'.include "{spec.netlist.resolve()}"',
+            "xdut " + " ".join(p.lower() for p in spec.ports) + f" {spec.name}",
+            f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+        lines += [f"v{p.lower()} {p.lower()} 0 0" for p in spec.inputs]
+        lines += [sim.OPTIONS, ".control", "set num_threads=1"]
+        for k, s in enumerate(states):
+            lines += [f"alter v{p.lower()} = {vdd * v:g}" for p, v in zip(spec.inputs, s)]
+            terms = " + ".join([f"{vdd:g}*i(vvdd)"] + [f"{vdd * v:g}*i(v{p.lower()})"
+                                                        for p, v in zip(spec.inputs, s) if v])
+            lines += ["op", f"let leak = -({terms})", f"echo leak{k} = $&leak", "destroy all"]
+        lines += ["quit", ".endc", ".end"]
+        folder = self.work / "leakage"
+        folder.mkdir(parents=True, exist_ok=True)
+        sim.spiceinit(folder)
+        (folder / "leakage.sp").write_text("\n".join(lines) + "\n")
+        import subprocess
+        env = dict(os.environ, PDK=sim.KIT, OMP_NUM_THREADS="1")
+        proc = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=DECK_TIMEOUT_S, stdin=subprocess.DEVNULL)
+        (folder / "leakage.log").write_text(proc.stdout + proc.stderr)
+        values = {}
+        for ln in proc.stdout.splitlines():
+            if ln.startswith("leak") and "=" in ln:
+                key, val = ln.split("=", 1)
+                values[int(key.strip()[4:])] = float(val)
+        if proc.returncode != 0 or len(values) != len(states):
+            raise sim.SimError(f"{spec.name}: leakage run gave {len(values)} of {len(states)} states")
+        out = []
+        for k, s in enumerate(states):
+            when = "&".join(p if v else "!" + p for p, v in zip(spec.inputs, s))
+            out.append((when, values[k] * 1e12))
+        self.log.runs += len(states)
+        return out
+
+
+def write(result: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
