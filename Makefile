@@ -4,10 +4,18 @@ PYTHON ?= python3
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
 CELLS  := kuriv_pgn_1 kuriv_cla1_4
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_xor2_1 sg13g2_a21oi_1
+CORNERS := typ slow
+LIB_typ  := kuriv_typ_1p20V_27C
+LIB_slow := kuriv_slow_1p08V_27C
+JOBS   ?= $(shell nproc)
+CHAR_SRC := $(wildcard kuriv/char/*.py) kuriv/liberty.py
+MODULE_kuriv_pgn_1  := kuriv/cells/pgn.py
+MODULE_kuriv_cla1_4 := kuriv/cells/cla1.py
 # ngspice reads the kit by this name; the machine's PDK variable names another kit
 export PDK := ihp-sg13g2
 
-.PHONY: all venv layout verilog compare benches views extract test pytest signoff study-creep study-restoring clean
+.PHONY: all venv layout verilog compare benches views extract lib kitref test pytest signoff study-creep study-restoring clean
 all: views
 
 venv: $(VENV)/.ok
@@ -21,7 +29,7 @@ $(VENV)/.ok: pyproject.toml
 layout: venv
 	$(PY) -m kuriv layout $(CELLS)
 
-verilog: venv
+verilog: venv lib
 	$(PY) -m kuriv verilog $(CELLS)
 
 # The kit's 4-bit adder as Yosys maps it onto sg13g2_stdcell (typical Liberty); Yosys does not expand
@@ -39,27 +47,55 @@ benches: compare
 
 # Committed views are copies of build/; nothing writes them in place, so signoff's rebuilt check
 # compares a fresh build with what is committed.
-views: layout verilog compare benches
+views: layout verilog compare benches lib
 	for c in $(CELLS); do \
 	  cp build/tcl/$$c/$$c.tcl cells/$$c/$$c.tcl && \
 	  cp build/lef/$$c.lef lef/$$c.lef && \
 	  cp build/verilog/$$c.v verilog/$$c.v || exit 1; \
 	done
+	mkdir -p lib && cp $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib) lib/
 	cp build/compare/kit_adder4.spice compare/kit_adder4.spice
 	cp build/benches/delay_vectors.sp build/benches/adder512.sp build/benches/static.sp benches/
 
 extract: layout
 	signoff extract signoff/kuriv.toml $(CELLS)
 
+# Characterisation, per cell and corner. A netlist is copied to build/char/net only when it differs, so an
+# extraction that changes nothing re-characterises nothing, and a change in one cell remakes that cell.
+lib: extract $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib)
+
+build/char/net/%.spice: build/extracted/%.spice
+	@mkdir -p $(@D)
+	cmp -s $< $@ || cp $< $@
+
+define CHAR_RULE
+build/char/$(1)/$(2).json: build/char/net/$(2).spice $$(CHAR_SRC) $$(MODULE_$(2)) | venv
+	$$(PY) -m kuriv.char cell $(2) --corner $(1) -j $$(JOBS)
+endef
+$(foreach c,$(CORNERS),$(foreach x,$(CELLS),$(eval $(call CHAR_RULE,$(c),$(x)))))
+
+define LIB_RULE
+build/lib/$(LIB_$(1)).lib: $(foreach x,$(CELLS),build/char/$(1)/$(x).json)
+	$$(PY) -m kuriv.char lib --corner $(1) $(CELLS)
+endef
+$(foreach c,$(CORNERS),$(eval $(call LIB_RULE,$(c))))
+
+# Kit cells characterised by kuriv.char, for the reference check of signoff/kitref.toml
+kitref: venv
+	signoff extract signoff/kitref.toml $(KIT_CELLS)
+	for c in $(KIT_CELLS); do $(PY) -m kuriv.char kit $$c -j $(JOBS) || exit 1; done
+	$(PY) -m kuriv.char kitlib $(KIT_CELLS)
+
 pytest: venv
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/kuriv.toml
+	signoff run signoff/kitref.toml
 
 # A rebuild of every view from source, the tests (which read the built GDS), then signoff on
 # what was just built; signoff/pending is printed whatever the verdict.
-test: layout verilog benches extract
+test: layout lib verilog benches kitref
 	$(MAKE) --no-print-directory pytest
 	@echo "--- signoff/pending"; cat signoff/pending
 	$(MAKE) --no-print-directory signoff

@@ -212,11 +212,16 @@ def _pin(p: Pin) -> list[str]:
 
 
 def sdf_cond(when: str) -> str:
-    """A when of literals joined by & as an SDF condition: (A == 1'b1) && (B == 1'b0)."""
-    terms = []
-    for lit in when.split("&"):
-        lit = lit.strip().strip("()")
-        if not lit.replace("!", "").isidentifier():
-            raise ValueError(f"when {when!r}: only literals joined by & are written")
-        terms.append(f"({lit[1:]} == 1'b0)" if lit.startswith("!") else f"({lit} == 1'b1)")
-    return " && ".join(terms)
+    """A when in sum-of-products form as an SDF condition: (A == 1'b1 && B == 1'b0) || (C == 1'b1)."""
+    products = []
+    for product in when.split("|"):
+        terms = []
+        for lit in product.strip().strip("()").split("&"):
+            lit = lit.strip()
+            if not lit.replace("!", "", 1).isidentifier():
+                raise ValueError(f"when {when!r}: not a sum of products of pins")
+            terms.append(f"{lit[1:]} == 1'b0" if lit.startswith("!") else f"{lit} == 1'b1")
+        products.append(" && ".join(terms))
+    if len(products) == 1:
+        return products[0]
+    return " || ".join(f"({p})" for p in products)

@@ -15,6 +15,8 @@ CORNERS = {
     "typ": sim.Corner("typ", "tt", 1.20, 27),
     "slow": sim.Corner("slow", "ss", 1.08, 27),
 }
+# the corner of the kit's typical Liberty, for kit cells
+KIT_CORNER = sim.Corner("typ", "tt", 1.20, 25)
 
 
 def main(argv=None) -> int:
@@ -26,17 +28,32 @@ def main(argv=None) -> int:
     c.add_argument("--netlist", type=Path, help="default: build/char/net/CELL.spice")
     c.add_argument("--out", type=Path, help="default: build/char/CORNER/CELL.json")
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    k = sub.add_parser("kit", help="characterise one kit cell at the kit's typical corner into build/char/kit/CELL.json")
+    k.add_argument("cell")
+    k.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    kl = sub.add_parser("kitlib", help="join build/char/kit/*.json into build/lib/kitref_typ_1p20V_25C.lib")
+    kl.add_argument("cells", nargs="+")
     lib = sub.add_parser("lib", help="join build/char/CORNER/*.json into build/lib/<library>.lib")
     lib.add_argument("--corner", required=True, choices=sorted(CORNERS))
     lib.add_argument("cells", nargs="+")
     lib.add_argument("--out", type=Path)
     args = ap.parse_args(argv)
 
-    if args.cmd == "cell":
-        corner = CORNERS[args.corner]
-        netlist = args.netlist or ROOT / "build" / "char" / "net" / f"{args.cell}.spice"
-        out = args.out or ROOT / "build" / "char" / args.corner / f"{args.cell}.json"
-        spec = library.spec(args.cell, netlist)
+    if args.cmd in ("cell", "kit"):
+        try:
+            if args.cmd == "cell":
+                corner = CORNERS[args.corner]
+                netlist = args.netlist or ROOT / "build" / "char" / "net" / f"{args.cell}.spice"
+                out = args.out or ROOT / "build" / "char" / args.corner / f"{args.cell}.json"
+                spec = library.spec(args.cell, netlist)
+            else:
+                corner = KIT_CORNER
+                out = ROOT / "build" / "char" / "kit" / f"{args.cell}.json"
+                spec = library.kit_spec(args.cell, ROOT / "build" / "extracted" / f"{args.cell}.spice",
+                                        (sim.kit_root() / library.KIT_LIBERTY).read_text())
+        except sim.SimError as err:
+            print(f"kuriv.char: {err}", file=sys.stderr)
+            return 1
         work = out.parent / f"{args.cell}.work"
         t0 = time.monotonic()
         try:
@@ -47,22 +64,23 @@ def main(argv=None) -> int:
         result["log"]["wall_seconds"] = round(time.monotonic() - t0, 1)
         run.write(result, out)
         lg = result["log"]
-        print(f"kuriv.char: {args.cell} {args.corner}: {lg['runs']} runs in {lg['decks']} decks, "
+        print(f"kuriv.char: {args.cell} {corner.name} {corner.temp:g} C: {lg['runs']} runs in {lg['decks']} decks, "
               f"{lg['wall_seconds']} s on {lg['jobs']} workers; {out}")
         return 0
 
-    corner = CORNERS[args.corner]
+    corner = CORNERS[args.corner] if args.cmd == "lib" else KIT_CORNER
+    folder = args.corner if args.cmd == "lib" else "kit"
     results = []
     for cell in args.cells:
-        path = ROOT / "build" / "char" / args.corner / f"{cell}.json"
+        path = ROOT / "build" / "char" / folder / f"{cell}.json"
         if not path.is_file():
-            print(f"kuriv.char: no characterisation of {cell} at {args.corner} ({path})", file=sys.stderr)
+            print(f"kuriv.char: no characterisation of {cell} at {corner.name} ({path})", file=sys.stderr)
             return 1
         results.append(json.loads(path.read_text()))
-    name = library.library_name(corner)
-    out = args.out or ROOT / "build" / "lib" / f"{name}.lib"
+    name = library.library_name(corner, "kuriv" if args.cmd == "lib" else "kitref")
+    out = (args.out if args.cmd == "lib" and args.out else ROOT / "build" / "lib" / f"{name}.lib")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(library.text(corner, results))
+    out.write_text(library.text(corner, results, name))
     print(f"kuriv.char: {out}")
     return 0
 

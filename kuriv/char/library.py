@@ -14,10 +14,10 @@ LOADS_PF = [0.001, 0.006, 0.015, 0.03, 0.06]
 DEFAULT_STEP_NS = 6.0
 
 
-def library_name(corner: sim.Corner) -> str:
+def library_name(corner: sim.Corner, prefix: str = "kuriv") -> str:
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     temp = f"m{-corner.temp:g}" if corner.temp < 0 else f"{corner.temp:g}"
-    return f"kuriv_{corner.name}_{volts}V_{temp}C"
+    return f"{prefix}_{corner.name}_{volts}V_{temp}C"
 
 
 def lef_area_um2(lef: Path) -> float:
@@ -38,8 +38,8 @@ def spec(name: str, netlist: Path) -> run.CellSpec:
         netlist=netlist, area_um2=lef_area_um2(ROOT / "build" / "lef" / f"{name}.lef"))
 
 
-def _table(r: dict, key: str, slews, loads, scale: float = 1.0) -> liberty.Table:
-    return liberty.Table(slews, loads, [[v * scale for v in row] for row in r[key]])
+def _table(r: dict, key: str) -> liberty.Table:
+    return liberty.Table(r["slews_ns"], r["loads_pf"], r[key])
 
 
 def cell(result: dict) -> liberty.Cell:
@@ -58,13 +58,13 @@ def cell(result: dict) -> liberty.Cell:
             t = liberty.Timing(a["related"], a["sense"], a["when"])
             e = liberty.Energy(a["related"], a["when"])
             if "rise" in a:
-                t.cell_rise = _table(a["rise"], "delay_ns", slews, loads)
-                t.rise_transition = _table(a["rise"], "slew_ns", slews, loads)
-                e.rise = _table(a["rise"], "energy_pj", slews, loads)
+                t.cell_rise = _table(a["rise"], "delay_ns")
+                t.rise_transition = _table(a["rise"], "slew_ns")
+                e.rise = _table(a["rise"], "energy_pj")
             if "fall" in a:
-                t.cell_fall = _table(a["fall"], "delay_ns", slews, loads)
-                t.fall_transition = _table(a["fall"], "slew_ns", slews, loads)
-                e.fall = _table(a["fall"], "energy_pj", slews, loads)
+                t.cell_fall = _table(a["fall"], "delay_ns")
+                t.fall_transition = _table(a["fall"], "slew_ns")
+                e.fall = _table(a["fall"], "energy_pj")
             timings.append(t)
             energies.append(e)
         pins.append(liberty.Pin(o, "output", function=f, max_capacitance_pf=max(loads),
@@ -72,10 +72,47 @@ def cell(result: dict) -> liberty.Cell:
     return liberty.Cell(result["cell"], result["area_um2"], [tuple(x) for x in result["leakage_pw"]], pins)
 
 
-def text(corner: sim.Corner, results: list[dict]) -> str:
+def text(corner: sim.Corner, results: list[dict], name: str | None = None) -> str:
     for r in results:
         c = r["corner"]
         if (c["process"], c["vdd"], c["temp"]) != (corner.process, corner.vdd, corner.temp):
             raise sim.SimError(f"{r['cell']} was characterised at {c}, not at {corner}")
-    lc = liberty.Corner(library_name(corner), corner.process, corner.vdd, corner.temp)
+    lc = liberty.Corner(name or library_name(corner), corner.process, corner.vdd, corner.temp)
     return liberty.text(lc, [cell(r) for r in results], "kuriv.char")
+
+
+# kit cells, characterised on their own index grid so that the reference check compares point by point
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def kit_spec(name: str, netlist: Path, kit_lib_text: str) -> run.CellSpec:
+    from liberty.parser import parse_liberty
+
+    if not netlist.is_file():
+        raise sim.SimError(f"no netlist {netlist}: run make kitref-extract")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    if not m:
+        raise sim.SimError(f"{netlist}: no .subckt {name}")
+    ports = m.group(1).split()
+    lib = parse_liberty(kit_lib_text)
+    found = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == name]
+    if not found:
+        raise sim.SimError(f"{name} is not in the kit's Liberty")
+    cell = found[0]
+    inputs, functions, slews, loads = [], {}, None, None
+    for pin in cell.get_groups("pin"):
+        pname = str(pin.args[0]).strip('"')
+        direction = str(pin["direction"]).strip('"')
+        if direction == "input":
+            inputs.append(pname)
+        elif direction == "output":
+            functions[pname] = str(pin["function"]).strip('"')
+            t = pin.get_groups("timing")[0].get_groups("cell_rise")[0]
+            slews = [float(v) for v in t.get_array("index_1")[0]]
+            loads = [float(v) for v in t.get_array("index_2")[0]]
+    if not functions or slews is None:
+        raise sim.SimError(f"{name}: no output with a timing table in the kit's Liberty")
+    inputs = [p for p in ports if p in inputs]
+    return run.CellSpec(name=name, ports=ports, inputs=inputs, functions=functions, legal=None,
+                        step_ns=DEFAULT_STEP_NS, slews_ns=slews, loads_pf=loads, netlist=netlist,
+                        area_um2=float(cell["area"]), refine=True)

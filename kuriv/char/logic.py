@@ -10,7 +10,7 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
 def parse(expr: str):
-    """A Liberty function as a nested tuple; precedence ! ^ & |, as Liberty gives it."""
+    """A Liberty function as a nested tuple; precedence ! ^ & |, as Liberty gives it (* and + too)."""
     tokens = []
     for name, const, op in TOKEN.findall(expr):
         if name:
@@ -18,6 +18,7 @@ def parse(expr: str):
         elif const:
             tokens.append(("const", int(const)))
         elif op.strip():
+            op = {"*": "&", "+": "|"}.get(op, op)
             if op not in "!^&|()":
                 raise ValueError(f"{expr!r}: unknown operator {op!r}")
             tokens.append(("op", op))

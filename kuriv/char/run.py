@@ -16,6 +16,8 @@ ENTRY_SLEW_NS = 0.1          # the move that enters a side state
 EDGE_AT_NS = 0.5             # first edge after the operating point
 RUNS_PER_DECK = 24
 DECK_TIMEOUT_S = 3600
+REFINE_ROUNDS = 2
+REFINE_PCT, REFINE_PS = 4.0, 1.6     # four fifths of the re-simulation's 5% and 2 ps
 
 
 @dataclass
@@ -31,6 +33,7 @@ class CellSpec:
     loads_pf: list[float]
     netlist: Path
     area_um2: float
+    refine: bool = False             # probe the middle of every grid cell and add index points there
 
 
 @dataclass
@@ -202,12 +205,21 @@ class Characteriser:
                     best, best_path = r.outputs[out].delay_ns, [m, transitions[k].move]
             path_of[(a_k, e)] = best_path
 
-        # tables: every grid point of each distinct path, all outputs read from one run
+        # tables: every grid point of each distinct path, all outputs read from one run; where the
+        # middle of a grid cell lies off the bilinear table, its slew and load join that path's index
         paths = sorted({tuple(p) for p in path_of.values()}, key=str)
-        grid = [(s, l) for s in spec.slews_ns for l in spec.loads_pf]
-        table_jobs = [(list(p), p[0].before, s, l) for p in paths for s, l in grid]
-        tables = self.simulate(table_jobs, "tables")
-        at = {(p, g): tables[n * len(grid) + j] for n, p in enumerate(paths) for j, g in enumerate(grid)}
+        grids = {p: (list(spec.slews_ns), list(spec.loads_pf)) for p in paths}
+        at: dict = {}
+        self._fill(paths, grids, at, "tables")
+        new = {p: None for p in paths}
+        for rnd in range(REFINE_ROUNDS if spec.refine else 0):
+            adds = self._bends(paths, grids, at, arcs, path_of, f"bends{rnd + 1}", new)
+            if not any(a or b for a, b in adds.values()):
+                break
+            for p, (add_s, add_l) in adds.items():
+                grids[p] = (sorted(set(grids[p][0]) | add_s), sorted(set(grids[p][1]) | add_l))
+                new[p] = add_s | add_l
+            self._fill(paths, grids, at, "tables")
 
         arc_out = []
         for a_k, arc in enumerate(arcs):
@@ -216,8 +228,10 @@ class Characteriser:
                 if (a_k, e) not in path_of:
                     continue
                 p = tuple(path_of[(a_k, e)])
-                rows = [[at[(p, (s, l))].outputs[arc.output] for l in spec.loads_pf] for s in spec.slews_ns]
-                item[e] = {"delay_ns": [[m.delay_ns for m in r] for r in rows],
+                slews, loads = grids[p]
+                rows = [[at[(p, (s, l))].outputs[arc.output] for l in loads] for s in slews]
+                item[e] = {"slews_ns": slews, "loads_pf": loads,
+                           "delay_ns": [[m.delay_ns for m in r] for r in rows],
                            "slew_ns": [[m.slew_ns for m in r] for r in rows],
                            "energy_pj": [[m.energy_pj for m in r] for r in rows],
                            "from": self._state_text(p[-1].before),
@@ -242,6 +256,41 @@ class Characteriser:
                 "capacitance": caps, "leakage_pw": leakage,
                 "log": {"runs": self.log.runs, "decks": self.log.decks,
                         "seconds": round(self.log.seconds, 1), "steps": self.log.steps, "jobs": self.jobs}}
+
+    def _fill(self, paths, grids, at: dict, step: str) -> None:
+        todo = [(p, (s, l)) for p in paths for s in grids[p][0] for l in grids[p][1] if (p, (s, l)) not in at]
+        if todo:
+            got = self.simulate([(list(p), p[0].before, s, l) for p, (s, l) in todo], step)
+            at.update(zip(todo, got))
+
+    def _bends(self, paths, grids, at, arcs, path_of, step, new) -> dict:
+        """Simulate the middle of every grid cell of each path (after the first round, of those next to
+        a new index point); return, per path, the slews and loads to add where a delay or slew there
+        lies off the bilinear table by more than REFINE_PCT and REFINE_PS."""
+        probes = []
+        for p in paths:
+            slews, loads = grids[p]
+            for i in range(len(slews) - 1):
+                for j in range(len(loads) - 1):
+                    if new[p] is None or {slews[i], slews[i + 1], loads[j], loads[j + 1]} & new[p]:
+                        probes.append((p, i, j, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
+        got = self.simulate([(list(p), p[0].before, sm, lm) for p, _, _, sm, lm in probes], step) if probes else []
+        outputs_of: dict = {}
+        for (a_k, e), path in path_of.items():
+            outputs_of.setdefault(tuple(path), set()).add(arcs[a_k].output)
+        adds = {p: (set(), set()) for p in paths}
+        for (p, i, j, sm, lm), r in zip(probes, got):
+            at[(p, (sm, lm))] = r
+            slews, loads = grids[p]
+            for o in outputs_of[p]:
+                for key in ("delay_ns", "slew_ns"):
+                    corners = [getattr(at[(p, (slews[a], loads[b]))].outputs[o], key)
+                               for a in (i, i + 1) for b in (j, j + 1)]
+                    table, real = sum(corners) / 4, getattr(r.outputs[o], key)
+                    if abs(table - real) > max(REFINE_PCT / 100 * abs(real), REFINE_PS * 1e-3):
+                        adds[p][0].add(sm)
+                        adds[p][1].add(lm)
+        return adds
 
     def leakage(self) -> list[tuple[str, float]]:
         """Power from every source at the operating point of each legal state (pW)."""
