@@ -3,8 +3,8 @@ Design review
 
 The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
 round, R1 to R4), in a second reading of the plan and the specification before anything was
-simulated (rows S1 to S5, all of which held for the plan as written), and by a random fault draw on
-the first cells (rows F1 and F2). Each row names the test or
+simulated (rows S1 to S5, all of which held for the plan as written), by a random fault draw on
+the first cells (rows F1 and F2), and in the work on characterisation (rows C1 to C4). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
 or a check would be wrong, and low where only run time or the order of work suffers.
@@ -46,8 +46,8 @@ or a check would be wrong, and low where only run time or the order of work suff
        LEF, and cells use Metal1 only.
      - ``tests/test_layoutfacts.py::test_frame_past_limit_fails`` (cases ``pin_off_track`` and
        ``pin_one_track``) and ``tests/test_layoutfacts.py::test_built_cell_keeps_template``.
-       kuriv_pgn_1 still has two Metal2 bridges, pending ``project:layout:kuriv_pgn_1-metal1``.
-       Signoff ``routed`` pending ``kuriv:routed``.
+       ``tests/test_magic.py::test_built_lefs_carry_metal1_only``. Signoff ``routed`` pending
+       ``kuriv:routed``.
    * - O5
      - Tcl regenerated in place before sign-off makes ``rebuilt`` compare a file with itself, and a
        stale generator lands.
@@ -62,14 +62,16 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - Each CLA cell states ``step_ns`` (20 ns for kuriv_cla1_4) and every vector is held that long.
        The start state of arcs is set by S2.
-     - Signoff ``logic`` holds each vector for ``step_ns``. Arcs pending ``kuriv:arcs`` and
-       ``project:study:characterisation-start``.
+     - Signoff ``logic`` and ``arcs`` of kuriv_cla1_4 at typ and slow, on the Liberty of ``make lib``,
+       whose entry paths hold each vector ``step_ns`` before the edge.
    * - L2
      - The -40, 125 and 150 C files were in no configuration, and a measure that never crossed gave
        a clipped table entry.
      - high
      - A second configuration runs on every landing. A measure that does not cross fails the cell.
-     - Not built. Pending ``project:view:lib-temps`` and ``project:view:liberty``.
+     - ``tests/test_char.py::test_stage_that_never_rises_fails`` and
+       ``test_output_that_never_crosses_fails``. The temperature files are pending
+       ``project:view:lib-temps``.
    * - L3
      - In propagate mode C4 = C0, so a ring of slices is a latch, and free-running rings pull on
        each other.
@@ -93,9 +95,9 @@ or a check would be wrong, and low where only run time or the order of work suff
    * - B1
      - Characterisation at one process a point takes about 2.6 h on 2 cores.
      - low
-     - One ngspice process serves an arc with slew and load swept inside, one-hot transitions are
-       shared, and run counts and seconds are logged.
-     - Not built. Pending ``project:view:liberty``.
+     - One ngspice process serves 24 runs, a transition is simulated once for every output and arc
+       that it drives, and run counts and seconds are logged in each fragment.
+     - Characterisation seconds on 2 cores in the *Characterisation* chapter of the reference manual.
    * - B2
      - adder512 as a transient takes 40 to 80 CPU-minutes, and serial SEU bisection about 5 min a
        corner.
@@ -114,7 +116,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - One library per corner re-characterises every cell after any edit.
      - low
      - Per-cell, per-corner fragments are remade only when that cell's netlist changes.
-     - Not built. Pending ``project:test:makefile-one-cell``.
+     - ``tests/test_char.py::test_touching_one_netlist_recharacterises_that_cell_only``.
    * - B5
      - Signing off the shuttle block on every landing takes over 60 min on 2 cores.
      - low
@@ -128,7 +130,8 @@ or a check would be wrong, and low where only run time or the order of work suff
        slowest entry.
      - The level restorer holds every chain node at VDD, so X4 and tp_C1 no longer depend on the
        path (paths deck of ``make study-restoring``). ``static`` in ``signoff run`` enters every
-       legal state from every neighbour. Arcs pending ``kuriv:arcs``.
+       legal state from every neighbour. ``make lib`` enters each arc's slowest side state by every
+       legal move, and signoff ``arcs`` re-simulates them.
    * - R2
      - A low switching point on CLA-I's pin driver moved tp_C1 from 407 to 1219 ps at typ for
        11 mV of cold margin.
@@ -164,8 +167,9 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - The cold margin is taken at a fixed 3 ns (``cold_margin.<cell>_margin_3ns_mv``).
        Maximum-delay arcs and their re-simulation start from the settled state.
-     - ``make study-creep``, reported in *Weak high creep of the kuriv_cla1_4 carry chain*. Pending
-       ``project:study:characterisation-start`` and ``kuriv:spec:cla1_4_cold_margin``.
+     - ``make study-creep``, reported in *Weak high creep of the kuriv_cla1_4 carry chain*. ``make lib``
+       starts every arc from the operating point or from an entry held ``step_ns``. Cold margin
+       pending ``kuriv:spec:cla1_4_cold_margin``.
    * - S3
      - A setup time found by capture alone sits at the edge of metastability, where clock-to-Q is
        late.
@@ -198,3 +202,30 @@ or a check would be wrong, and low where only run time or the order of work suff
      - low
      - The layout read-back checks every gate and contact column centre against x = 0.48 (i + 1).
      - ``tests/test_layoutfacts.py::test_frame_past_limit_fails`` (column cases 5 nm off).
+   * - C1
+     - Signoff's sample of side states leaves out the slowest one of three kuriv_cla1_4 items: G2 to
+       C2 falling at typ (C0 low, bit 1 propagating) and G1 to C1 falling at slow, delay and slew
+       (bits 2 to 4 propagating). The tables hold those states and lie 10.2, 12.8 and 5.0 % over the
+       sample's slowest.
+     - medium
+     - None in the tables, which hold the slowest state. The items stand in ``signoff/pending`` with
+       reasons that start with 'tool:'.
+     - ``tests/test_char_worst.py`` simulates both states at each item's point.
+   * - C2
+     - Kit cells on the kit's seven by seven index miss signoff's between-point check by up to
+       10.3 % (``sg13g2_nor2_1`` falling at 951.9 ps and 12.2 fF).
+     - medium
+     - The middle of every grid cell of a kit cell is simulated, and index points join where it lies
+       off the table.
+     - Signoff ``arcs`` of ``signoff/kitref.toml``.
+   * - C3
+     - Magic's LEF carries GatPoly in the PORTs and OBS of both cells, which the kit's LEF never does.
+     - medium
+     - ``kuriv.magic`` drops GatPoly shapes from the LEF and fails on a PORT left with none.
+     - ``tests/test_magic.py`` (``test_lef_keeps_metal_only``, ``test_lef_port_of_poly_alone_fails``
+       and ``test_built_lefs_carry_metal1_only``).
+   * - C4
+     - kuriv_pgn_1 on Metal1 and GatPoly takes 22 sites against an aim of 20.
+     - low
+     - None found: a maze search of the 19-column orders found no route without a second metal.
+     - Pending ``project:layout:kuriv_pgn_1-width``.

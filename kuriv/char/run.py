@@ -114,6 +114,33 @@ def measure(cell: logic.Cell, vdd: float, w: sim.Wave, t_edge: float, slew_ns: f
     return Result(outs, charges)
 
 
+def slowest(candidates: list, delay_ns) -> object:
+    """The candidate of the greatest delay; the first of equals."""
+    if not candidates:
+        raise ValueError("no candidate")
+    best = candidates[0]
+    for c in candidates[1:]:
+        if delay_ns(c) > delay_ns(best):
+            best = c
+    return best
+
+
+def bracket_search(passes, low: float, high: float, steps: int) -> float:
+    """Bisection with a fixed count of steps for the least value that fails, after checking that the
+    low end passes and the high end fails; either check failing fails the search."""
+    if not passes(low):
+        raise ValueError(f"the low end of the bracket, {low:g}, does not pass")
+    if passes(high):
+        raise ValueError(f"the high end of the bracket, {high:g}, does not fail")
+    for _ in range(steps):
+        mid = (low + high) / 2
+        if passes(mid):
+            low = mid
+        else:
+            high = mid
+    return high
+
+
 def _deck_job(args):
     folder, name, text, nruns = args
     waves, seconds = sim.run(Path(folder), name, text, nruns, DECK_TIMEOUT_S)
@@ -184,7 +211,7 @@ class Characteriser:
             for e in ("rise", "fall"):
                 cands = [k for k, t in enumerate(transitions) if id(t) in ids and t.outputs[arc.output] == e]
                 if cands:
-                    chosen[(a_k, e)] = max(cands, key=lambda k: (found[k].outputs[arc.output].delay_ns, -k))
+                    chosen[(a_k, e)] = slowest(cands, lambda k: found[k].outputs[arc.output].delay_ns)
 
         # slowest entry into each chosen side state: from its operating point, or by any legal move
         # held step_ns before the edge
@@ -199,11 +226,9 @@ class Characteriser:
         path_of: dict[tuple[int, str], list[logic.Move]] = {}
         for (a_k, e), k in chosen.items():
             out = arcs[a_k].output
-            best, best_path = found[k].outputs[out].delay_ns, [transitions[k].move]
-            for (kk, m), r in zip(entry_keys, entries):
-                if kk == k and r.outputs[out].delay_ns > best:
-                    best, best_path = r.outputs[out].delay_ns, [m, transitions[k].move]
-            path_of[(a_k, e)] = best_path
+            options = [([transitions[k].move], found[k])] + [
+                ([m, transitions[k].move], r) for (kk, m), r in zip(entry_keys, entries) if kk == k]
+            path_of[(a_k, e)] = slowest(options, lambda o: o[1].outputs[out].delay_ns)[0]
 
         # tables: every grid point of each distinct path, all outputs read from one run; where the
         # middle of a grid cell lies off the bilinear table, its slew and load join that path's index

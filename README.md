@@ -13,7 +13,7 @@ what moves between -40 and 125 C.
 
 | cell | function | size (um), from the generator (`make layout`) |
 |---|---|---|
-| kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6) | 10.56 x 3.78 |
+| kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6); Metal1 and GatPoly only | 10.56 x 3.78 |
 | kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4; each stage a restoring inverter with a PMOS level restorer | 16.32 x 3.78 |
 
 Every other cell, view and study of the specification is listed in `signoff/pending` until built.
@@ -29,14 +29,17 @@ On a fresh machine with the kit, Magic, ngspice, KLayout and `signoff` (the mach
 Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/), `make verilog`,
 `make compare` (the kit's 4-bit adder mapped by Yosys onto sg13g2_stdcell, as a SPICE subcircuit),
 `make benches` (the decks delay_vectors, adder512 and static), `make views`, `make extract`
-(`signoff extract`: the netlists that characterisation must simulate), and `make study-restoring`
-(the restoring-stage study of kuriv_cla1_4, about 20 minutes on 8 cores).
+(`signoff extract`: the netlists that characterisation must simulate), `make lib` (Liberty at typ and
+slow from `kuriv.char`, one fragment per cell and corner, remade only for a cell whose netlist
+changed; `JOBS=N` sets its workers), `make kitref` (five kit cells characterised by `kuriv.char`, for
+the reference check of `signoff/kitref.toml`), and `make study-restoring` (the restoring-stage study
+of kuriv_cla1_4, about 20 minutes on 8 cores).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off tool, and does not check what it checks.
-`make test` ends with `signoff run signoff/kuriv.toml`; its last line is the verdict, and only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`make test` ends with `signoff run signoff/kuriv.toml` and `signoff run signoff/kitref.toml`; the last
+line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, with its reason; no release is cut while that file holds a row.
 
 ## Layout
@@ -49,5 +52,12 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
   and its layout in `kuriv.draw` columns; `kuriv.magic` runs `magic -dnull -noconsole` with the kit's
   technology and fails on any Magic DRC error.
 - `cells/<cell>/<cell>.spice`: the schematic, written by hand. `cells/<cell>/<cell>.tcl`, `lef/`,
-  `verilog/`, `benches/*.sp` and `compare/kit_adder4.spice`: generated, committed by `make views` and
-  compared with a fresh build by signoff.
+  `lib/`, `verilog/`, `benches/*.sp` and `compare/kit_adder4.spice`: generated, committed by
+  `make views` and compared with a fresh build by signoff.
+
+## Characterisation
+
+`kuriv.char` simulates each cell's `signoff extract` netlist in ngspice, finds each arc's slowest side
+state and entry path, and writes slew by load tables, pin capacitance, internal energy and the leakage
+of every legal state. The *Characterisation* chapter of the reference manual in `doc/` describes the
+method and its figures.
