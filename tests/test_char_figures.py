@@ -1,0 +1,79 @@
+"""Figures that signoff compares only within a factor of 1.35 (pin capacitance, leakage, internal energy),
+each against a second simulation: a deck written here, measured by ngspice's own meas and op."""
+import json
+import os
+import subprocess
+
+import pytest
+
+from kuriv import ROOT
+from kuriv.char import sim
+
+VDD = 1.2
+CORNER = sim.Corner("typ", "tt", VDD, 27)
+NET = ROOT / "build" / "char" / "net" / "kuriv_pgn_1.spice"
+RESULT = ROOT / "build" / "char" / "typ" / "kuriv_pgn_1.json"
+
+
+def ngspice(tmp_path, body: list[str]) -> dict[str, float]:
+    deck = tmp_path / "second.sp"
+    deck.write_text("\n".join(["* second simulation"] + sim.header(CORNER) + [
+        f'.include "{NET}"',
+        "xdut a b p g gb n nb vdd vss kuriv_pgn_1",
+        f"vvdd vdd 0 {VDD}", "vvss vss 0 0"] + body + [".end"]) + "\n")
+    sim.spiceinit(tmp_path)
+    out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "PDK": sim.KIT}, timeout=300)
+    values = {}
+    for ln in out.stdout.splitlines():
+        parts = ln.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].startswith("k_"):
+            values[parts[0]] = float(parts[2])
+    assert out.returncode == 0 and values, out.stdout[-2000:] + out.stderr[-2000:]
+    return values
+
+
+@pytest.fixture(scope="module")
+def result():
+    assert RESULT.is_file() and NET.is_file(), "run make lib first"
+    return json.loads(RESULT.read_text())
+
+
+def test_rise_capacitance_of_a(result, tmp_path):
+    # A rises at 1 ns in 0.1 ns with B low, then again with B high; charge from A's source over the swing
+    loads = [f"c{o} {o} 0 15f" for o in ("p", "g", "gb", "n", "nb")]
+    charges = []
+    for b in (0, VDD):
+        v = ngspice(tmp_path, loads + [
+            "va a 0 pwl(0 0 1n 0 1.1n 1.2)", f"vb b 0 {b}",
+            ".tran 2p 6n",
+            ".meas tran k_q integ i(va) from=0.9n to=6n"])
+        charges.append(abs(v["k_q"]) / VDD * 1e12)
+    second = sum(charges) / 2
+    assert result["capacitance"]["A"]["rise_pf"] == pytest.approx(second, rel=0.03)
+
+
+def test_leakage_with_both_inputs_high(result, tmp_path):
+    v = ngspice(tmp_path, [f"va a 0 {VDD}", f"vb b 0 {VDD}",
+                           ".control", "op", f"let kp = -({VDD}*i(vvdd) + {VDD}*i(va) + {VDD}*i(vb))",
+                           "echo k_p = $&kp", ".endc"])
+    table = dict(map(tuple, result["leakage_pw"]))["A&B"]
+    assert table == pytest.approx(v["k_p"] * 1e12, rel=0.01)
+
+
+def test_energy_of_g_rising_from_a(result, tmp_path):
+    # A rises with B high: G rises, P and GB fall. Every output carries the table's load; the supply
+    # also charges G's load, so C VDD^2 of one output comes off.
+    arc = [a for a in result["arcs"] if (a["output"], a["related"]) == ("G", "A")][0]["rise"]
+    assert arc["from"] == "A=0 B=1"
+    slew, load = arc["slews_ns"][0], arc["loads_pf"][0]
+    ramp = slew / 0.6
+    window = result["step_ns"]
+    loads = [f"c{o} {o} 0 {load}p" for o in ("p", "g", "gb", "n", "nb")]
+    v = ngspice(tmp_path, loads + [
+        f"va a 0 pwl(0 0 0.5n 0 {0.5 + ramp}n 1.2)", f"vb b 0 {VDD}",
+        f".tran 1p {0.5 + ramp + window}n",
+        f".meas tran k_q integ i(vvdd) from=0.5n to={0.5 + ramp + window}n",
+        f".meas tran k_i find i(vvdd) at={0.5 + ramp + window}n"])
+    energy_pj = (-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12 - load * VDD * VDD
+    assert arc["energy_pj"][0][0] == pytest.approx(energy_pj, rel=0.05, abs=2e-5)
