@@ -112,3 +112,67 @@ Kit cells
 netlists that ``signoff extract`` writes from the kit's layouts, at the kit's typical corner (tt,
 1.20 V, 25 C). Its ``reference`` check holds the median error of their delays and slews against the
 kit's own tables to 10 %.
+
+Results
+-------
+
+Run counts and seconds of the characterisation in ``.ci/run`` on a clean clone at commit 49d3376,
+held to two cores (``taskset -c 0,1``, two workers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - runs
+     - seconds
+   * - kuriv_pgn_1
+     - typ
+     - 303
+     - 23.3
+   * - kuriv_cla1_4
+     - typ
+     - 2296
+     - 227.4
+   * - kuriv_pgn_1
+     - slow
+     - 378
+     - 25.3
+   * - kuriv_cla1_4
+     - slow
+     - 2489
+     - 260.3
+   * - sg13g2_inv_1
+     - kit typ
+     - 660
+     - 9.0
+   * - sg13g2_nand2_1
+     - kit typ
+     - 1263
+     - 24.4
+   * - sg13g2_nor2_1
+     - kit typ
+     - 1215
+     - 23.3
+   * - sg13g2_xor2_1
+     - kit typ
+     - 1517
+     - 56.1
+   * - sg13g2_a21oi_1
+     - kit typ
+     - 1613
+     - 37.9
+
+The two kuriv corners take 536 s and the kit cells 151 s, 687 s in all.
+
+On the same commit, ``signoff run signoff/kitref.toml`` gives a median error of 3.3 % against the
+kit's tables (``kit_median_error_typ_extracted_pct``), and passes ``liberty``, ``reference``,
+``logic`` and ``arcs``. ``signoff run signoff/kuriv.toml`` passes ``liberty`` for both cells at both
+corners. Its ``arcs`` check passes every item but three of kuriv_cla1_4, where its sample of side
+states leaves out the slowest one (see *Design review*, row C1).
+
+A second simulation, written apart from the characteriser and measured with ngspice's own ``meas``
+and ``op``, gives the rise capacitance of A, the leakage with both inputs high and the energy of G
+rising from A of kuriv_pgn_1 within 3, 1 and 5 % (``tests/test_char_figures.py``). The slope of the
+fall delay of an inverter over load lies within 3 % of 0.69 R C with R = 3/4 VDD / Idsat
+(``tests/test_char.py``).

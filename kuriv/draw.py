@@ -88,7 +88,7 @@ class Canvas:
         self.pins.append(Pin(name, Shape(layer, x1, y1, x2, y2), direction, use))
 
 
-# ---------------------------------------------------------------- the row frame
+# the row frame
 
 def draw_frame(c: Canvas) -> None:
     """Rails, tap strips with single cuts on the kit's grid, NWell; pSD comes as mask hints."""
@@ -114,7 +114,7 @@ def psd_hints(c: Canvas) -> list[tuple[float, float, float, float]]:
             (-o, r.psd_band_hi_um[0], c.width_um + o, r.psd_band_hi_um[1])]
 
 
-# ---------------------------------------------------------------- columns
+# columns
 
 @dataclass
 class Col:
@@ -158,7 +158,7 @@ class RowCell:
     def x(self, i: int) -> float:
         return snap(0.48 * (i + 1))
 
-    # Metal1 ----------------------------------------------------------------
+    # metal1
     def m1_v(self, i: int, y1: float, y2: float, w: float = M1_W_UM) -> None:
         x = self.x(i)
         self.canvas.rect("m1", x - w / 2, y1, x + w / 2, y2)
@@ -188,7 +188,7 @@ class RowCell:
         self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM,
                   self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
 
-    # Poly ------------------------------------------------------------------
+    # poly
     def pc(self, i: int, level: str) -> None:
         """A poly contact on column i at a level, with its poly and Metal1 pads."""
         x, y = self.x(i), self.levels[level]
@@ -212,7 +212,7 @@ class RowCell:
         y, hw = self.levels[level], CHANNEL_POLY_W_UM / 2
         self.canvas.rect("poly", a, y - hw, b, y + hw)
 
-    # Pins ------------------------------------------------------------------
+    # pins
     def pin_strip(self, name: str, i: int, y1: float, y2: float, direction: str) -> None:
         x = self.x(i)
         self.m1_v(i, y1, y2)
@@ -363,7 +363,7 @@ def _gate_poly(rc, x, half, y1, y2, wide_top, wide_bottom) -> None:
         rc.canvas.rect("poly", x - half, wide_bottom, x + half, y2)
 
 
-# ---------------------------------------------------------------- Magic Tcl
+# Magic Tcl
 
 def to_tcl(c: Canvas, generator: str, port_order: list[str]) -> str:
     """Magic Tcl that draws the cell; kuriv.magic adds the DRC, GDS and LEF steps.

@@ -155,7 +155,7 @@ class Characteriser:
         self.log = Log()
         self.deck_count = 0
 
-    # runs -------------------------------------------------------------------------------------
+    # runs
     def simulate(self, jobs: list[tuple[list[logic.Move], tuple, float, float]], step: str) -> list[Result]:
         """Each job: a path of moves (the last measured), the first state, slew (ns), load (pF)."""
         vdd, spec = self.corner.vdd, self.spec
@@ -195,7 +195,7 @@ class Characteriser:
     def _state_text(self, state) -> str:
         return " ".join(f"{p}={v}" for p, v in zip(self.cell.inputs, state))
 
-    # the steps --------------------------------------------------------------------------------
+    # steps
     def characterise(self) -> dict:
         spec = self.spec
         s_mid = spec.slews_ns[len(spec.slews_ns) // 2]

@@ -118,7 +118,10 @@ def run(folder: Path, name: str, text: str, nruns: int, timeout_s: float) -> tup
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()]
     if proc.returncode != 0 or bad:
         raise SimError(f"{folder / name}: ngspice failed (exit {proc.returncode}): {bad[:3]}")
-    return [read(folder / f"{name}.{k}.txt") for k in range(nruns)], seconds
+    waves = [read(folder / f"{name}.{k}.txt") for k in range(nruns)]
+    for k in range(nruns):
+        (folder / f"{name}.{k}.txt").unlink()
+    return waves, seconds
 
 
 def read(path: Path) -> Wave:
