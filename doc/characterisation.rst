@@ -60,8 +60,9 @@ Each arc is characterised at its slowest side state:
    arc and output edge is kept (918 transitions for kuriv_cla1_4).
 2. Each kept starting state is entered again by every legal move into it, held ``step_ns`` (20 ns for
    kuriv_cla1_4, 6 ns where a cell states none), and the slowest entry is kept. For kuriv_cla1_4 the
-   entries agree with the operating point to a few tenths of a picosecond, because the level restorer
-   holds every chain node at a rail.
+   entries agree with the operating point to within 0.5 ps, because the level restorer holds every
+   chain node at a rail (G1 falling with bits 2 to 4 propagating, slow corner, 96.6 ps and 1 fF: all
+   ten paths between 1985.8 and 1986.1 ps, in a probe of ``kuriv.char`` at commit 1df4e4f).
 3. The table of the kept path is simulated at every slew and load. A transition that drives several
    outputs gives all their tables from the same runs.
 
@@ -72,7 +73,8 @@ Indices
 -------
 
 kuriv cells use five slews (0.0186, 0.0966, 0.3294, 0.6408 and 1.263 ns) and five loads (1, 6, 15, 30
-and 60 fF). At the slow corner every kuriv_cla1_4 arc settles within its 20 ns step at 60 fF.
+and 60 fF). Every kuriv_cla1_4 arc settles within its 20 ns step at 60 fF at the slow corner, since
+``make lib`` fails on any output that has not.
 
 Kit cells are characterised on the kit's own seven by seven index, and the middle of every grid cell
 is simulated as well. Where a delay or slew there lies more than 4 % and 1.6 ps off the bilinear
@@ -165,7 +167,7 @@ held to two cores (``taskset -c 0,1``, two workers):
 
 The two kuriv corners take 536 s and the kit cells 151 s, 687 s in all.
 
-On the same commit, ``signoff run signoff/kitref.toml`` gives a median error of 3.3 % against the
+On the same clone, ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against the
 kit's tables (``kit_median_error_typ_extracted_pct``), and passes ``liberty``, ``reference``,
 ``logic`` and ``arcs``. ``signoff run signoff/kuriv.toml`` passes ``liberty`` for both cells at both
 corners. Its ``arcs`` check passes every item but three of kuriv_cla1_4, where its sample of side
