@@ -4,6 +4,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from kuriv import ROOT, cells, liberty
 from kuriv.char import run, sim
 
@@ -86,8 +88,6 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def kit_spec(name: str, netlist: Path, kit_lib_text: str) -> run.CellSpec:
-    from liberty.parser import parse_liberty
-
     if not netlist.is_file():
         raise sim.SimError(f"no netlist {netlist}: run make kitref-extract")
     m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import json
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -321,10 +320,8 @@ class Characteriser:
         """Power from every source at the operating point of each legal state (pW)."""
         spec, vdd = self.spec, self.corner.vdd
         states = self.cell.states()
-        lines = [f"* {spec.name} leakage at {self.corner.name}"] + sim.header(self.corner) + [
-            f'.include "{spec.netlist.resolve()}"',
-            "xdut " + " ".join(p.lower() for p in spec.ports) + f" {spec.name}",
-            f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+        lines = sim.frame(f"{spec.name} leakage at {self.corner.name}", spec.netlist, spec.name, spec.ports,
+                          self.corner)
         lines += [f"v{p.lower()} {p.lower()} 0 0" for p in spec.inputs]
         lines += [sim.OPTIONS, ".control", "set num_threads=1"]
         for k, s in enumerate(states):
@@ -333,21 +330,13 @@ class Characteriser:
                                                         for p, v in zip(spec.inputs, s) if v])
             lines += ["op", f"let leak = -({terms})", f"echo leak{k} = $&leak", "destroy all"]
         lines += ["quit", ".endc", ".end"]
-        folder = self.work / "leakage"
-        folder.mkdir(parents=True, exist_ok=True)
-        sim.spiceinit(folder)
-        (folder / "leakage.sp").write_text("\n".join(lines) + "\n")
-        import subprocess
-        env = dict(os.environ, PDK=sim.KIT, OMP_NUM_THREADS="1")
-        proc = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=DECK_TIMEOUT_S, stdin=subprocess.DEVNULL)
-        (folder / "leakage.log").write_text(proc.stdout + proc.stderr)
+        stdout, _ = sim.ngspice(self.work / "leakage", "leakage", "\n".join(lines) + "\n", DECK_TIMEOUT_S)
         values = {}
-        for ln in proc.stdout.splitlines():
+        for ln in stdout.splitlines():
             if ln.startswith("leak") and "=" in ln:
                 key, val = ln.split("=", 1)
                 values[int(key.strip()[4:])] = float(val)
-        if proc.returncode != 0 or len(values) != len(states):
+        if len(values) != len(states):
             raise sim.SimError(f"{spec.name}: leakage run gave {len(values)} of {len(states)} states")
         out = []
         for k, s in enumerate(states):

@@ -62,11 +62,16 @@ def _pwl(points) -> str:
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
+def frame(title: str, netlist: Path, cell: str, ports: list[str], corner: Corner) -> list[str]:
+    """Title, models, the cell and its supplies."""
+    return [f"* {title}"] + header(corner) + [f'.include "{netlist.resolve()}"',
+                                              "xdut " + " ".join(p.lower() for p in ports) + f" {cell}",
+                                              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+
+
 def deck(title: str, netlist: Path, cell: str, ports: list[str], inputs: list[str], outputs: list[str],
          corner: Corner, runs: list[Run], prefix: str) -> str:
-    lines = [f"* {title}"] + header(corner) + [f'.include "{netlist.resolve()}"',
-             "xdut " + " ".join(p.lower() for p in ports) + f" {cell}",
-             f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    lines = frame(title, netlist, cell, ports, corner)
     first = runs[0]
     for p in inputs:
         lines.append(f"v{p.lower()} {p.lower()} 0 pwl({_pwl(first.waves[p])})")
@@ -96,12 +101,10 @@ def spiceinit(folder: Path) -> None:
     shutil.copy(src, folder / ".spiceinit")
 
 
-def run(folder: Path, name: str, text: str, nruns: int, timeout_s: float) -> tuple[list[Wave], float]:
-    """Run one deck in its own folder; every run must have written its data."""
+def ngspice(folder: Path, name: str, text: str, timeout_s: float) -> tuple[str, float]:
+    """Run one deck in its own folder, with its log beside it; any ngspice error fails."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    for old in folder.glob(f"{name}.*.txt"):
-        old.unlink()
     (folder / f"{name}.sp").write_text(text)
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
@@ -118,6 +121,15 @@ def run(folder: Path, name: str, text: str, nruns: int, timeout_s: float) -> tup
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()]
     if proc.returncode != 0 or bad:
         raise SimError(f"{folder / name}: ngspice failed (exit {proc.returncode}): {bad[:3]}")
+    return proc.stdout, seconds
+
+
+def run(folder: Path, name: str, text: str, nruns: int, timeout_s: float) -> tuple[list[Wave], float]:
+    """Run one deck of transients; every run must have written its data, which is dropped once read."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob(f"{name}.*.txt"):
+        old.unlink()
+    _, seconds = ngspice(folder, name, text, timeout_s)
     waves = [read(folder / f"{name}.{k}.txt") for k in range(nruns)]
     for k in range(nruns):
         (folder / f"{name}.{k}.txt").unlink()
