@@ -61,12 +61,13 @@ extract: layout
 	signoff extract signoff/kuriv.toml $(CELLS)
 
 # Characterisation, per cell and corner. A netlist is copied to build/char/net only when it differs, so an
-# extraction that changes nothing re-characterises nothing, and a change in one cell remakes that cell.
+# extraction that changes nothing re-characterises nothing, and a change in one cell remakes that cell;
+# an unchanged extraction takes the copy's time, so that make -n agrees.
 lib: extract $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib)
 
 build/char/net/%.spice: build/extracted/%.spice
 	@mkdir -p $(@D)
-	cmp -s $< $@ || cp $< $@
+	if cmp -s $< $@; then touch -r $@ $<; else cp $< $@; fi
 
 define CHAR_RULE
 build/char/$(1)/$(2).json: build/char/net/$(2).spice $$(CHAR_SRC) $$(MODULE_$(2)) | venv
