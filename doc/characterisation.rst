@@ -118,8 +118,8 @@ kit's own tables to 10 %.
 Results
 -------
 
-Run counts and seconds of the characterisation in ``.ci/run`` on a clean clone at commit 49d3376,
-held to two cores (``taskset -c 0,1``, two workers):
+Run counts and seconds of the characterisation in ``.ci/run`` on a clean clone at commit ba8deb9 with
+an empty HOME, held to two cores (``taskset -c 0,1``, two workers):
 
 .. list-table::
    :header-rows: 1
@@ -131,47 +131,47 @@ held to two cores (``taskset -c 0,1``, two workers):
    * - kuriv_pgn_1
      - typ
      - 303
-     - 23.3
+     - 23.4
    * - kuriv_cla1_4
      - typ
      - 2296
-     - 227.4
+     - 246.9
    * - kuriv_pgn_1
      - slow
      - 378
-     - 25.3
+     - 34.7
    * - kuriv_cla1_4
      - slow
      - 2489
-     - 260.3
+     - 268.1
    * - sg13g2_inv_1
      - kit typ
      - 660
-     - 9.0
+     - 7.7
    * - sg13g2_nand2_1
      - kit typ
      - 1263
-     - 24.4
+     - 20.3
    * - sg13g2_nor2_1
      - kit typ
      - 1215
-     - 23.3
+     - 22.3
    * - sg13g2_xor2_1
      - kit typ
      - 1517
-     - 56.1
+     - 52.7
    * - sg13g2_a21oi_1
      - kit typ
      - 1613
-     - 37.9
+     - 37.2
 
-The two kuriv corners take 536 s and the kit cells 151 s, 687 s in all.
+The two kuriv corners take 573 s and the kit cells 140 s, 713 s in all, of the run's 1808 s.
 
-On the same clone, ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against the
-kit's tables (``kit_median_error_typ_extracted_pct``), and passes ``liberty``, ``reference``,
-``logic`` and ``arcs``. ``signoff run signoff/kuriv.toml`` passes ``liberty`` for both cells at both
-corners. Its ``arcs`` check passes every item but three of kuriv_cla1_4, where its sample of side
-states leaves out the slowest one (see *Design review*, row C1).
+In the same run, ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against the kit's
+tables (``kit_median_error_typ_extracted_pct``) and passes ``liberty``, ``reference``, ``logic`` and
+``arcs``. ``signoff run signoff/kuriv.toml`` passes ``liberty`` for both cells at both corners, and
+its ``arcs`` check passes every item but three of kuriv_cla1_4, where its sample of side states leaves
+out the slowest one (see *Design review*, row C1).
 
 A second simulation, written apart from the characteriser and measured with ngspice's own ``meas``
 and ``op``, gives the rise capacitance of A, the leakage with both inputs high and the energy of G
