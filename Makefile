@@ -15,7 +15,7 @@ MODULE_kuriv_cla1_4 := kuriv/cells/cla1.py
 # ngspice reads the kit by this name; the machine's PDK variable names another kit
 export PDK := ihp-sg13g2
 
-.PHONY: all venv layout verilog compare benches views extract lib kitref test pytest signoff study-creep study-restoring clean
+.PHONY: all venv layout verilog compare benches views extract lib kitref block block-timing test pytest signoff study-creep study-restoring clean
 all: views
 
 venv: $(VENV)/.ok
@@ -81,6 +81,28 @@ build/lib/$(LIB_$(1)).lib: $(foreach x,$(CELLS),build/char/$(1)/$(x).json)
 endef
 $(foreach c,$(CORNERS),$(eval $(call LIB_RULE,$(c))))
 
+# The first block: ORFS on the ihp-sg13g2 platform with kuriv's LEF, Liberty and GDS; signoff's routed
+# check reads build/block/6_final.{odb,gds}
+BLOCK_RESULTS := build/block/work/results/ihp-sg13g2/kuriv_block/base
+block: layout
+	mkdir -p build/block/work
+	cd build/block/work && KURIV_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(JOBS) > ../flow.log 2>&1 || \
+	  { tail -40 ../flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.spef build/block/
+
+# Setup and hold of the routed block with kuriv's Liberty beside the kit's, at typ and slow (the kit's slow
+# file is at 125 C, kuriv's at 27 C)
+KIT_LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+block-timing: block
+	ODB=build/block/6_final.odb SPEF=build/block/6_final.spef CORNER=typ \
+	  KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib KURIV_LIB=lib/$(LIB_typ).lib \
+	  openroad -no_init -exit block/timing.tcl > build/block/timing_typ.rpt 2>&1
+	ODB=build/block/6_final.odb SPEF=build/block/6_final.spef CORNER=slow \
+	  KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib KURIV_LIB=lib/$(LIB_slow).lib \
+	  openroad -no_init -exit block/timing.tcl > build/block/timing_slow.rpt 2>&1
+	grep -H "worst slack" build/block/timing_typ.rpt build/block/timing_slow.rpt
+
 # Kit cells characterised by kuriv.char, for the reference check of signoff/kitref.toml
 kitref: venv
 	signoff extract signoff/kitref.toml $(KIT_CELLS)
@@ -96,7 +118,7 @@ signoff:
 
 # A rebuild of every view from source, the tests (which read the built GDS), then signoff on
 # what was just built; signoff/pending is printed whatever the verdict.
-test: layout lib verilog benches kitref
+test: layout lib verilog benches kitref block
 	$(MAKE) --no-print-directory pytest
 	@echo "--- signoff/pending"; cat signoff/pending
 	$(MAKE) --no-print-directory signoff

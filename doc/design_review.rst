@@ -46,8 +46,8 @@ or a check would be wrong, and low where only run time or the order of work suff
        LEF, and cells use Metal1 only.
      - ``tests/test_layoutfacts.py::test_frame_past_limit_fails`` (cases ``pin_off_track`` and
        ``pin_one_track``) and ``tests/test_layoutfacts.py::test_built_cell_keeps_template``.
-       ``tests/test_magic.py::test_built_lefs_carry_metal1_only``. Signoff ``routed`` pending
-       ``kuriv:routed``.
+       ``tests/test_magic.py::test_built_lefs_carry_metal1_only``. Signoff ``routed`` on the block of
+       ``make block``, whose tracks follow the technology LEF (``block/make_tracks.tcl``).
    * - O5
      - Tcl regenerated in place before sign-off makes ``rebuilt`` compare a file with itself, and a
        stale generator lands.
