@@ -1,0 +1,79 @@
+Test block
+==========
+
+The test block places and routes kuriv cells beside the kit's standard cells, so that every row cell is
+seen by a router and by the kit's DRC and LVS on every landing. The first block holds one adder slice;
+the rings, the TMR chain and the kuriv_cla2f_4 slice follow.
+
+Design
+------
+
+``block/kuriv_block.v`` registers A[3:0], B[3:0] and C0 in kit flip-flops, feeds them through four
+kuriv_pgn_1 and one kuriv_cla1_4, forms the sums with four kit ``sg13g2_xor2_1`` from P and the carries,
+and registers S[3:0] and C4. The kuriv cells and the sum gates are instantiated by name; Yosys maps the
+flip-flops and the glue onto ``sg13g2_stdcell``. No kuriv cell carries a ``cell_footprint``, so the
+resizer never swaps one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - clock of every register
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``a[3:0]``, ``b[3:0]``, ``c0``
+     - input
+     - operands and carry in
+   * - ``s[3:0]``, ``c4``
+     - output
+     - registered sum and carry out
+
+Flow
+----
+
+``make block`` runs OpenROAD-flow-scripts on the ``ihp-sg13g2`` platform with ``block/config.mk``, which
+adds kuriv's LEF (``lef/``), typical Liberty (``lib/``) and GDS (``build/gds/``). The die is 160 um
+square with a 120 um core, which the platform's power grid needs. Routing tracks come from
+``block/make_tracks.tcl`` on the technology LEF's grid (horizontal layers at 0.42 um, vertical ones at
+0.48 um) rather than the platform's. The clock period is 20 ns, with 20 % of it taken by the input and
+output delays. The flow leaves ``build/block/6_final.odb``, ``6_final.gds`` and ``6_final.spef``;
+nothing routed is committed. Signoff's ``routed`` check reads the database and the GDS.
+
+Results
+-------
+
+Figures of ``make block-timing`` at commit f1e1fb2 (8 cores). The timing uses the routed parasitics
+with propagated clocks. At the slow corner the kit's file is at 125 C and kuriv's at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - design area, utilisation
+     - 1125 um\ :sup:`2`, 8 %
+     -
+   * - flow time
+     - 34 s
+     -
+   * - arrival at S[3] from A[0] through G1 and C3 of kuriv_cla1_4
+     - 1.973 ns
+     - 7.522 ns
+   * - of which kuriv_cla1_4 (G1 falling to C3 falling)
+     - 1.260 ns
+     - 6.198 ns
+   * - worst setup slack
+     - 15.584 ns
+     - 12.403 ns
+   * - worst hold slack
+     - 0.140 ns
+     - 0.237 ns
+
+In the signoff run on that commit (``signoff run signoff/kuriv.toml --only routed``), the block uses
+both kuriv cells as drawn, its 2696 devices match in LVS, and the kit's KLayout deck finds no violation.
