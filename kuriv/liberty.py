@@ -3,6 +3,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from liberty.parser import parse_liberty
+
 
 @dataclass
 class Table:
@@ -63,6 +65,19 @@ class Corner:
     process: str
     vdd: float
     temp: float
+
+
+def name_of(group) -> str:
+    """The name of a parsed Liberty group (liberty-parser keeps quotes)."""
+    return str(group.args[0]).strip('"') if group.args else ""
+
+
+def find_cell(lib_text: str, name: str):
+    """The cell group of that name in Liberty text, read with liberty-parser."""
+    found = [c for c in parse_liberty(lib_text).get_groups("cell") if name_of(c) == name]
+    if not found:
+        raise ValueError(f"{name} is not in the Liberty")
+    return found[0]
 
 
 def _num(v: float) -> str:

@@ -7,11 +7,10 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from kuriv import ROOT, cells, liberty
+from kuriv.char import library
 
-from kuriv import ROOT, cells
-
-TYPICAL_LIB = ROOT / "build" / "lib" / "kuriv_typ_1p20V_27C.lib"
+TYPICAL_LIB = ROOT / "build" / "lib" / f"{library.library_name(library.CORNERS['typ'])}.lib"
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -23,20 +22,12 @@ def liberty_to_verilog(expr: str) -> str:
     return expr.replace("!", "~")
 
 
-def _unquote(v) -> str:
-    return str(v).strip('"')
-
-
 def specify(name: str, lib_text: str) -> list[str]:
     """One path delay per timing group of the typical Liberty: rise and fall at the middle of its
     tables, under the group's when."""
-    lib = parse_liberty(lib_text)
-    found = [c for c in lib.get_groups("cell") if c.args and _unquote(c.args[0]) == name]
-    if not found:
-        raise ValueError(f"{name} is not in the typical Liberty")
     lines = []
-    for pin in found[0].get_groups("pin"):
-        out = _unquote(pin.args[0])
+    for pin in liberty.find_cell(lib_text, name).get_groups("pin"):
+        out = liberty.name_of(pin)
         for t in pin.get_groups("timing"):
             values = []
             for group in ("cell_rise", "cell_fall"):
@@ -45,10 +36,10 @@ def specify(name: str, lib_text: str) -> list[str]:
                     raise ValueError(f"{name}: a timing group of {out} has no {group}")
                 v = tables[0].get_array("values")
                 values.append(float(v[v.shape[0] // 2][v.shape[1] // 2]))
-            related = _unquote(t["related_pin"])
+            related = str(t["related_pin"]).strip('"')
+            when = str(t["when"]).strip('"') if "when" in t else None
             path = f"({related} => {out}) = ({values[0]:.3f}, {values[1]:.3f});"
-            when = t["when"] if "when" in t else None
-            lines.append(f"    if ({liberty_to_verilog(_unquote(when))}) {path}" if when else f"    {path}")
+            lines.append(f"    if ({liberty_to_verilog(when)}) {path}" if when else f"    {path}")
     if not lines:
         raise ValueError(f"{name}: no timing groups in the typical Liberty")
     return lines

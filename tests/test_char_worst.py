@@ -4,11 +4,9 @@ slowest of signoff's sample by more than the re-simulation's 5%."""
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
-
-from kuriv import ROOT
-from kuriv.char import library, run, sim
-from kuriv.char.__main__ import CORNERS
+from kuriv import ROOT, liberty
+from kuriv.char import library, run
+from kuriv.char.library import CORNERS
 
 CASES = [
     # corner, output, related, kind, slew ns, load pF, slowest state, signoff's slowest sampled state, moving pins
@@ -26,9 +24,8 @@ LIBS = {"typ": "kuriv_typ_1p20V_27C.lib", "slow": "kuriv_slow_1p08V_27C.lib"}
 
 
 def table_fall(corner, output, related, kind, slew, load):
-    lib = parse_liberty((ROOT / "lib" / LIBS[corner]).read_text())
-    cell = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == "kuriv_cla1_4"][0]
-    pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == output][0]
+    cell = liberty.find_cell((ROOT / "lib" / LIBS[corner]).read_text(), "kuriv_cla1_4")
+    pin = [p for p in cell.get_groups("pin") if liberty.name_of(p) == output][0]
     timing = [t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == related]
     assert len(timing) == 1
     table = timing[0].get_groups("cell_fall" if kind == "delay" else "fall_transition")[0]

@@ -11,12 +11,7 @@ from pathlib import Path
 from kuriv import ROOT
 from kuriv.char import library, run, sim
 
-CORNERS = {
-    "typ": sim.Corner("typ", "tt", 1.20, 27),
-    "slow": sim.Corner("slow", "ss", 1.08, 27),
-}
-# the corner of the kit's typical Liberty, for kit cells
-KIT_CORNER = sim.Corner("typ", "tt", 1.20, 25)
+CORNERS, KIT_CORNER = library.CORNERS, library.KIT_CORNER
 
 
 def main(argv=None) -> int:

@@ -4,8 +4,6 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from kuriv import ROOT, cells, liberty
 from kuriv.char import run, sim
 
@@ -14,6 +12,13 @@ from kuriv.char import run, sim
 SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
 LOADS_PF = [0.001, 0.006, 0.015, 0.03, 0.06]
 DEFAULT_STEP_NS = 6.0
+
+CORNERS = {
+    "typ": sim.Corner("typ", "tt", 1.20, 27),
+    "slow": sim.Corner("slow", "ss", 1.08, 27),
+}
+# the corner of the kit's typical Liberty, for kit cells
+KIT_CORNER = sim.Corner("typ", "tt", 1.20, 25)
 
 
 def library_name(corner: sim.Corner, prefix: str = "kuriv") -> str:
@@ -89,19 +94,18 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 def kit_spec(name: str, netlist: Path, kit_lib_text: str) -> run.CellSpec:
     if not netlist.is_file():
-        raise sim.SimError(f"no netlist {netlist}: run make kitref-extract")
+        raise sim.SimError(f"no netlist {netlist}: run make kitref")
     m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)
     if not m:
         raise sim.SimError(f"{netlist}: no .subckt {name}")
     ports = m.group(1).split()
-    lib = parse_liberty(kit_lib_text)
-    found = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == name]
-    if not found:
-        raise sim.SimError(f"{name} is not in the kit's Liberty")
-    cell = found[0]
+    try:
+        cell = liberty.find_cell(kit_lib_text, name)
+    except ValueError as err:
+        raise sim.SimError(f"the kit's Liberty: {err}") from None
     inputs, functions, slews, loads = [], {}, None, None
     for pin in cell.get_groups("pin"):
-        pname = str(pin.args[0]).strip('"')
+        pname = liberty.name_of(pin)
         direction = str(pin["direction"]).strip('"')
         if direction == "input":
             inputs.append(pname)

@@ -2,94 +2,40 @@
 from __future__ import annotations
 
 import itertools
-import re
 from dataclasses import dataclass
 from functools import lru_cache
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+import sympy
+from lark.exceptions import LarkError
+from liberty.boolean_functions import parse_boolean_function
+
+@dataclass(frozen=True)
+class Expr:
+    """A Liberty function, parsed by the liberty-parser package and compiled for 0/1 pin values."""
+    text: str
+    pins: tuple[str, ...]
+    fn: object
 
 
-def parse(expr: str):
-    """A Liberty function as a nested tuple; precedence ! ^ & |, as Liberty gives it (* and + too)."""
-    tokens = []
-    for name, const, op in TOKEN.findall(expr):
-        if name:
-            tokens.append(("pin", name))
-        elif const:
-            tokens.append(("const", int(const)))
-        elif op.strip():
-            op = {"*": "&", "+": "|"}.get(op, op)
-            if op not in "!^&|()":
-                raise ValueError(f"{expr!r}: unknown operator {op!r}")
-            tokens.append(("op", op))
-    pos = 0
-
-    def peek():
-        return tokens[pos] if pos < len(tokens) else ("end", None)
-
-    def take(op):
-        nonlocal pos
-        if peek() != ("op", op):
-            raise ValueError(f"{expr!r}: expected {op!r} at token {pos}")
-        pos += 1
-
-    def atom():
-        nonlocal pos
-        kind, value = peek()
-        if kind in ("pin", "const"):
-            pos += 1
-            return (kind, value)
-        if (kind, value) == ("op", "!"):
-            pos += 1
-            return ("not", atom())
-        if (kind, value) == ("op", "("):
-            pos += 1
-            node = disj()
-            take(")")
-            return node
-        raise ValueError(f"{expr!r}: unexpected {value!r} at token {pos}")
-
-    def binary(sub, op, name):
-        def level():
-            nonlocal pos
-            node = sub()
-            while peek() == ("op", op):
-                pos += 1
-                node = (name, node, sub())
-            return node
-        return level
-
-    xor = binary(atom, "^", "xor")
-    conj = binary(xor, "&", "and")
-    disj = binary(conj, "|", "or")
-    if not tokens:
-        raise ValueError("empty expression")
-    tree = disj()
-    if pos != len(tokens):
-        raise ValueError(f"{expr!r}: trailing tokens from {pos}")
-    return tree
+def parse(expr: str) -> Expr:
+    """Liberty syntax, its precedence (! ^ & |) and its other spellings (' * + and a space for and)."""
+    try:
+        f = parse_boolean_function(expr)
+    except LarkError as err:
+        raise ValueError(f"{expr!r}: not a Liberty function: {err}") from None
+    pins = tuple(sorted(str(p) for p in f.free_symbols))
+    return Expr(expr, pins, sympy.lambdify([sympy.Symbol(p) for p in pins], f, "math"))
 
 
-def evaluate(tree, values: dict[str, int]) -> int:
-    kind = tree[0]
-    if kind == "pin":
-        if tree[1] not in values:
-            raise KeyError(f"pin {tree[1]} has no value")
-        return values[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], values)
-    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+def evaluate(expr: Expr, values: dict[str, int]) -> int:
+    missing = [p for p in expr.pins if p not in values]
+    if missing:
+        raise KeyError(f"pins {missing} have no value")
+    return int(bool(expr.fn(*(values[p] for p in expr.pins))))
 
 
-def pins_of(tree) -> set[str]:
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(pins_of(t) for t in tree[1:]))
+def pins_of(expr: Expr) -> set[str]:
+    return set(expr.pins)
 
 
 @dataclass(frozen=True)
@@ -110,7 +56,6 @@ class Cell:
     def __init__(self, name: str, inputs: list[str], functions: dict[str, str], legal: str | None):
         self.name, self.inputs = name, list(inputs)
         self.functions = {o: parse(f) for o, f in functions.items()}
-        self.function_text = dict(functions)
         self.legal_tree = parse(legal) if legal else None
         for o, t in self.functions.items():
             if not pins_of(t) <= set(self.inputs):
