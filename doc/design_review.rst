@@ -206,14 +206,15 @@ or a check would be wrong, and low where only run time or the order of work suff
      - Signoff's sample of side states leaves out the slowest one of three kuriv_cla1_4 items: G2 to
        C2 falling at typ (C0 low, bit 1 propagating) and G1 to C1 falling at slow, delay and slew
        (bits 2 to 4 propagating). The tables hold those states and lie 10.2, 12.8 and 5.0 % over the
-       sample's slowest.
+       sample's slowest (``signoff run`` in ``.ci/run`` at ba8deb9, the same at 364179a).
      - medium
      - None in the tables, which hold the slowest state. The items stand in ``signoff/pending`` with
        reasons that start with 'tool:'.
      - ``tests/test_char_worst.py`` simulates both states at each item's point.
    * - C2
      - Kit cells on the kit's seven by seven index miss signoff's between-point check by up to
-       10.3 % (``sg13g2_nor2_1`` falling at 951.9 ps and 12.2 fF).
+       10.3 % (``sg13g2_nor2_1`` falling at 951.9 ps and 12.2 fF, in the first ``signoff run
+       signoff/kitref.toml``, on the characteriser of commit 1df4e4f before index points were added).
      - medium
      - The middle of every grid cell of a kit cell is simulated, and index points join where it lies
        off the table.
