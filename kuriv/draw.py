@@ -120,7 +120,8 @@ def psd_hints(c: Canvas) -> list[tuple[float, float, float, float]]:
 class Col:
     """One column. kind 'c': contacts n/p (net, '~' for uncontacted diffusion, None for none).
     kind 'g': gate n/p (net or None) with widths wn/wp and lengths ln/lp; split draws the NMOS and PMOS
-    gates of one net as two poly pieces, so that a poly channel at mid passes between them.
+    gates of one net as two poly pieces, so that a poly channel at mid passes between them; a lone N
+    or P piece ends at the poly contact level n_pc or p_pc (lo and hi unless given).
     kind 'gap': nothing."""
     kind: str
     n: str | None = None
@@ -130,17 +131,20 @@ class Col:
     ln: float = GATE_L_UM
     lp: float = GATE_L_UM
     split: bool = False
+    n_pc: str = "lo"
+    p_pc: str = "hi"
 
 
 def C(n=None, p=None) -> Col:
     return Col("c", n, p)
 
 
-def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM, split=False) -> Col:
+def G(n=None, p=None, wn=0.0, wp=0.0, ln=GATE_L_UM, lp=GATE_L_UM, split=False,
+      n_pc="lo", p_pc="hi") -> Col:
     for length in (ln, lp):
         if not GATE_L_UM - 1e-9 <= length <= GATE_L_MAX_UM + 1e-9:
             raise ValueError(f"gate length {length} um outside {GATE_L_UM} to {GATE_L_MAX_UM} um")
-    return Col("g", n, p, wn, wp, ln, lp, split)
+    return Col("g", n, p, wn, wp, ln, lp, split, n_pc, p_pc)
 
 
 GAP = Col("gap")
@@ -154,6 +158,7 @@ class RowCell:
     n_cuts: dict[int, list[float]] = field(default_factory=dict)   # column -> cut centres (NMOS row)
     p_cuts: dict[int, list[float]] = field(default_factory=dict)
     levels: dict[str, float] = field(default_factory=lambda: dict(LEVEL_Y_UM))
+    outer_cuts: bool = False
 
     def x(self, i: int) -> float:
         return snap(0.48 * (i + 1))
@@ -189,13 +194,23 @@ class RowCell:
                   self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
 
     # poly
-    def pc(self, i: int, level: str) -> None:
-        """A poly contact on column i at a level, with its poly and Metal1 pads."""
+    def pc(self, i: int, level: str, flat: bool = False) -> None:
+        """A poly contact on column i at a level, with its poly and Metal1 pads; a flat Metal1 pad
+        lies along a horizontal track, no taller than the track."""
         x, y = self.x(i), self.levels[level]
         e = CUT_UM / 2 + CUT_ENC_POLY_UM
         self.canvas.rect("poly", x - e, y - e, x + e, y + e)
         self.canvas.cut("pc", x, y)
-        self.m1_v(i, y - CUT_UM / 2 - M1_END_UM, y + CUT_UM / 2 + M1_END_UM)
+        if flat:
+            h = CUT_UM / 2 + M1_END_UM
+            self.canvas.rect("m1", x - h, y - M1_W_UM / 2, x + h, y + M1_W_UM / 2)
+        else:
+            self.m1_v(i, y - CUT_UM / 2 - M1_END_UM, y + CUT_UM / 2 + M1_END_UM)
+
+    def poly_v(self, i: int, lo: str, hi: str) -> None:
+        """Poly from the pad at one level to the pad at another in column i."""
+        x, hw = self.x(i), CHANNEL_POLY_W_UM / 2 + 0.01
+        self.canvas.rect("poly", x - hw, self.levels[lo], x + hw, self.levels[hi])
 
     def poly_join(self, i: int) -> None:
         """NMOS and PMOS contacts of one column joined through poly (lo and hi poly contacts), so that
@@ -265,15 +280,22 @@ def _runs(cols: list[Col], side: str) -> list[tuple[int, int]]:
     return runs
 
 
-def build_row_cell(name: str, cols: list[Col], row: Row, levels: dict | None = None) -> RowCell:
+def build_row_cell(name: str, cols: list[Col], row: Row, levels: dict | None = None,
+                   outer_cuts: bool = False) -> RowCell:
+    """outer_cuts: one contact cut per diffusion contact, at the row's outer edge, so that Metal1
+    tracks pass over the device rows' inner edges."""
     width = snap(0.48 * (len(cols) + 1))
     canvas = Canvas(name, width, row)
     draw_frame(canvas)
-    rc = RowCell(canvas, cols, levels=dict(levels or LEVEL_Y_UM))
+    rc = RowCell(canvas, cols, levels=dict(levels or LEVEL_Y_UM), outer_cuts=outer_cuts)
     for side in ("n", "p"):
         for a, b in _runs(cols, side):
             if cols[a].kind != "c" or cols[b].kind != "c":
                 raise ValueError(f"{name}: {side} diffusion run {a}..{b} must start and end at contacts")
+            for i in range(a, b):
+                if cols[i].kind == "c" and cols[i + 1].kind == "c":
+                    raise ValueError(f"{name}: {side} diffusion of columns {i} and {i + 1} would join "
+                                     f"{getattr(cols[i], side)} and {getattr(cols[i + 1], side)}")
             _draw_run(rc, side, a, b)
     for i, col in enumerate(cols):
         if col.kind == "g":
@@ -320,6 +342,9 @@ def _draw_run(rc: RowCell, side: str, a: int, b: int) -> None:
         if col.kind == "c" and net != "~":
             cut = "ndc" if side == "n" else "pdc"
             centres = _cut_centres(lo, hi)
+            if rc.outer_cuts:
+                edge = CUT_ENC_ACTIV_UM + CUT_UM / 2
+                centres = [snap(lo + edge)] if side == "n" else [snap(hi - edge)]
             for y in centres:
                 rc.canvas.cut(cut, x, y)
             (rc.n_cuts if side == "n" else rc.p_cuts)[i] = centres
@@ -343,10 +368,10 @@ def _draw_gate(rc: RowCell, i: int, col: Col) -> None:
             rc.canvas.rect("poly", x - hn, bottom, x + hn, mid)
             rc.canvas.rect("poly", x - hp, mid, x + hp, top)
         return
-    if col.n is not None:   # N poly up to the lo pad (or mid, if the cell places its pc there)
-        _gate_poly(rc, x, hn, bottom, rc.levels["lo"] + pad, N_LO_UM + col.wn + ENDCAP_UM, None)
+    if col.n is not None:   # N poly up to its pad (lo unless the column names another level)
+        _gate_poly(rc, x, hn, bottom, rc.levels[col.n_pc] + pad, N_LO_UM + col.wn + ENDCAP_UM, None)
     if col.p is not None:
-        _gate_poly(rc, x, hp, rc.levels["hi"] - pad, top, None, P_HI_UM - col.wp - ENDCAP_UM)
+        _gate_poly(rc, x, hp, rc.levels[col.p_pc] - pad, top, None, P_HI_UM - col.wp - ENDCAP_UM)
 
 
 def _gate_poly(rc, x, half, y1, y2, wide_top, wide_bottom) -> None:

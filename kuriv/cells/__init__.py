@@ -4,6 +4,7 @@ from importlib import import_module
 CELLS = {
     "kuriv_pgn_1": "kuriv.cells.pgn",
     "kuriv_cla1_4": "kuriv.cells.cla1",
+    "kuriv_cla2f_4": "kuriv.cells.cla2f",
 }
 
 

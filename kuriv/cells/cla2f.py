@@ -1,0 +1,196 @@
+"""kuriv_cla2f_4: Ruiz's CLA-II (Fig. 4) with the fast carry-propagate circuit (Fig. 5), four bits.
+
+The chain carries C: X0 is C0 through an inverter pair, and per stage k an NMOS pass transistor gated
+by Pk passes X(k-1) to Xk, a PMOS pull-up gated by GBk and an NMOS pull-down gated by Nk drive Xk, and
+Xk is restored by an inverter (Yk), a weak PMOS keeper gated by Yk and a driver to Ck. The bypass
+NMOS passes X0 to X4 when PA = P1 & P2 & P3 & P4 is high. PA comes from an enable chain beside the
+carry chain: EB0 = VSS and EBk = EB(k-1) through an NMOS gated by Pk, or VDD through a PMOS gated by
+Pk, so EB4 is low only when every P is high; an inverter with its own keeper gives PA.
+
+Layout: one row, Metal1 and GatPoly only. Three Metal1 tracks run the length of the cell: T1 carries
+the chain node from stage to stage, T2 the enable chain, T3 X0 to the bypass. Every connection across
+them is poly, and each stage's own hops run at d and u, the levels of the poly contacts just inside
+the device rows; hence the narrow devices and the single outer contact cuts.
+"""
+from kuriv.draw import C, G, GAP, build_row_cell
+
+NAME = "kuriv_cla2f_4"
+BITS = 4
+PORTS = (["C0"] + [f"{s}{k}" for k in range(1, BITS + 1) for s in ("P", "GB", "N")]
+         + [f"C{k}" for k in range(1, BITS + 1)] + ["VDD", "VSS"])
+INPUTS = [p for p in PORTS if p not in ("VDD", "VSS") and not (p.startswith("C") and p != "C0")]
+
+
+def _carry(k: int) -> str:
+    return "C0" if k == 0 else f"(!GB{k}|(P{k}&{_carry(k - 1)}))"
+
+
+# Liberty syntax. In every legal state Nk implies GBk and not Pk, so !Nk & (...) is the carry itself;
+# writing Nk keeps its arcs in the function.
+FUNCTIONS = {f"C{k}": f"(!N{k}&{_carry(k)})" for k in range(1, BITS + 1)}
+# per bit exactly one of P, G (= !GB) and N is high (Ruiz eqns. 7 and 8)
+LEGAL = " & ".join(f"((P{k}&GB{k}&!N{k})|(!P{k}&!GB{k}&!N{k})|(!P{k}&GB{k}&N{k}))"
+                   for k in range(1, BITS + 1))
+STEP_NS = 20   # as kuriv_cla1_4: a weak high creeps up for microseconds
+
+# widths and lengths (um), as in the hand schematic
+W = dict(buf1_n=0.42, buf1_p=0.50, buf2_n=0.66, buf2_p=0.80,
+         eb_n=0.30, eb_p=0.30, pass_n=0.66, down_n=0.30, up_p=0.30,
+         keep_p=0.15, keep_l=0.50, inv_n=0.66, inv_p=0.30, drv_n=0.52, drv_p=0.50,
+         en_n=0.42, en_p=0.30, bypass_n=0.66)
+
+# d and u: poly contacts just inside the device rows (an N gate with one there is at most 0.52 wide,
+# a P gate 0.50); T1..T3: the through tracks
+LEVELS = {"d": 1.22, "T1": 1.56, "T2": 1.90, "T3": 2.24, "u": 2.58,
+          "lo": 1.22, "mid": 1.90, "hi": 2.58}
+PIN_LOW_UM = (0.40, 1.30)    # pins over the NMOS row: tracks 0.42 and 0.84
+PIN_HIGH_UM = (2.50, 3.10)   # pins over the PMOS row: tracks 2.52 and 2.94
+
+
+class _Cols:
+    def __init__(self):
+        self.cols, self.at = [], {}
+
+    def add(self, tag, col):
+        self.at[tag] = len(self.cols)
+        self.cols.append(col)
+
+
+def columns():
+    w, c = W, _Cols()
+    # C0 buffer: C0 -> C0B -> X0
+    c.add("b0", C("VSS", "VDD"))
+    c.add("b1", G("C0", "C0", w["buf1_n"], w["buf1_p"]))
+    c.add("b2", C("C0B", "C0B"))
+    c.add("b3", GAP)
+    c.add("b4", C("VSS", "VDD"))
+    c.add("b5", G("C0B", "C0B", w["buf2_n"], w["buf2_p"]))
+    c.add("b6", C("X0", "X0"))
+    c.add("b7", GAP)
+    for k in range(1, BITS + 1):
+        s = f"{k}."
+        eb_in = "VSS" if k == 1 else f"EB{k - 1}"
+        # enable stage, then the pass transistor; the enable pull-up sits over the pass transistor
+        c.add(s + "q0", C(eb_in, None))
+        c.add(s + "q1", G(f"P{k}", None, w["eb_n"], n_pc="u"))
+        c.add(s + "q2", C(f"EB{k}", None))
+        c.add(s + "q3", GAP)
+        c.add(s + "q4", C(f"X{k - 1}", "VDD"))
+        c.add(s + "q5", G(f"P{k}", f"P{k}", w["pass_n"], w["eb_p"]))
+        c.add(s + "q6", C(f"X{k}", f"EB{k}"))
+        c.add(s + "q7", GAP)
+        # pull-down, pull-up, keeper, restoring inverter, driver
+        c.add(s + "r0", C("VSS", "VDD"))
+        c.add(s + "r1", G(f"N{k}", f"GB{k}", w["down_n"], w["up_p"], split=True, n_pc="d", p_pc="u"))
+        c.add(s + "r2", C(f"X{k}", f"X{k}"))
+        c.add(s + "r3", G(None, f"Y{k}", wp=w["keep_p"], lp=w["keep_l"], p_pc="u"))
+        c.add(s + "r4", C("VSS", "VDD"))
+        c.add(s + "r5", G(f"X{k}", f"X{k}", w["inv_n"], w["inv_p"]))
+        c.add(s + "r6", C(f"Y{k}", f"Y{k}"))
+        c.add(s + "r7", GAP)
+        c.add(s + "r8", C("VSS", "VDD"))
+        c.add(s + "r9", G(f"Y{k}", f"Y{k}", w["drv_n"], w["drv_p"]))
+        c.add(s + "r10", C(f"C{k}", f"C{k}"))
+        c.add(s + "r11", GAP)
+    # PA = not EB4, with a keeper on EB4; the bypass X0 -> X4
+    c.add("f0", C(None, "EB4"))
+    c.add("f1", G(None, "PA", wp=w["keep_p"], lp=w["keep_l"], p_pc="u"))
+    c.add("f2", C("VSS", "VDD"))
+    c.add("f3", G("EB4", "EB4", w["en_n"], w["en_p"]))
+    c.add("f4", C("PA", "PA"))
+    c.add("f5", GAP)
+    c.add("f6", C("X4", None))
+    c.add("f7", G("PA", None, w["bypass_n"], n_pc="T2"))
+    c.add("f8", C("X0", None))
+    return c
+
+
+def layout(row):
+    c = columns()
+    rc = build_row_cell(NAME, c.cols, row, LEVELS, outer_cuts=True)
+    at = c.at
+
+    def riser(i, lo, hi):
+        """poly between flat poly contacts at two levels of column i"""
+        rc.pc(i, lo, flat=True)
+        rc.pc(i, hi, flat=True)
+        rc.poly_v(i, lo, hi)
+
+    def pin_low(name, i):
+        rc.pin_strip(name, i, PIN_LOW_UM[0], PIN_LOW_UM[1], "input")
+
+    def pin_high(name, i):
+        rc.pin_strip(name, i, PIN_HIGH_UM[0], PIN_HIGH_UM[1], "input")
+
+    # buffer: C0 pin on its gate at d; C0B at T2 to the second inverter; X0 out on T1 and T3
+    rc.pc(at["b1"], "d", flat=True)
+    pin_low("C0", at["b1"])
+    rc.join(at["b2"])
+    rc.channel(at["b2"], at["b5"], "T2")
+    rc.pc(at["b5"], "T2", flat=True)
+    rc.join(at["b6"])
+    rc.channel(at["b6"], at["1.q4"], "T1")
+    rc.channel(at["b6"], at["f8"], "T3")
+
+    for k in range(1, BITS + 1):
+        q = {t: at[f"{k}.{t}"] for t in ("q0", "q1", "q2", "q4", "q5", "q6")}
+        r = {j: at[f"{k}.r{j}"] for j in range(12)}
+        if k > 1:   # EB(k-1) down from T2 to the enable stage
+            rc.n_up(q["q0"], "d")
+            riser(q["q0"], "d", "T2")
+        # Pk: the enable gate reaches u, and u runs over to the pass gate; the pin over the PMOS row
+        rc.pc(q["q1"], "u", flat=True)
+        pin_high(f"P{k}", q["q1"])
+        rc.pc(q["q5"], "u", flat=True)
+        rc.channel(q["q1"], q["q5"], "u")
+        # EBk: enable drain up to T2, pull-up drain down to T2
+        rc.n_up(q["q2"], "d")
+        riser(q["q2"], "d", "T2")
+        rc.p_down(q["q6"], "u")
+        riser(q["q6"], "T2", "u")
+        nxt_eb = at[f"{k + 1}.q0"] if k < BITS else at["f3"]
+        rc.channel(q["q2"], nxt_eb, "T2")
+        # X(k-1) in on T1; Xk out on T1 to the restoring stage and the next pass transistor
+        rc.n_up(q["q4"], "T1")
+        rc.n_up(q["q6"], "T1")
+        nxt_x = at[f"{k + 1}.q4"] if k < BITS else at["f6"]
+        rc.channel(q["q6"], nxt_x, "T1")
+        # Nk and GBk pins on their split gate
+        rc.pc(r[1], "d", flat=True)
+        pin_low(f"N{k}", r[1])
+        rc.pc(r[1], "u", flat=True)
+        pin_high(f"GB{k}", r[1])
+        # Xk: pull-up and pull-down drains, restoring inverter's gate
+        rc.n_up(r[2], "T1")
+        rc.p_down(r[2], "u")
+        riser(r[2], "T1", "u")
+        rc.pc(r[5], "T1", flat=True)
+        # Yk: inverter drains to the driver's gate at d and u, and at u to the keeper's gate
+        rc.n_up(r[6], "d")
+        rc.p_down(r[6], "u")
+        rc.pc(r[9], "d", flat=True)
+        rc.pc(r[9], "u", flat=True)
+        rc.pc(r[3], "u", flat=True)
+        rc.channel(r[6], r[9], "d")
+        rc.channel(r[3], r[9], "u")
+        # Ck: driver drains joined through poly; the pin on the PMOS drain strip
+        rc.n_up(r[10], "d")
+        riser(r[10], "d", "u")
+        rc.pin_strip(f"C{k}", r[10], LEVELS["u"] - 0.08, rc.p_cuts[r[10]][-1] + 0.13, "output")
+
+    # EB4: keeper drain and inverter gate; PA: inverter drains, keeper gate at u, bypass gate at T2
+    rc.p_down(at["f0"], "u")
+    riser(at["f0"], "T2", "u")
+    rc.pc(at["f3"], "T2", flat=True)
+    rc.n_up(at["f4"], "d")
+    rc.p_down(at["f4"], "u")
+    riser(at["f4"], "d", "u")
+    rc.pc(at["f4"], "T2", flat=True)
+    rc.pc(at["f1"], "u", flat=True)
+    rc.channel(at["f1"], at["f4"], "u")
+    rc.channel(at["f4"], at["f7"], "T2")
+    rc.pc(at["f7"], "T2", flat=True)
+    # bypass: X4 from T1, X0 from T3
+    rc.n_up(at["f6"], "T1")
+    rc.n_up(at["f8"], "T3")
+    return rc
