@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
-CELLS  := kuriv_pgn_1 kuriv_cla1_4
+CELLS  := kuriv_pgn_1 kuriv_cla1_4 kuriv_cla2f_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_xor2_1 sg13g2_a21oi_1
 CORNERS := typ slow
 LIB_typ  := kuriv_typ_1p20V_27C
@@ -12,6 +12,7 @@ JOBS   ?= $(shell nproc)
 CHAR_SRC := $(wildcard kuriv/char/*.py) kuriv/liberty.py
 MODULE_kuriv_pgn_1  := kuriv/cells/pgn.py
 MODULE_kuriv_cla1_4 := kuriv/cells/cla1.py
+MODULE_kuriv_cla2f_4 := kuriv/cells/cla2f.py
 # ngspice reads the kit by this name; the machine's PDK variable names another kit
 export PDK := ihp-sg13g2
 
@@ -117,11 +118,15 @@ signoff:
 	signoff run signoff/kitref.toml
 
 # A rebuild of every view from source, the tests (which read the built GDS), then signoff on
-# what was just built; signoff/pending is printed whatever the verdict.
-test: layout lib verilog benches kitref block
-	$(MAKE) --no-print-directory pytest
+# what was just built; signoff/pending is printed whatever the verdict. Each part prints its seconds.
+TIMED = t=$$(date +%s); $(MAKE) --no-print-directory $(2) && echo "test: $(1) took $$(( $$(date +%s) - t )) s"
+test: venv
+	@$(call TIMED,build,layout benches)
+	@$(call TIMED,characterisation,lib verilog kitref)
+	@$(call TIMED,block,block)
+	@$(call TIMED,pytest,pytest)
 	@echo "--- signoff/pending"; cat signoff/pending
-	$(MAKE) --no-print-directory signoff
+	@$(call TIMED,signoff,signoff)
 
 # Study decks of benches/creep on the hand schematic (review of the plan, case 2)
 study-creep:

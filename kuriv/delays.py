@@ -82,6 +82,7 @@ def deck(cell_names: list[str]) -> str:
         for out in [f"s{k}" for k in range(1, BITS + 1)] + ["c4"]:
             lines.append(f"cl_{tag}_{out} {tag}_{out} 0 {LOAD_FF}f")
             probes.append(f"v({tag}_{out})")
+        probes.append(f"v({tag}_c{BITS - 1})")
     lines += ["", "* kit adder: its S0..S3 are the sums S1..S4"]
     kit_ports = ["a"] * BITS + ["b"] * BITS + ["c0"] + [f"{KIT}_s{k}" for k in range(1, BITS + 1)]
     lines.append(f"x{KIT} {' '.join(kit_ports)} {KIT}_c4 vdd vss kit_adder4")
@@ -166,6 +167,9 @@ def figures(waves: dict, cell_names: list[str]) -> dict[str, float]:
             own = delay(waves, edge, tag, hold, vdd)
             out[f"{tag}_{edge.name}_ps"] = own * 1e12
             out[f"{tag}_{edge.name}_vs_kit"] = own / kit
+            if edge.source == "c0":   # the carry below the top, which no bypass reaches
+                below = Edge(edge.name, edge.source, edge.t_ns, (f"c{BITS - 1}",))
+                out[f"{tag}_{edge.name}_c{BITS - 1}_ps"] = delay(waves, below, tag, hold, vdd) * 1e12
     return out
 
 

@@ -76,11 +76,14 @@ def test_input_that_never_moves_fails():
 
 def test_figures_take_ratio_over_the_kit_and_the_right_edges():
     # kit: 0.5 ns to each edge; cla1_4: tp_wc 0.25 ns, tp_c0 (c0 falling) 1.0 ns, tp_c1 (rising) 0.2 ns
+    # cla1_4's C3: 0.8 ns after c0 falls, 0.15 ns after it rises
     moves = {"kit": [(20.5, True), (40.5, False), (60.5, True)],
              "cla1_4": [(20.25, True), (41.0, False), (60.2, True)]}
     w = waves({f"{who}_{out}": ms if out == "c4" else [] for who, ms in moves.items()
-               for out in ("s1", "s2", "s3", "s4", "c4")})
+               for out in ("s1", "s2", "s3", "s4", "c4")} | {"cla1_4_c3": [(40.8, False), (60.15, True)]})
     f = delays.figures(w, ["kuriv_cla1_4"])
+    assert f["cla1_4_tp_c0_c3_ps"] == pytest.approx(800, abs=2)
+    assert f["cla1_4_tp_c1_c3_ps"] == pytest.approx(150, abs=2)
     assert f["kit_tp_wc_ps"] == pytest.approx(500, abs=2)
     assert f["cla1_4_tp_wc_vs_kit"] == pytest.approx(0.5, abs=0.01)
     assert f["cla1_4_tp_c0_vs_kit"] == pytest.approx(2.0, abs=0.01)

@@ -59,3 +59,19 @@ def test_long_gate_keeps_its_width_step_off_the_poly():
     x = rc.x(1)
     wide = [s for s in rc.canvas.shapes if s.layer == "pdiff" and s.y2 - s.y1 > 0.2]
     assert all(s.x2 <= x - 0.25 - 0.07 + 1e-9 or s.x1 >= x + 0.25 + 0.07 - 1e-9 for s in wide)
+
+
+def test_abutting_contact_columns_are_refused():
+    cols = [draw.C("VSS", "VDD"), draw.G("A", "A", 0.5, 0.5), draw.C("Y", "Y"), draw.C("Z", "VDD")]
+    with pytest.raises(ValueError, match="would join Y and Z"):
+        draw.build_row_cell("t", cols, template.load())
+
+
+@pytest.mark.parametrize("outer,n_cuts", [(False, 2), (True, 1)])
+def test_outer_cuts_leave_one_cut_at_the_row_edge(outer, n_cuts):
+    cols = [draw.C("VSS", "VDD"), draw.G("A", "A", 0.66, 0.66), draw.C("Y", "Y")]
+    rc = draw.build_row_cell("t", cols, template.load(), outer_cuts=outer)
+    assert len(rc.n_cuts[2]) == n_cuts and len(rc.p_cuts[2]) == n_cuts
+    if outer:
+        assert rc.n_cuts[2][0] == pytest.approx(draw.N_LO_UM + 0.15)
+        assert rc.p_cuts[2][-1] == pytest.approx(draw.P_HI_UM - 0.15)
