@@ -2,15 +2,16 @@ Test block
 ==========
 
 The test block places and routes kuriv cells beside the kit's standard cells, so that every row cell is
-seen by a router and by the kit's DRC and LVS on every landing. The first block holds one adder slice;
-the rings, the TMR chain and the kuriv_cla2f_4 slice follow.
+seen by a router and by the kit's DRC and LVS on every landing. The block holds one adder slice for each
+CLA cell drawn, kuriv_cla1_4 and kuriv_cla2f_4; the rings and the TMR chain follow.
 
 Design
 ------
 
-``block/kuriv_block.v`` registers A[3:0], B[3:0] and C0 in kit flip-flops, feeds them through four
-kuriv_pgn_1 and one kuriv_cla1_4, forms the sums with four kit ``sg13g2_xor2_1`` from P and the carries,
-and registers S[3:0] and C4. The kuriv cells and the sum gates are instantiated by name; Yosys maps the
+``block/kuriv_block.v`` registers A[3:0], B[3:0] and C0 in kit flip-flops and feeds them to two adder
+slices. Each slice is four kuriv_pgn_1, its CLA cell (kuriv_cla1_4 taking P, G and NB; kuriv_cla2f_4
+taking P, GB and N) and four kit ``sg13g2_xor2_1`` that form the sums from P and the carries; each
+registers its S[3:0] and C4. The kuriv cells and the sum gates are instantiated by name; Yosys maps the
 flip-flops and the glue onto ``sg13g2_stdcell``. No kuriv cell carries a ``cell_footprint``, so the
 resizer never swaps one.
 
@@ -31,7 +32,10 @@ resizer never swaps one.
      - operands and carry in
    * - ``s[3:0]``, ``c4``
      - output
-     - registered sum and carry out
+     - registered sum and carry out of the kuriv_cla1_4 slice
+   * - ``s2[3:0]``, ``c4_2``
+     - output
+     - registered sum and carry out of the kuriv_cla2f_4 slice
 
 Flow
 ----

@@ -14,8 +14,8 @@ Circuit
      - devices (W/L in um)
      - function
    * - C0 buffer
-     - inverter 0.42/0.50 (C0 to C0B), inverter 0.66/0.80 (C0B to X0)
-     - X0 = C0, the chain's start and the bypass source (design review O1)
+     - inverter 0.52/0.80 (C0 to C0B); inverter 0.66/0.50 (C0B to X0)
+     - X0 = C0, the chain's start (design review O1)
    * - stage k, chain
      - NMOS 0.66 gated by Pk from X(k-1) to Xk; PMOS 0.30 gated by GBk to VDD; NMOS 0.30 gated by Nk
        to VSS
@@ -24,29 +24,73 @@ Circuit
      - inverter NMOS 0.66, PMOS 0.30 (Xk to Yk); keeper PMOS 0.15/0.50 gated by Yk from VDD to Xk;
        driver 0.52/0.50 (Yk to Ck)
      - the restoring inverter and keeper that *Restoring stage of kuriv_cla1_4* chose, and a driver
-   * - enable chain
-     - per stage an NMOS 0.30 gated by Pk from EB(k-1) to EBk and a PMOS 0.30 gated by Pk from VDD
-       to EBk; EB0 is VSS
-     - EB4 is low only when every P is high
+   * - AND chain, stages 2 to 4
+     - NAND 0.42/0.30 of E(k-1) and Pk to EkB, inverter 0.42/0.30 to Ek; E1 is P1 and E4 is PA
+     - PA = P1 P2 P3 P4 from static gates
    * - bypass
-     - inverter 0.42/0.30 (EB4 to PA), keeper PMOS 0.15/0.50 gated by PA on EB4, NMOS 0.66 gated by
-       PA from X0 to X4
-     - with P1..P4 high, X0 reaches X4 through one pass transistor instead of four
+     - inverter 0.66/0.50 (C0B to X0B) beside it; NMOS 0.66 gated by PA from X0B to X4
+     - with P1..P4 high, the buffered C0 reaches X4 through one pass transistor instead of four
 
-The enable chain takes the AND of P1..P4 without a four-input gate: its series devices sit beside the
-pass transistors that they share a gate net with, so that no P needs a wire across the cell.
+The bypass source X0B is C0 through its own inverter pair, sharing the first inverter with X0, so
+that no chain node carries a wire across the cell: C0B, a gate net, does. Each stage of the AND chain
+sits next to its pass transistor and takes Pk from the same gate; no P needs a wire across the cell
+either.
 
 Layout
 ------
 
-One row of 97 columns, 47.04 by 3.78 um, Metal1 and GatPoly only, as every kuriv row cell. Three Metal1
-tracks run its length inside the band between the device rows: T1 (y = 1.56 um) carries each chain node
-to its restoring stage and the next pass transistor, T2 (1.90) the enable chain, T3 (2.24) X0 to the
-bypass at the right end. Every crossing of them is poly, on the gates' own poly or on a riser over a
-contact column. Each stage's other hops run at d (1.22) and u (2.58), the poly-contact levels just
-inside the device rows; a gate contacted there is at most 0.52 um wide in the NMOS row and 0.50 um in
-the PMOS row, and every diffusion contact has one cut at the row's outer edge. Pins are Metal1 strips
-over two horizontal tracks: C0 and Nk over the NMOS row, Pk, GBk and Ck over the PMOS row.
+One row of 101 columns, 48.96 by 3.78 um, Metal1 and GatPoly only, as every kuriv row cell. Three
+Metal1 tracks run its length inside the band between the device rows: T1 (y = 1.56 um) carries each
+chain node to its restoring stage and the next pass transistor, T2 (1.90) the AND chain, T3 (2.24) C0B
+to the bypass buffer at the right end. Every crossing of them is poly, on a gate's own poly or on a
+riser over a contact column. Each stage's other hops run at d (1.22) and u (2.58), the poly-contact
+levels just inside the device rows; a gate contacted there is at most 0.52 um wide in the NMOS row and
+0.50 um in the PMOS row, and every diffusion contact has one cut at the row's outer edge. Pins are
+Metal1 strips over two horizontal tracks: C0 and Nk over the NMOS row, Pk, GBk and Ck over the PMOS row.
 
 The generator is ``kuriv/cells/cla2f.py``; its columns and routes are the only description of the
 layout, and ``make views`` commits the Magic Tcl and LEF made from it.
+
+Design attempts
+---------------
+
+The ratios below are the cell's delay over the kit adder's on the ``delay_vectors`` deck at typ and
+slow, after extraction. Each attempt was drawn, extracted by ``signoff run ... --only pex`` and
+simulated in ngspice on the decks of a ``signoff run`` of this issue, with the cell's netlist swapped
+for the attempt's by a scratch script that is not kept. The last row is the drawn cell, whose
+figures the sign-off run repeats (see *Figures*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tp_wc typ / slow
+     - tp_C1 typ / slow
+     - tp_C0 typ / slow
+   * - one C0 buffer, X0 across the cell to the bypass; enable chain of pass transistors with a
+       pull-up on each node, an inverter and keeper to PA
+     - 3.647 / 7.159
+     - 1.957 / 4.845
+     - 1.233 / 1.338
+   * - the same with the restoring inverter's PMOS at 0.15 um
+     - 3.570 / 6.763
+     - 1.897 / 4.592
+     - 1.312 / 1.456
+   * - the same with that PMOS 0.15/0.30 um
+     - 3.456 / 6.919
+     - 1.884 / 4.779
+     - 1.927 / 1.978
+   * - a second inverter beside the bypass, C0B across the cell
+     - 3.645 / 7.146
+     - 1.892 / 4.589
+     - 1.115 / 1.193
+   * - and the AND chain of NANDs and inverters (drawn)
+     - 2.535 / 5.540
+     - 1.958 / 4.706
+     - 1.162 / 1.248
+
+The pass-transistor enable chain turned the bypass off only when its last node had crept up through
+the pass transistors to the inverter's switching point: with bit 2 moving from propagate to generate
+and C0 low, the bypass held X4 low for 1.2 ns, and C2 rose 1568 ps after GB2 at typ and 5.56 ns at
+slow (96.6 ps ramp, 60 fF). The AND chain turns it off in 0.43 ns, and C2 rises after 1037 ps and
+1.70 ns (the same scratch simulation of the extracted cell).

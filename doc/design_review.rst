@@ -4,7 +4,8 @@ Design review
 The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
 round, R1 to R4), in a second reading of the plan and the specification before anything was
 simulated (rows S1 to S5, all of which held for the plan as written), by a random fault draw on
-the first cells (rows F1 and F2), and in the work on characterisation (rows C1 to C4). Each row names the test or
+the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C4), and in drawing
+kuriv_cla2f_4 (rows D1 to D3). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
 or a check would be wrong, and low where only run time or the order of work suffers.
@@ -23,8 +24,8 @@ or a check would be wrong, and low where only run time or the order of work suff
        1.1 fF with P low at tt 27 C, so no single Liberty capacitance fits.
      - high
      - C0 is buffered by an inverter pair in cla2_4 and cla2f_4. Every input pin is a gate.
-     - ``tests/test_cells.py::test_every_input_pin_is_a_gate`` on the cells drawn. Pending
-       ``project:cell:kuriv_cla2f_4`` and ``project:cell:kuriv_cla2_4``.
+     - ``tests/test_cells.py::test_every_input_pin_is_a_gate`` on the cells drawn, kuriv_cla2f_4
+       among them. Pending ``project:cell:kuriv_cla2_4``.
    * - O2
      - No kuriv Liberty exists at the shuttle block's corners, so hold timing of the TMR chain has
        nothing to read.
@@ -230,3 +231,10 @@ or a check would be wrong, and low where only run time or the order of work suff
      - low
      - None found: a maze search of the 19-column orders found no route without a second metal.
      - Pending ``project:layout:kuriv_pgn_1-width``.
+   * - D1
+     - Two contact columns side by side join their diffusion. The first kuriv_cla2f_4 had the pass
+       transistor's drain column next to the pull-down's source column: X1 to X4 merged with VSS and
+       the enable nodes with VDD. Magic's DRC passed; signoff ``lvs`` failed.
+     - medium
+     - ``kuriv.draw`` refuses two abutting contact columns.
+     - ``tests/test_draw.py::test_abutting_contact_columns_are_refused``.

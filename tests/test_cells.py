@@ -165,10 +165,17 @@ def test_cla2f_legal_refuses_every_illegal_bit():
 
 
 def test_cla2f_bypass_is_gated_by_every_p():
-    """The hand schematic's bypass joins X0 and X4, and its gate is the enable chain's inverse."""
+    """The hand schematic's bypass joins X0B and X4, and its gate ends the AND chain of P1..P4."""
     _, devices = subckt("kuriv_cla2f_4")
-    bypass = [d for d in devices if {d[1], d[3]} == {"X0", "X4"}]
+    bypass = [d for d in devices if {d[1], d[3]} == {"X0B", "X4"}]
     assert len(bypass) == 1 and bypass[0][2] == "PA" and bypass[0][5] == "sg13_lv_nmos"
-    chain = {d[2]: (d[1], d[3]) for d in devices if d[0].startswith("XNE")}
-    assert chain == {f"P{k}": ("VSS" if k == 1 else f"EB{k - 1}", f"EB{k}") for k in range(1, 5)}
-    assert [d[2] for d in devices if d[1] == "PA" and d[0] != "XPKA"] == ["EB4", "EB4"]
+    and_net = {1: "P1", 2: "E2", 3: "E3", 4: "PA"}
+    for k in range(2, 5):
+        nand_n = [d for d in devices if d[0].startswith(f"XNE{k}") and d[0][-1] in "AB"]
+        nand_p = [d for d in devices if d[0].startswith(f"XPE{k}") and d[0][-1] in "AB"]
+        assert sorted(d[2] for d in nand_n) == sorted(d[2] for d in nand_p) == sorted([f"P{k}", and_net[k - 1]])
+        assert all(d[1] == f"E{k}B" and d[3] == "VDD" for d in nand_p)               # parallel pull-ups
+        stack = {d[1]: d[3] for d in nand_n}
+        assert stack[f"E{k}B"] in stack and stack[stack[f"E{k}B"]] == "VSS"          # series pull-down
+        inv = [d for d in devices if d[0] in (f"XNE{k}I", f"XPE{k}I")]
+        assert {(d[1], d[2]) for d in inv} == {(and_net[k], f"E{k}B")}

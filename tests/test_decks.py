@@ -95,8 +95,9 @@ def test_expected_sums_are_the_arithmetic_sum():
 
 
 def test_cla_cells_come_from_the_descriptions():
-    assert decks.cla_cells() == [CLA]
+    assert decks.cla_cells() == [CLA, "kuriv_cla2f_4"]
     assert decks.bit_inputs(cells.get(CLA))["NB3"] == ("NB", 3)
+    assert decks.bit_inputs(cells.get("kuriv_cla2f_4"))["GB3"] == ("GB", 3)
 
 
 def adder_testbench(mod) -> str:

@@ -3,14 +3,15 @@
 The chain carries C: X0 is C0 through an inverter pair, and per stage k an NMOS pass transistor gated
 by Pk passes X(k-1) to Xk, a PMOS pull-up gated by GBk and an NMOS pull-down gated by Nk drive Xk, and
 Xk is restored by an inverter (Yk), a weak PMOS keeper gated by Yk and a driver to Ck. The bypass
-NMOS passes X0 to X4 when PA = P1 & P2 & P3 & P4 is high. PA comes from an enable chain beside the
-carry chain: EB0 = VSS and EBk = EB(k-1) through an NMOS gated by Pk, or VDD through a PMOS gated by
-Pk, so EB4 is low only when every P is high; an inverter with its own keeper gives PA.
+NMOS passes X0B to X4 when PA = P1 & P2 & P3 & P4 is high; X0B is C0 through a second inverter pair,
+beside the bypass, which shares the first inverter with X0. PA comes from an AND chain beside the
+carry chain: E1 = P1 and Ek = E(k-1) & Pk, a NAND and an inverter in each of stages 2 to 4, so that
+the bypass turns off within a few gate delays of any P falling.
 
 Layout: one row, Metal1 and GatPoly only. Three Metal1 tracks run the length of the cell: T1 carries
-the chain node from stage to stage, T2 the enable chain, T3 X0 to the bypass. Every connection across
-them is poly, and each stage's own hops run at d and u, the levels of the poly contacts just inside
-the device rows; hence the narrow devices and the single outer contact cuts.
+the chain node from stage to stage, T2 the AND chain, T3 C0B to the bypass buffer. Every connection
+across them is poly, and each stage's own hops run at d and u, the levels of the poly contacts just
+inside the device rows; hence the narrow devices and the single outer contact cuts.
 """
 from kuriv.draw import C, G, GAP, build_row_cell
 
@@ -34,10 +35,10 @@ LEGAL = " & ".join(f"((P{k}&GB{k}&!N{k})|(!P{k}&!GB{k}&!N{k})|(!P{k}&GB{k}&N{k})
 STEP_NS = 20   # as kuriv_cla1_4: a weak high creeps up for microseconds
 
 # widths and lengths (um), as in the hand schematic
-W = dict(buf1_n=0.42, buf1_p=0.50, buf2_n=0.66, buf2_p=0.80,
-         eb_n=0.30, eb_p=0.30, pass_n=0.66, down_n=0.30, up_p=0.30,
-         keep_p=0.15, keep_l=0.50, inv_n=0.66, inv_p=0.30, drv_n=0.52, drv_p=0.50,
-         en_n=0.42, en_p=0.30, bypass_n=0.66)
+W = dict(buf1_n=0.52, buf1_p=0.80, buf2_n=0.66, buf2_p=0.50,
+         and_n=0.42, and_p=0.30, pass_n=0.66, down_n=0.30, up_p=0.30,
+         keep_p=0.15, keep_l=0.50, inv_n=0.66, inv_p=0.30, inv_pl=0.13, drv_n=0.52, drv_p=0.50,
+         bypass_n=0.66)
 
 # d and u: poly contacts just inside the device rows (an N gate with one there is at most 0.52 wide,
 # a P gate 0.50); T1..T3: the through tracks
@@ -45,6 +46,11 @@ LEVELS = {"d": 1.22, "T1": 1.56, "T2": 1.90, "T3": 2.24, "u": 2.58,
           "lo": 1.22, "mid": 1.90, "hi": 2.58}
 PIN_LOW_UM = (0.40, 1.30)    # pins over the NMOS row: tracks 0.42 and 0.84
 PIN_HIGH_UM = (2.50, 3.10)   # pins over the PMOS row: tracks 2.52 and 2.94
+
+
+def _and(k: int) -> str:
+    """the AND chain's net after stage k: E1 is P1 itself, E4 the bypass gate"""
+    return {1: "P1", BITS: "PA"}.get(k, f"E{k}")
 
 
 class _Cols:
@@ -69,39 +75,39 @@ def columns():
     c.add("b7", GAP)
     for k in range(1, BITS + 1):
         s = f"{k}."
-        eb_in = "VSS" if k == 1 else f"EB{k - 1}"
-        # enable stage, then the pass transistor; the enable pull-up sits over the pass transistor
-        c.add(s + "q0", C(eb_in, None))
-        c.add(s + "q1", G(f"P{k}", None, w["eb_n"], n_pc="u"))
-        c.add(s + "q2", C(f"EB{k}", None))
-        c.add(s + "q3", GAP)
-        c.add(s + "q4", C(f"X{k - 1}", "VDD"))
-        c.add(s + "q5", G(f"P{k}", f"P{k}", w["pass_n"], w["eb_p"]))
-        c.add(s + "q6", C(f"X{k}", f"EB{k}"))
+        # the pass transistor; its gate reaches u, where Pk's pin is
+        c.add(s + "q4", C(f"X{k - 1}", None))
+        c.add(s + "q5", G(f"P{k}", None, w["pass_n"], n_pc="u"))
+        c.add(s + "q6", C(f"X{k}", None))
         c.add(s + "q7", GAP)
+        if k > 1:   # Ek = E(k-1) & Pk: NAND to EkB, inverter
+            c.add(s + "s0", C(f"E{k}B", "VDD"))
+            c.add(s + "s1", G(f"P{k}", f"P{k}", w["and_n"], w["and_p"]))
+            c.add(s + "s2", C("~", f"E{k}B"))
+            c.add(s + "s3", G(_and(k - 1), _and(k - 1), w["and_n"], w["and_p"]))
+            c.add(s + "s4", C("VSS", "VDD"))
+            c.add(s + "s5", G(f"E{k}B", f"E{k}B", w["and_n"], w["and_p"]))
+            c.add(s + "s6", C(_and(k), _and(k)))
+            c.add(s + "s7", GAP)
         # pull-down, pull-up, keeper, restoring inverter, driver
         c.add(s + "r0", C("VSS", "VDD"))
         c.add(s + "r1", G(f"N{k}", f"GB{k}", w["down_n"], w["up_p"], split=True, n_pc="d", p_pc="u"))
         c.add(s + "r2", C(f"X{k}", f"X{k}"))
         c.add(s + "r3", G(None, f"Y{k}", wp=w["keep_p"], lp=w["keep_l"], p_pc="u"))
         c.add(s + "r4", C("VSS", "VDD"))
-        c.add(s + "r5", G(f"X{k}", f"X{k}", w["inv_n"], w["inv_p"]))
+        c.add(s + "r5", G(f"X{k}", f"X{k}", w["inv_n"], w["inv_p"], lp=w["inv_pl"]))
         c.add(s + "r6", C(f"Y{k}", f"Y{k}"))
         c.add(s + "r7", GAP)
         c.add(s + "r8", C("VSS", "VDD"))
         c.add(s + "r9", G(f"Y{k}", f"Y{k}", w["drv_n"], w["drv_p"]))
         c.add(s + "r10", C(f"C{k}", f"C{k}"))
         c.add(s + "r11", GAP)
-    # PA = not EB4, with a keeper on EB4; the bypass X0 -> X4
-    c.add("f0", C(None, "EB4"))
-    c.add("f1", G(None, "PA", wp=w["keep_p"], lp=w["keep_l"], p_pc="u"))
-    c.add("f2", C("VSS", "VDD"))
-    c.add("f3", G("EB4", "EB4", w["en_n"], w["en_p"]))
-    c.add("f4", C("PA", "PA"))
-    c.add("f5", GAP)
+    # the bypass X0B -> X4 and its buffer C0B -> X0B
     c.add("f6", C("X4", None))
     c.add("f7", G("PA", None, w["bypass_n"], n_pc="T2"))
-    c.add("f8", C("X0", None))
+    c.add("f8", C("X0B", "X0B"))
+    c.add("f9", G("C0B", "C0B", w["buf2_n"], w["buf2_p"]))
+    c.add("f10", C("VSS", "VDD"))
     return c
 
 
@@ -122,34 +128,44 @@ def layout(row):
     def pin_high(name, i):
         rc.pin_strip(name, i, PIN_HIGH_UM[0], PIN_HIGH_UM[1], "input")
 
-    # buffer: C0 pin on its gate at d; C0B at T2 to the second inverter; X0 out on T1 and T3
+    # buffer: C0 pin on its gate at d; C0B on T3 to both second inverters; X0 out on T1, its drains
+    # joined through poly so that T3 passes
     rc.pc(at["b1"], "d", flat=True)
     pin_low("C0", at["b1"])
     rc.join(at["b2"])
-    rc.channel(at["b2"], at["b5"], "T2")
-    rc.pc(at["b5"], "T2", flat=True)
-    rc.join(at["b6"])
+    rc.channel(at["b2"], at["f9"], "T3")
+    rc.pc(at["b5"], "T3", flat=True)
+    rc.n_up(at["b6"], "T1")
+    rc.p_down(at["b6"], "u")
+    riser(at["b6"], "T1", "u")
     rc.channel(at["b6"], at["1.q4"], "T1")
-    rc.channel(at["b6"], at["f8"], "T3")
 
     for k in range(1, BITS + 1):
-        q = {t: at[f"{k}.{t}"] for t in ("q0", "q1", "q2", "q4", "q5", "q6")}
+        q = {t: at[f"{k}.{t}"] for t in ("q4", "q5", "q6")}
         r = {j: at[f"{k}.r{j}"] for j in range(12)}
-        if k > 1:   # EB(k-1) down from T2 to the enable stage
-            rc.n_up(q["q0"], "d")
-            riser(q["q0"], "d", "T2")
-        # Pk: the enable gate reaches u, and u runs over to the pass gate; the pin over the PMOS row
-        rc.pc(q["q1"], "u", flat=True)
-        pin_high(f"P{k}", q["q1"])
+        # Pk: the pass gate reaches u, with the pin over the PMOS row
         rc.pc(q["q5"], "u", flat=True)
-        rc.channel(q["q1"], q["q5"], "u")
-        # EBk: enable drain up to T2, pull-up drain down to T2
-        rc.n_up(q["q2"], "d")
-        riser(q["q2"], "d", "T2")
-        rc.p_down(q["q6"], "u")
-        riser(q["q6"], "T2", "u")
-        nxt_eb = at[f"{k + 1}.q0"] if k < BITS else at["f3"]
-        rc.channel(q["q2"], nxt_eb, "T2")
+        pin_high(f"P{k}", q["q5"])
+        nxt_and = at[f"{k + 1}.s3"] if k < BITS else at["f7"]
+        if k == 1:   # E1 is P1: on to stage 2 at T2
+            rc.pc(q["q5"], "T2", flat=True)
+            rc.channel(q["q5"], nxt_and, "T2")
+        else:
+            e = {t: at[f"{k}.{t}"] for t in ("s0", "s1", "s2", "s3", "s5", "s6")}
+            rc.pc(e["s1"], "u", flat=True)
+            rc.channel(q["q5"], e["s1"], "u")
+            rc.pc(e["s3"], "T2", flat=True)                  # E(k-1) in
+            rc.n_up(e["s0"], "d")                            # EkB: NAND drains to the inverter's gate
+            rc.channel(e["s0"], e["s5"], "d")
+            rc.p_down(e["s2"], "u")
+            rc.channel(e["s2"], e["s5"], "u")
+            rc.pc(e["s5"], "d", flat=True)
+            rc.pc(e["s5"], "u", flat=True)
+            rc.n_up(e["s6"], "d")                            # Ek out at T2
+            rc.p_down(e["s6"], "u")
+            riser(e["s6"], "d", "u")
+            rc.pc(e["s6"], "T2", flat=True)
+            rc.channel(e["s6"], nxt_and, "T2")
         # X(k-1) in on T1; Xk out on T1 to the restoring stage and the next pass transistor
         rc.n_up(q["q4"], "T1")
         rc.n_up(q["q6"], "T1")
@@ -178,19 +194,12 @@ def layout(row):
         riser(r[10], "d", "u")
         rc.pin_strip(f"C{k}", r[10], LEVELS["u"] - 0.08, rc.p_cuts[r[10]][-1] + 0.13, "output")
 
-    # EB4: keeper drain and inverter gate; PA: inverter drains, keeper gate at u, bypass gate at T2
-    rc.p_down(at["f0"], "u")
-    riser(at["f0"], "T2", "u")
-    rc.pc(at["f3"], "T2", flat=True)
-    rc.n_up(at["f4"], "d")
-    rc.p_down(at["f4"], "u")
-    riser(at["f4"], "d", "u")
-    rc.pc(at["f4"], "T2", flat=True)
-    rc.pc(at["f1"], "u", flat=True)
-    rc.channel(at["f1"], at["f4"], "u")
-    rc.channel(at["f4"], at["f7"], "T2")
+    # PA, the last of the AND chain, to the bypass gate
     rc.pc(at["f7"], "T2", flat=True)
-    # bypass: X4 from T1, X0 from T3
+    # bypass: X4 from T1; X0B, the drains of the second inverter beside it, joined through poly
     rc.n_up(at["f6"], "T1")
-    rc.n_up(at["f8"], "T3")
+    rc.n_up(at["f8"], "T1")
+    rc.p_down(at["f8"], "u")
+    riser(at["f8"], "T1", "u")
+    rc.pc(at["f9"], "T3", flat=True)
     return rc

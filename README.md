@@ -15,6 +15,7 @@ what moves between -40 and 125 C.
 |---|---|---|
 | kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6); Metal1 and GatPoly only | 10.56 x 3.78 |
 | kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4; each stage a restoring inverter with a PMOS level restorer | 16.32 x 3.78 |
+| kuriv_cla2f_4 | CLA-II with the C0-to-C4 bypass, 4 bits (Ruiz Figs. 4 and 5): C1..C4 from C0, P1..P4, GB1..GB4, N1..N4; C0 buffered, each stage a restoring inverter with a keeper and a driver, the bypass gated by an enable chain | 47.04 x 3.78 |
 
 Every other cell, view and study of the specification is listed in `signoff/pending` until built.
 
@@ -23,7 +24,8 @@ Every other cell, view and study of the specification is listed in `signoff/pend
 On a fresh machine with the kit, Magic, ngspice, KLayout and `signoff` (the machine's EDA image):
 
     make          # set up .venv, build every view under build/, copy the committed views out
-    make test     # rebuild every view from source, run the tests, print signoff/pending, run signoff
+    make test     # rebuild every view from source, run the tests, print signoff/pending, run signoff;
+                  # each part (build, characterisation, block, pytest, signoff) prints its seconds
 
 `make` and `make test` create the virtual environment and install the Python packages themselves.
 Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/), `make verilog`,
@@ -32,7 +34,8 @@ Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/
 (`signoff extract`: the netlists that characterisation must simulate), `make lib` (Liberty at typ and
 slow from `kuriv.char`, one fragment per cell and corner, remade only for a cell whose netlist
 changed; `JOBS=N` sets its workers), `make kitref` (five kit cells characterised by `kuriv.char`, for
-the reference check of `signoff/kitref.toml`), and `make study-restoring` (the restoring-stage study
+the reference check of `signoff/kitref.toml`), `make block` and `make block-timing` (the routed test
+block and its timing at typ and slow), and `make study-restoring` (the restoring-stage study
 of kuriv_cla1_4, about 20 minutes on 8 cores).
 
 ## Sign-off
