@@ -51,8 +51,9 @@ nothing routed is committed. Signoff's ``routed`` check reads the database and t
 Results
 -------
 
-Figures of ``make block-timing`` at commit f1e1fb2 (8 cores). The timing uses the routed parasitics
-with propagated clocks. At the slow corner the kit's file is at 125 C and kuriv's at 27 C.
+Figures of ``make block`` and of ``block/timing.tcl`` on its database at commit 31d0d5d (8 cores; the
+flow took 76 s in ``.ci/run`` on two cores at that commit). The timing uses the routed parasitics with
+propagated clocks. At the slow corner the kit's file is at 125 C and kuriv's at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -61,23 +62,29 @@ with propagated clocks. At the slow corner the kit's file is at 125 C and kuriv'
      - typ
      - slow
    * - design area, utilisation
-     - 1125 um\ :sup:`2`, 8 %
+     - 1851 um\ :sup:`2`, 13 %
      -
-   * - flow time
-     - 34 s
-     -
-   * - arrival at S[3] from A[0] through G1 and C3 of kuriv_cla1_4
-     - 1.973 ns
-     - 7.522 ns
+   * - slowest path through kuriv_cla1_4: arrival at S[3] from A[0] through G1 and C3
+     - 1.994 ns
+     - 7.508 ns
    * - of which kuriv_cla1_4 (G1 falling to C3 falling)
-     - 1.260 ns
-     - 6.198 ns
+     - 1.251 ns
+     - 6.139 ns
+   * - slowest path through kuriv_cla2f_4, typ: arrival at S2[3] from A[1] through P2 and C3
+     - 2.228 ns
+     -
+   * - slowest path through kuriv_cla2f_4, slow: arrival at C4_2 from B[0] through GB1 and C4
+     -
+     - 7.453 ns
+   * - of which kuriv_cla2f_4 (P2 rising to C3 rising; GB1 falling to C4 rising)
+     - 1.342 ns
+     - 6.761 ns
    * - worst setup slack
-     - 15.584 ns
-     - 12.403 ns
+     - 15.570 ns
+     - 12.432 ns
    * - worst hold slack
-     - 0.140 ns
-     - 0.237 ns
+     - 0.087 ns
+     - 0.153 ns
 
-In the signoff run on that commit (``signoff run signoff/kuriv.toml --only routed``), the block uses
-both kuriv cells as drawn, its 2696 devices match in LVS, and the kit's KLayout deck finds no violation.
+In ``signoff run signoff/kuriv.toml`` on that commit, ``routed`` passes its five items: the block uses
+the three kuriv cells as drawn, and its GDS passes the kit's KLayout DRC and LVS.

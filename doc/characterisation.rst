@@ -118,7 +118,7 @@ kit's own tables to 10 %.
 Results
 -------
 
-Run counts and seconds of the characterisation in ``.ci/run`` on a clean clone at commit ba8deb9 with
+Run counts and seconds of the characterisation in ``.ci/run`` on a clean clone at commit 31d0d5d with
 an empty HOME, held to two cores (``taskset -c 0,1``, two workers):
 
 .. list-table::
@@ -131,41 +131,52 @@ an empty HOME, held to two cores (``taskset -c 0,1``, two workers):
    * - kuriv_pgn_1
      - typ
      - 303
-     - 23.4
+     - 17.1
    * - kuriv_cla1_4
      - typ
      - 2296
-     - 246.9
+     - 187.4
+   * - kuriv_cla2f_4
+     - typ
+     - 2502
+     - 638.1
    * - kuriv_pgn_1
      - slow
      - 378
-     - 34.7
+     - 22.1
    * - kuriv_cla1_4
      - slow
      - 2489
-     - 268.1
+     - 203.6
+   * - kuriv_cla2f_4
+     - slow
+     - 2627
+     - 773.7
    * - sg13g2_inv_1
      - kit typ
      - 660
-     - 7.7
+     - 8.4
    * - sg13g2_nand2_1
      - kit typ
      - 1263
-     - 20.3
+     - 20.0
    * - sg13g2_nor2_1
      - kit typ
      - 1215
-     - 22.3
+     - 21.4
    * - sg13g2_xor2_1
      - kit typ
      - 1517
-     - 52.7
+     - 51.1
    * - sg13g2_a21oi_1
      - kit typ
      - 1613
-     - 37.2
+     - 41.2
 
-The two kuriv corners take 573 s and the kit cells 140 s, 713 s in all, of the run's 1808 s.
+The three kuriv cells take 1842 s at both corners and the kit cells 142 s; ``make test`` reports
+2016 s for the characterisation part, with extraction and the Liberty and Verilog writers. A
+kuriv_cla2f_4 run costs about three times a kuriv_cla1_4 run: it has 54 devices against 24, and its
+extracted netlist carries the coupling of three tracks that run the cell's length.
 
 In the same run, ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against the kit's
 tables (``kit_median_error_typ_extracted_pct``) and passes ``liberty``, ``reference``, ``logic`` and

@@ -94,3 +94,60 @@ the pass transistors to the inverter's switching point: with bit 2 moving from p
 and C0 low, the bypass held X4 low for 1.2 ns, and C2 rose 1568 ps after GB2 at typ and 5.56 ns at
 slow (96.6 ps ramp, 60 fF). The AND chain turns it off in 0.43 ns, and C2 rises after 1037 ps and
 1.70 ns (the same scratch simulation of the extracted cell).
+
+Figures
+-------
+
+From ``signoff run signoff/kuriv.toml`` at commit 31d0d5d (8 cores, six of them given to it). The
+delays are those of the ``delay_vectors`` deck: four kuriv_pgn_1 in front, the kit's ``sg13g2_xor2_1``
+as the sum block, 50 ps ramps, 10 fF on every sum and C4, each vector held 20 ns; tp_C1 is C0 rising and
+tp_C0 C0 falling with every P high, each to C4, and the C3 columns are the same edges to C3, which no
+bypass reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - tp_C1 of kuriv_cla2f_4, to C4 through the bypass
+     - 866.2 ps
+     - 3194 ps
+   * - the same edge to C3 of kuriv_cla2f_4
+     - 997.7 ps
+     - 4167 ps
+   * - tp_C1 of kuriv_cla1_4, to C4
+     - 533.6 ps
+     - 885.8 ps
+   * - tp_C0 of kuriv_cla2f_4, to C4 through the bypass
+     - 461.4 ps
+     - 783.3 ps
+   * - the same edge to C3 of kuriv_cla2f_4
+     - 506.4 ps
+     - 851.8 ps
+   * - tp_C0 of kuriv_cla1_4, to C4
+     - 1337 ps
+     - 6463 ps
+   * - tp_wc of kuriv_cla2f_4 (kit adder: 523.2 and 810.9 ps)
+     - 1326 ps
+     - 4493 ps
+   * - largest supply current over the legal states, held still (``static``)
+     - 3.458 nA
+     - 3.055 nA
+   * - wrong sums or carries over the 512 vectors (``adder512``), walk holds off their value
+     - 0, 0
+     - 0, 0
+
+The bypass shows on both edges: C4 settles 131 ps (typ) and 973 ps (slow) before C3 on the rising
+carry, and 45 and 69 ps before it on the falling one. Against kuriv_cla1_4 the two chains trade
+edges. CLA-II carries C, so its rising carry is the weak high, and even through the bypass it reaches
+C4 later than CLA-I's rising carry, which is a strong low on CLA-I's inverted chain. Its falling carry
+is strong and reaches C4 in a third of CLA-I's time at typ and an eighth at slow. Every ratio to the
+kit adder stays over 1 (see ``signoff/pending``).
+
+In the same run ``logic`` and ``liberty`` pass for the cell at both corners, and ``arcs`` passes every
+item of kuriv_cla2f_4 but eleven. Nine of them, on six arcs, are paths that signoff's sample of side
+states leaves out, whose tables ``tests/test_char_worst.py`` checks (*Design review*, C5); two are misses of the
+characteriser (C6, C7). The planted fault, the bypass gate's poly contact cut
+(``tests/faults/cla2f_bypass_contact.patch``), is caught by ``arcs``: with the bypass gate floating,
+C0 rising reaches C4 after 2596 ps at 640.8 ps and 60 fF, against the table's 1436 ps.

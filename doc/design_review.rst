@@ -4,7 +4,7 @@ Design review
 The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
 round, R1 to R4), in a second reading of the plan and the specification before anything was
 simulated (rows S1 to S5, all of which held for the plan as written), by a random fault draw on
-the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C4), and in drawing
+the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7), and in drawing
 kuriv_cla2f_4 (rows D1 to D3). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
@@ -231,6 +231,30 @@ or a check would be wrong, and low where only run time or the order of work suff
      - low
      - None found: a maze search of the 19-column orders found no route without a second metal.
      - Pending ``project:layout:kuriv_pgn_1-width``.
+   * - C5
+     - Signoff's sample of side states leaves out the slowest one of six kuriv_cla2f_4 items: GB2 to
+       C2, GB3 to C3 and GB4 to C4 rising at typ and GB1 to C1 rising at slow, where the bypass is on
+       with C0 low when the edge starts, and GB3 to C3 falling and N3 to C3 rising at slow. The tables
+       hold those paths and lie 8.9 to 47.6 % over the sample's slowest (``signoff run`` at 31d0d5d).
+     - medium
+     - None in the tables, which hold the slowest path. The items stand in ``signoff/pending`` with
+       reasons that start with 'tool:'.
+     - ``tests/test_char_worst.py`` simulates both paths at each item's point.
+   * - C6
+     - The characteriser picks an arc's slowest side state at the middle of its grid only. For P1 to
+       C3 of kuriv_cla2f_4 with C0 high, rising, a state with bit 4 killed is slower at 640.8 ps and
+       6 fF: signoff finds 1424 ps against the table's 1293 ps (``signoff run`` at 31d0d5d).
+     - high
+     - None yet: a table that takes the slower of several states at every point would add about 25
+       runs a state. Pending ``kuriv:arcs:kuriv_cla2f_4/typ/delay/P1-C3@C0/rise``.
+     - Signoff ``arcs``.
+   * - C7
+     - Internal energy is read from the runs of the slowest delay path. For kuriv_cla2f_4 at slow,
+       from P2 to C2, that path's contention gives 113.3 fJ against 20.8 to 77.3 fJ over signoff's
+       sampled states (``signoff run`` at 31d0d5d).
+     - medium
+     - None yet. Pending ``kuriv:arcs:kuriv_cla2f_4/slow/energy/C2``.
+     - Signoff ``arcs``.
    * - D1
      - Two contact columns side by side join their diffusion. The first kuriv_cla2f_4 had the pass
        transistor's drain column next to the pull-down's source column: X1 to X4 merged with VSS and
@@ -238,3 +262,24 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - ``kuriv.draw`` refuses two abutting contact columns.
      - ``tests/test_draw.py::test_abutting_contact_columns_are_refused``.
+   * - D2
+     - The first bypass gate came from an enable chain of pass transistors. When a P fell, the
+       bypass stayed on until the chain's last node crept up to its inverter's switching point: with
+       C0 low, bit 2 moving from propagate to generate and the others propagating, X0 held X4 low
+       through the bypass for 1.2 ns, and C2 rose 1568 ps after GB2 at typ, 5.56 ns at slow (96.6 ps
+       ramp, 60 fF, scratch simulation of the extracted cell).
+     - high
+     - PA comes from an AND chain of a NAND and an inverter per stage: C2 rises after 1037 ps and
+       1.70 ns.
+     - ``tests/test_cells.py::test_cla2f_bypass_is_gated_by_every_p``; signoff ``arcs`` of
+       kuriv_cla2f_4 (GB2 to C2 rising). *kuriv_cla2f_4*, Design attempts.
+   * - D3
+     - CLA-II's rising carry is its weak edge: through the bypass it reaches C4 of kuriv_cla2f_4
+       later than CLA-I's rising carry reaches C4 of kuriv_cla1_4 (tp_C1 866 against 534 ps at typ),
+       while its falling carry is three times as fast (461 against 1337 ps).
+     - medium
+     - None: Ruiz's dual chains put the weak high on opposite edges. The rows stand in
+       ``signoff/pending`` with their attempts.
+     - ``signoff run`` (``delay_vectors``); pending ``kuriv:spec:cla2f_4_tp_c1_vs_kit`` and the
+       other ``cla2f_4`` rows.
+

@@ -19,7 +19,7 @@ PGN = "kuriv_pgn_1"
 SUM_CELL = "sg13g2_xor2_1"
 SUM_PORTS = ["X", "A", "B", "VDD", "VSS"]    # the kit's netlist order
 RAMP_PS = 50
-TMAX_NS = 0.1                               # transient step limit of the static walk
+TMAX_NS = 1.0                               # transient step limit of the static walk
 READ_BEFORE_PS = 1000                       # the walk's current is read this long before the next move
 VECTORS = 512                               # A[3:0], B[3:0], C0
 ADDER_FILE = "adder512.txt"
@@ -284,7 +284,8 @@ def static_walk(mods, walks) -> list[str]:
     grid_ns = math.gcd(*(int(mod.STEP_NS) for mod in mods))
     stop_ns = max(len(walks[mod.NAME]) * mod.STEP_NS for mod in mods)
     # gear: trapezoidal integration rings on the supply current by 10 uA at the hold ends. steps of
-    # 0.1 ns at most: 20 ns steps read the weak highs' current 45% low; 0.1 ns agrees with 0.05 ns
+    # 1 ns at most: 20 ns steps read the weak highs' current 45% low; 1 ns reads it within 2% of
+    # 0.1 ns (the largest of the walk, kuriv_cla2f_4 at typ: 3.404 against 3.458 nA) in a fifth of the time
     # within 0.5% (typ, the first 780 holds, where 0.05 ns stopped on a time step too small)
     lines = ["", "* walks", "option method=gear", f"tran {grid_ns}n {stop_ns}n 0 {TMAX_NS}n",
              "let t_last_s = time[length(time) - 1]",
