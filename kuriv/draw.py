@@ -212,13 +212,19 @@ class RowCell:
         x, hw = self.x(i), CHANNEL_POLY_W_UM / 2 + 0.01
         self.canvas.rect("poly", x - hw, self.levels[lo], x + hw, self.levels[hi])
 
+    def riser(self, i: int, lo: str, hi: str) -> None:
+        """Flat poly contacts at two levels of column i, joined by poly, so that Metal1 tracks
+        between them cross."""
+        self.pc(i, lo, flat=True)
+        self.pc(i, hi, flat=True)
+        self.poly_v(i, lo, hi)
+
     def poly_join(self, i: int) -> None:
         """NMOS and PMOS contacts of one column joined through poly (lo and hi poly contacts), so that
         Metal1 can cross the middle band at mid."""
         self.pc(i, "lo")
         self.pc(i, "hi")
-        x, hw = self.x(i), CHANNEL_POLY_W_UM / 2 + 0.01
-        self.canvas.rect("poly", x - hw, self.levels["lo"], x + hw, self.levels["hi"])
+        self.poly_v(i, "lo", "hi")
         self.m1_v(i, self.n_cuts[i][0] - CUT_UM / 2 - M1_END_UM, self.levels["lo"])
         self.m1_v(i, self.levels["hi"], self.p_cuts[i][-1] + CUT_UM / 2 + M1_END_UM)
 

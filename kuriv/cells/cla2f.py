@@ -116,12 +116,6 @@ def layout(row):
     rc = build_row_cell(NAME, c.cols, row, LEVELS, outer_cuts=True)
     at = c.at
 
-    def riser(i, lo, hi):
-        """poly between flat poly contacts at two levels of column i"""
-        rc.pc(i, lo, flat=True)
-        rc.pc(i, hi, flat=True)
-        rc.poly_v(i, lo, hi)
-
     def pin_low(name, i):
         rc.pin_strip(name, i, PIN_LOW_UM[0], PIN_LOW_UM[1], "input")
 
@@ -137,7 +131,7 @@ def layout(row):
     rc.pc(at["b5"], "T3", flat=True)
     rc.n_up(at["b6"], "T1")
     rc.p_down(at["b6"], "u")
-    riser(at["b6"], "T1", "u")
+    rc.riser(at["b6"], "T1", "u")
     rc.channel(at["b6"], at["1.q4"], "T1")
 
     for k in range(1, BITS + 1):
@@ -163,7 +157,7 @@ def layout(row):
             rc.pc(e["s5"], "u", flat=True)
             rc.n_up(e["s6"], "d")                            # Ek out at T2
             rc.p_down(e["s6"], "u")
-            riser(e["s6"], "d", "u")
+            rc.riser(e["s6"], "d", "u")
             rc.pc(e["s6"], "T2", flat=True)
             rc.channel(e["s6"], nxt_and, "T2")
         # X(k-1) in on T1; Xk out on T1 to the restoring stage and the next pass transistor
@@ -179,7 +173,7 @@ def layout(row):
         # Xk: pull-up and pull-down drains, restoring inverter's gate
         rc.n_up(r[2], "T1")
         rc.p_down(r[2], "u")
-        riser(r[2], "T1", "u")
+        rc.riser(r[2], "T1", "u")
         rc.pc(r[5], "T1", flat=True)
         # Yk: inverter drains to the driver's gate at d and u, and at u to the keeper's gate
         rc.n_up(r[6], "d")
@@ -191,7 +185,7 @@ def layout(row):
         rc.channel(r[3], r[9], "u")
         # Ck: driver drains joined through poly; the pin on the PMOS drain strip
         rc.n_up(r[10], "d")
-        riser(r[10], "d", "u")
+        rc.riser(r[10], "d", "u")
         rc.pin_strip(f"C{k}", r[10], LEVELS["u"] - 0.08, rc.p_cuts[r[10]][-1] + 0.13, "output")
 
     # PA, the last of the AND chain, to the bypass gate
@@ -200,6 +194,6 @@ def layout(row):
     rc.n_up(at["f6"], "T1")
     rc.n_up(at["f8"], "T1")
     rc.p_down(at["f8"], "u")
-    riser(at["f8"], "T1", "u")
+    rc.riser(at["f8"], "T1", "u")
     rc.pc(at["f9"], "T3", flat=True)
     return rc
