@@ -48,7 +48,8 @@ related pin and the sense that the two edges give. Where one pin drives an outpu
 kuriv_pgn_1 from A or B, and every P to a carry of kuriv_cla1_4), each sense gets a ``when`` over the
 pins that stay still: the least set of them that decides the sense, as a small sum of products. For
 P2 to C2 of kuriv_cla1_4 the conditions are ``G1|(C0&P1)`` (C1 high, positive) and
-``(!P1&!G1)|(!C0&!G1)`` (C1 low, negative). kuriv_pgn_1 has 12 arcs and kuriv_cla1_4 has 44.
+``(!P1&!G1)|(!C0&!G1)`` (C1 low, negative). kuriv_pgn_1 has 12 arcs, and kuriv_cla1_4 and
+kuriv_cla2f_4 have 44 each.
 
 Note that a ``when`` cannot name a pin that moves with the related pin, so a rising G1 from both P
 and N falls under one arc.
@@ -178,11 +179,14 @@ The three kuriv cells take 1842 s at both corners and the kit cells 142 s; ``mak
 kuriv_cla2f_4 run costs about three times a kuriv_cla1_4 run: it has 54 devices against 24, and its
 extracted netlist carries the coupling of three tracks that run the cell's length.
 
-In the same run, ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against the kit's
-tables (``kit_median_error_typ_extracted_pct``) and passes ``liberty``, ``reference``, ``logic`` and
-``arcs``. ``signoff run signoff/kuriv.toml`` passes ``liberty`` for both cells at both corners, and
-its ``arcs`` check passes every item but three of kuriv_cla1_4, where its sample of side states leaves
-out the slowest one (see *Design review*, row C1).
+In ``.ci/run`` on a clean clone at commit ff57822 (six cores), ``signoff run signoff/kitref.toml``
+gives a median error of 4.5 % against the kit's tables (``kit_median_error_typ_extracted_pct``) and
+passes ``liberty``, ``reference``, ``logic`` and ``arcs``. ``signoff run signoff/kuriv.toml`` passes
+``liberty`` for the three cells at both corners, and its ``arcs`` check passes every item but three of
+kuriv_cla1_4 and eleven of kuriv_cla2f_4. Nine of those are paths that signoff's sample of side states
+leaves out, slower than its slowest sample (see *Design review*, rows C1 and C5); two are misses of the
+characteriser: a slower state at a corner of one grid (C6) and an energy read from a path with
+contention (C7).
 
 A second simulation, written apart from the characteriser and measured with ngspice's own ``meas``
 and ``op``, gives the rise capacitance of A, the leakage with both inputs high and the energy of G

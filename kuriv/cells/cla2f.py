@@ -32,7 +32,7 @@ FUNCTIONS = {f"C{k}": f"(!N{k}&{_carry(k)})" for k in range(1, BITS + 1)}
 # per bit exactly one of P, G (= !GB) and N is high (Ruiz eqns. 7 and 8)
 LEGAL = " & ".join(f"((P{k}&GB{k}&!N{k})|(!P{k}&!GB{k}&!N{k})|(!P{k}&GB{k}&N{k}))"
                    for k in range(1, BITS + 1))
-STEP_NS = 20   # as kuriv_cla1_4: a weak high creeps up for microseconds
+STEP_NS = 20   # as kuriv_cla1_4: the weak highs of the slowest arcs at slow settle within it
 
 # widths and lengths (um), as in the hand schematic
 W = dict(buf1_n=0.52, buf1_p=0.80, buf2_n=0.66, buf2_p=0.50,
