@@ -9,6 +9,7 @@ import sympy
 from lark.exceptions import LarkError
 from liberty.boolean_functions import parse_boolean_function
 
+
 @dataclass(frozen=True)
 class Expr:
     """A Liberty function, parsed by the liberty-parser package and compiled for 0/1 pin values."""
