@@ -9,28 +9,27 @@ CORNERS := typ slow
 LIB_typ  := kuriv_typ_1p20V_27C
 LIB_slow := kuriv_slow_1p08V_27C
 JOBS   ?= $(shell nproc)
-CHAR_SRC := $(wildcard kuriv/char/*.py) kuriv/liberty.py
-MODULE_kuriv_pgn_1  := kuriv/cells/pgn.py
-MODULE_kuriv_cla1_4 := kuriv/cells/cla1.py
-MODULE_kuriv_cla2f_4 := kuriv/cells/cla2f.py
+# the cell that CI characterises again in full, to be held to its fragments
+REPRO_CELL := kuriv_pgn_1
 # ngspice reads the kit by this name; the machine's PDK variable names another kit
 export PDK := ihp-sg13g2
 
-.PHONY: all venv layout verilog compare benches views extract lib kitref block block-timing test pytest signoff study-creep study-restoring clean
+.PHONY: all venv layout verilog compare benches views extract lib join lib-check lib-repro lib-release \
+	block block-timing test pytest signoff study-creep study-restoring clean
 all: views
 
 venv: $(VENV)/.ok
-$(VENV)/.ok: pyproject.toml
+$(VENV)/.ok: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -e '.[test]'
+	$(PY) -m pip install -q -c constraints.txt -e '.[test]'
 	touch $@
 
 # Generator -> Magic Tcl -> GDS and LEF, under build/
 layout: venv
 	$(PY) -m kuriv layout $(CELLS)
 
-verilog: venv lib
+verilog: venv join
 	$(PY) -m kuriv verilog $(CELLS)
 
 # The kit's 4-bit adder as Yosys maps it onto sg13g2_stdcell (typical Liberty); Yosys does not expand
@@ -48,7 +47,7 @@ benches: compare
 
 # Committed views are copies of build/; nothing writes them in place, so signoff's rebuilt check
 # compares a fresh build with what is committed.
-views: layout verilog compare benches lib
+views: layout lib verilog compare benches
 	for c in $(CELLS); do \
 	  cp build/tcl/$$c/$$c.tcl cells/$$c/$$c.tcl && \
 	  cp build/lef/$$c.lef lef/$$c.lef && \
@@ -58,29 +57,31 @@ views: layout verilog compare benches lib
 	cp build/compare/kit_adder4.spice compare/kit_adder4.spice
 	cp build/benches/delay_vectors.sp build/benches/adder512.sp build/benches/static.sp benches/
 
+# the netlists that characterisation and signoff simulate, kit cells' too
 extract: layout
 	signoff extract signoff/kuriv.toml $(CELLS)
+	signoff extract signoff/kitref.toml $(KIT_CELLS)
 
-# Characterisation, per cell and corner. A netlist is copied to build/char/net only when it differs, so an
-# extraction that changes nothing re-characterises nothing, and a change in one cell remakes that cell;
-# an unchanged extraction takes the copy's time, so that make -n agrees.
-lib: extract $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib)
+# Characterisation fragments (lib/char/CORNER/CELL.json, committed) are remade where their key differs
+# from today's inputs, then joined into one library per corner under build/lib; lib-check fails on a
+# stale fragment and characterises nothing; lib-release characterises every cell from nothing
+lib: extract
+	$(PY) -m kuriv.char update $(CELLS) --kit $(KIT_CELLS) -j $(JOBS)
+	$(MAKE) --no-print-directory join
 
-build/char/net/%.spice: build/extracted/%.spice
-	@mkdir -p $(@D)
-	if cmp -s $< $@; then touch -r $@ $<; else cp $< $@; fi
+join: venv
+	for c in $(CORNERS); do $(PY) -m kuriv.char lib --corner $$c $(CELLS) || exit 1; done
+	$(PY) -m kuriv.char kitlib $(KIT_CELLS)
 
-define CHAR_RULE
-build/char/$(1)/$(2).json: build/char/net/$(2).spice $$(CHAR_SRC) $$(MODULE_$(2)) | venv
-	$$(PY) -m kuriv.char cell $(2) --corner $(1) -j $$(JOBS)
-endef
-$(foreach c,$(CORNERS),$(foreach x,$(CELLS),$(eval $(call CHAR_RULE,$(c),$(x)))))
+lib-check: venv
+	$(PY) -m kuriv.char check $(CELLS) --kit $(KIT_CELLS)
 
-define LIB_RULE
-build/lib/$(LIB_$(1)).lib: $(foreach x,$(CELLS),build/char/$(1)/$(x).json)
-	$$(PY) -m kuriv.char lib --corner $(1) $(CELLS)
-endef
-$(foreach c,$(CORNERS),$(eval $(call LIB_RULE,$(c))))
+lib-repro: venv
+	$(PY) -m kuriv.char repro $(REPRO_CELL) -j $(JOBS)
+
+lib-release:
+	rm -rf lib/char
+	$(MAKE) --no-print-directory lib
 
 # The first block: ORFS on the ihp-sg13g2 platform with kuriv's LEF, Liberty and GDS; signoff's routed
 # check reads build/block/6_final.{odb,gds}
@@ -104,12 +105,6 @@ block-timing: block
 	  openroad -no_init -exit block/timing.tcl > build/block/timing_slow.rpt 2>&1
 	grep -H "worst slack" build/block/timing_typ.rpt build/block/timing_slow.rpt
 
-# Kit cells characterised by kuriv.char, for the reference check of signoff/kitref.toml
-kitref: venv
-	signoff extract signoff/kitref.toml $(KIT_CELLS)
-	for c in $(KIT_CELLS); do $(PY) -m kuriv.char kit $$c -j $(JOBS) || exit 1; done
-	$(PY) -m kuriv.char kitlib $(KIT_CELLS)
-
 pytest: venv
 	$(PY) -m pytest -q
 
@@ -117,16 +112,21 @@ signoff:
 	signoff run signoff/kuriv.toml
 	signoff run signoff/kitref.toml
 
-# A rebuild of every view from source, the tests (which read the built GDS), then signoff on
-# what was just built; signoff/pending is printed whatever the verdict. Each part prints its seconds.
+# A rebuild of every view from source, the key check, one cell characterised again, the tests (which read
+# the built GDS), then signoff on what was just built; signoff/pending is printed whatever the verdict.
+# Characterisation is judged here, never repeated. Each part prints its seconds.
 TIMED = t=$$(date +%s); $(MAKE) --no-print-directory $(2) && echo "test: $(1) took $$(( $$(date +%s) - t )) s"
 test: venv
 	@$(call TIMED,build,layout benches)
-	@$(call TIMED,characterisation,lib verilog kitref)
+	@$(call TIMED,extraction,extract)
+	@$(call TIMED,key check,lib-check)
+	@$(call TIMED,reproduced cell,lib-repro)
+	@$(call TIMED,join and verilog,join verilog)
 	@$(call TIMED,block,block)
 	@$(call TIMED,pytest,pytest)
 	@echo "--- signoff/pending"; cat signoff/pending
 	@$(call TIMED,signoff,signoff)
+	@$(PY) -m kuriv.seconds build/signoff/kuriv/report.json build/signoff/kitref/report.json
 
 # Study decks of benches/creep on the hand schematic (review of the plan, case 2)
 study-creep:

@@ -3,10 +3,13 @@ Characterisation
 
 kuriv's Liberty files come from ``kuriv.char``, which drives ngspice on the netlist that
 ``signoff extract`` writes for each cell, with the kit's ``cornerMOSlv.lib`` section of the corner.
-``make lib`` writes one fragment per cell and corner (``build/char/<corner>/<cell>.json``) and joins
-them into one library per corner (``build/lib/kuriv_typ_1p20V_27C.lib`` and
-``build/lib/kuriv_slow_1p08V_27C.lib``). ``make views`` copies the two files to ``lib/``, and
-``kuriv.verilog`` takes the specify delays of ``verilog/`` from the typical one.
+Each cell's result at each corner is a fragment, ``lib/char/<corner>/<cell>.json``, committed with
+the key of every input that it read. ``make lib`` characterises again only the fragments whose key
+differs from today's, and joins the fragments into one library per corner
+(``build/lib/kuriv_typ_1p20V_27C.lib`` and ``build/lib/kuriv_slow_1p08V_27C.lib``). ``make views``
+copies the two files to ``lib/``, and ``kuriv.verilog`` takes the specify delays of ``verilog/`` from
+the typical one. CI judges the fragments by their keys and does not characterise them again (see
+*Fragments and keys*).
 
 Corners and conventions
 -----------------------
@@ -59,23 +62,57 @@ Each arc is characterised at its slowest side state:
 1. Every transition is simulated once at the middle slew and load of the table, from the operating
    point of its starting state, with the edge 0.5 ns after the start. The slowest transition of each
    arc and output edge is kept (918 transitions for kuriv_cla1_4).
-2. Each kept starting state is entered again by every legal move into it, held ``step_ns`` (20 ns for
-   kuriv_cla1_4, 6 ns where a cell states none), and the slowest entry is kept. For kuriv_cla1_4 the
-   entries agree with the operating point to within 0.5 ps, because the level restorer holds every
-   chain node at a rail (G1 falling with bits 2 to 4 propagating, slow corner, 96.6 ps and 1 fF: all
-   ten paths between 1985.8 and 1986.1 ps, in a probe of ``kuriv.char`` at commit 1df4e4f).
+2. Each kept starting state is entered again by every legal move into it, held ``step_ns`` (see
+   *Settling and step time*), and the slowest entry is kept. For kuriv_cla1_4 the entries agree with
+   the operating point to within 0.5 ps, because the level restorer holds every chain node at a rail
+   (G1 falling with bits 2 to 4 propagating, slow corner, 96.6 ps and 1 fF: all ten paths between
+   1985.8 and 1986.1 ps, in a probe of ``kuriv.char`` at commit 1df4e4f).
 3. The table of the kept path is simulated at every slew and load. A transition that drives several
    outputs gives all their tables from the same runs.
 
 A measure that does not cross its threshold within the window, or an output that has not settled
 within 10 % of its rail at the end of the window, fails the cell; a table entry is never clipped.
 
+Settling and step time
+----------------------
+
+Every vector of the characteriser, of signoff's ``logic`` and ``arcs`` checks and of the ``static``
+walk is held for the cell's ``step_ns`` before the next edge, and the window after an edge is as long.
+The step is set from two figures that each fragment records under ``settling``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - ``hold_ns``
+     - the least hold after which a delay lies within 1 % or 0.5 ps of the same edge started from
+       the operating point of its state, for every longer hold of the set 1, 2, 4, 6, 8, 10, 12, 15,
+       20 and 30 ns; taken for each arc's kept entry path (where the operating point was slowest, for
+       the slowest entry into that state) at the middle slew and load, and for the ``delay_vectors``
+       edges of a CLA cell at its own pins
+   * - ``window_ns``
+     - the longest time over every table run from the input's 50 % crossing until the output stays
+       within 10 % of its rail
+
+The ``delay_vectors`` edges are taken as the bench makes them: every bit from kill to propagate with
+C0 high, then C0 falling (tp_C0) and rising again (tp_C1), each move held alike, with 30 ps slews and
+10 fF on every carry. Note that they are simulated on the CLA cell alone: the generator and the sum
+gates of the bench are not in these runs. A hold too short for the move before to finish leaves no
+delay to measure and counts as not settled.
+
+``step_ns`` is the larger figure at the slower corner with a tenth more, rounded up to a whole
+nanosecond. ``tests/test_settling.py`` fails when a configuration's ``step_ns`` is below either figure
+of any of its corners. The figures of the fragments committed at commit FILLCOMMIT:
+
+FILLSETTLE
+
 Indices
 -------
 
 kuriv cells use five slews (0.0186, 0.0966, 0.3294, 0.6408 and 1.263 ns) and five loads (1, 6, 15, 30
-and 60 fF). Every kuriv_cla1_4 arc settles within its 20 ns step at 60 fF at the slow corner, since
-``make lib`` fails on any output that has not.
+and 60 fF). Every arc settles within its cell's step at 60 fF at the slow corner, since ``make lib``
+fails on any output that has not.
 
 Kit cells are characterised on the kit's own seven by seven index, and the middle of every grid cell
 is simulated as well. Where a delay or slew there lies more than 4 % and 1.6 ps off the bilinear
@@ -107,14 +144,77 @@ Runs are batched 24 to an ngspice process, each process in its own folder with o
 processes spread over a pool of workers (``make lib JOBS=N``). Each fragment logs its run count and
 seconds under ``log``.
 
+Fragments and keys
+------------------
+
+A fragment's ``key`` names every input of its characterisation with the hash of its content (the
+first 16 hexadecimal digits of SHA-256) or its value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - what is keyed
+   * - ``netlist CELL``
+     - the netlist of ``signoff extract`` (``build/extracted/CELL.spice``)
+   * - ``model ...``
+     - ``cornerMOSlv.lib`` and every file that it reaches by ``.include``, ``.inc`` or ``.lib FILE
+       SECTION``, in any section, down to the parameter files
+   * - ``spiceinit ...``, ``osdi ...``
+     - the kit's ``.spiceinit`` and each ``.osdi`` that it loads
+   * - ``module ...``
+     - every kuriv module that the characterisation imports, the cell's description and
+       ``kuriv.draw`` among them
+   * - ``ngspice``, ``python``, ``package ...``
+     - the version line of ``ngspice -v``, Python's version, and the version of each package that the
+       characteriser imports
+   * - ``corner``, ``description``
+     - the corner, and the cell's ports, functions, ``legal``, ``step_ns``, indices, area and
+       ``delay_vectors`` edges
+   * - ``file ...``
+     - the kit's typical Liberty, for a kit cell (its functions and index are read from it)
+
+Paths in the kit are named from ``$PDK_ROOT`` and the project's from its root, so a key does not
+depend on where the checkout lies. Today's key of a cell is computed in a process of its own that
+imports the characteriser and that cell's description only, so that its module list is that of a
+characterisation run; a characterisation fails if a kuriv module is imported after its key was taken.
+The package versions are pinned in ``constraints.txt``, which the virtual environment is made from, so
+that a new release of a package changes no key until that file changes.
+
+The targets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - what it does
+   * - ``make lib``
+     - characterises each cell and corner whose fragment is missing or stale, then joins the libraries
+   * - ``make lib-check``
+     - characterises nothing, and fails on a fragment that is missing, garbled, of another cell or
+       corner, or stale, naming each input that changed
+   * - ``make lib-repro``
+     - characterises kuriv_pgn_1 at both corners again and fails unless every delay, slew, energy,
+       capacitance and leakage lies within 1 % of its fragment (or within 0.5 ps, 0.01 fJ, 0.01 fF or
+       1 pW)
+   * - ``make lib-release``
+     - characterises every cell from an empty ``lib/char/``
+
+``make test`` runs ``lib-check`` and ``lib-repro`` and never characterises the library, so a change
+of the kit, a tool, a package or the characteriser costs a developer's ``make lib`` and a commit of the
+fragments that it remade, not a CI run. A planted fault, ``tests/faults/char_threshold.patch``, moves
+the characteriser's delay threshold from 50 to 45 % without ``make lib``; signoff's ``faults`` check
+requires ``kuriv.char check`` to report the fragments stale, naming ``kuriv/char/run.py``.
+
 Kit cells
 ---------
 
 ``signoff/kitref.toml`` (kind ``models``) holds five kit cells, ``sg13g2_inv_1``, ``sg13g2_nand2_1``,
-``sg13g2_nor2_1``, ``sg13g2_xor2_1`` and ``sg13g2_a21oi_1``, characterised by ``make kitref`` on the
-netlists that ``signoff extract`` writes from the kit's layouts, at the kit's typical corner (tt,
-1.20 V, 25 C). Its ``reference`` check holds the median error of their delays and slews against the
-kit's own tables to 10 %.
+``sg13g2_nor2_1``, ``sg13g2_xor2_1`` and ``sg13g2_a21oi_1``, characterised by ``make lib`` into
+``lib/char/kit/`` on the netlists that ``signoff extract`` writes from the kit's layouts, at the kit's
+typical corner (tt, 1.20 V, 25 C), and joined into ``build/lib/kitref_typ_1p20V_25C.lib``. Its
+``reference`` check holds the median error of their delays and slews against the kit's own tables to
+10 %.
 
 Results
 -------

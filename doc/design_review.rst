@@ -2,7 +2,7 @@ Design review
 =============
 
 The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
-round, R1 to R4), in a second reading of the plan and the specification before anything was
+round, R1 to R4, and from its third, T1 to T5), in a second reading of the plan and the specification before anything was
 simulated (rows S1 to S5, all of which held for the plan as written), by a random fault draw on
 the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7), and in drawing
 kuriv_cla2f_4 (rows D1 to D3). Each row names the test or
@@ -97,16 +97,20 @@ or a check would be wrong, and low where only run time or the order of work suff
      - Characterisation at one process a point takes about 2.6 h on 2 cores.
      - low
      - One ngspice process serves 24 runs, a transition is simulated once for every output and arc
-       that it drives, and run counts and seconds are logged in each fragment.
-     - Characterisation seconds on 2 cores in the *Characterisation* chapter of the reference manual.
+       that it drives, and run counts and seconds are logged in each fragment. CI characterises only
+       kuriv_pgn_1 (see T2).
+     - Characterisation seconds in the *Characterisation* chapter of the reference manual, section
+       *Cost*.
    * - B2
      - adder512 as a transient takes 40 to 80 CPU-minutes, and serial SEU bisection about 5 min a
        corner.
      - low
-     - adder512 runs as 512 operating points in one process. SEU bisection starts from a hand
-       bracket with a fixed count.
-     - ``adder512`` in ``signoff run`` (512 operating points, 82 and 99 s at typ and slow in signoff sim on commit a9c0387 with this issue's benches). SEU pending
-       ``project:bench:seu``.
+     - adder512 runs as 512 operating points in one process, now one dc sweep of the vector number,
+       each point starting from the last one's solution. SEU bisection starts from a hand bracket with
+       a fixed count.
+     - ``adder512`` in ``signoff run``; its seconds per corner in the *Characterisation* chapter,
+       section *Cost*. ``tests/test_decks.py::test_adder512_sources_decode_the_vector_number_into_its_bits``.
+       SEU pending ``project:bench:seu``.
    * - B3
      - Eight more corners at full characterisation take hours and would be rebuilt by CI.
      - low
@@ -116,8 +120,8 @@ or a check would be wrong, and low where only run time or the order of work suff
    * - B4
      - One library per corner re-characterises every cell after any edit.
      - low
-     - Per-cell, per-corner fragments are remade only when that cell's netlist changes.
-     - ``tests/test_char.py::test_touching_one_netlist_recharacterises_that_cell_only``.
+     - Per-cell, per-corner fragments are remade only when their key changes (see T1).
+     - ``tests/test_char_keys.py::test_touching_one_netlist_makes_that_cell_alone_stale``.
    * - B5
      - Signing off the shuttle block on every landing takes over 60 min on 2 cores.
      - low
@@ -155,6 +159,47 @@ or a check would be wrong, and low where only run time or the order of work suff
      - The kit's ``sg13g2_xor2_1`` stands in as the sum block until kuriv_sum4_1 exists.
      - ``delay_vectors`` and ``adder512`` in ``signoff run``, each saying so in a comment.
        Pending ``project:stand-in:sum-block``.
+   * - T1
+     - A key of hand-listed inputs lets a stale Liberty pass: a refitted ``sg13g2_moslv_parm.lib`` or a
+       recompiled ``.osdi`` leaves every key equal, and the old fragments are joined.
+     - high
+     - The key hashes every file that the characterisation read (the model chain in every section,
+       the ``.spiceinit`` and each ``.osdi``, the netlist), every kuriv module imported, ngspice's and
+       the packages' versions (pinned in ``constraints.txt``), the corner and the cell's description.
+     - ``tests/test_char_keys.py``: a netlist byte, a file deep in a copied model tree, an ``.osdi``, a
+       kuriv module, a package version, ngspice's version and ``step_ns`` each change the key and are
+       named. Signoff ``faults`` with ``tests/faults/char_threshold.patch``.
+   * - T2
+     - A changed key on the CI machine turns a landing into a full characterisation past 120 minutes.
+     - medium
+     - CI runs ``make lib-check`` and never characterises the library. kuriv_pgn_1 is characterised
+       again in full and held to its fragments within 1 %. ``make lib-release`` characterises every
+       cell from nothing.
+     - ``make test`` (its ``key check`` and ``reproduced cell`` parts). ``tests/test_char_keys.py``
+       (a bad fragment fails with its path, 1 % either way).
+   * - T3
+     - A 75-minute budget loosened the specification's 60, and no cost projection existed.
+     - medium
+     - The budget is 60 minutes on two cores. The *Characterisation* chapter keeps a cost table
+       projected to ten cells and the temperature files.
+     - The *Cost* section of the *Characterisation* chapter, with its runs. Pending
+       ``project:ci:two-cores`` while a run misses it.
+   * - T4
+     - ``step_ns`` set from output settling alone does not bound the start level of a weak-high node,
+       and a shorter step can pass a ratio by the hold, not the cell.
+     - high
+     - Each fragment records the least hold after which each kept path and each ``delay_vectors``
+       edge (at the CLA cell's pins) lies within 1 % or 0.5 ps of the same edge from the operating
+       point, and the longest output settling. ``step_ns`` is the larger at the slower corner with a
+       tenth more.
+     - ``tests/test_settling.py::test_each_configurations_step_covers_the_recorded_settling``. The
+       *Settling and step time* section of the *Characterisation* chapter.
+   * - T5
+     - A crossing-time row at -40 C can void or clip the binding cold-margin rows.
+     - medium
+     - The crossing window is taken from ss -40 C settling, a node that has not crossed prints
+       ``crossed = 0`` and its level, and margin lines never depend on the crossing measure.
+     - Not built. Pending ``project:bench:cold_margin``.
    * - S1
      - The shuttle block is not timed at ss 1.08 V -40 C, where the carry is slowest, so wrong sums
        can pass every timing check.

@@ -170,7 +170,7 @@ def cell_walk(mod) -> list[tuple[int, ...]]:
 
 def control() -> list[str]:
     # noopiter: newton from zero fails on these operating points before gmin stepping finds them,
-    # so skipping it halves the run
+    # so skipping it halves the run (the first point of a dc sweep alike)
     return [".control", "set num_threads=1", "option noopiter"]
 
 
@@ -218,23 +218,25 @@ def adder512(cell_names: list[str]) -> str:
     if any(bits(m) != n for m in mods) or 2 ** (2 * n + 1) != VECTORS:
         raise ValueError(f"adder512 takes 4-bit CLA cells only: {cell_names}")
     sources = [f"a{k}" for k in range(1, n + 1)] + [f"b{k}" for k in range(1, n + 1)] + ["c0"]
-    lines += [f"v{s} {s} 0 dc 0" for s in sources]
+    # one dc sweep of the vector number: each point starts from the last one's solution, a third of the
+    # Newton iterations of an operating point from zero; the half keeps floor off its steps
+    lines.append("vvector vector 0 dc 0")
+    for i, s in enumerate(sources):
+        bit = f"floor((v(vector) + 0.5)/{2 ** i}) - 2*floor((v(vector) + 0.5)/{2 ** (i + 1)})"
+        lines.append(f"b{s} {s} 0 v = {{vdd}}*({bit})")
 
     for mod in mods:
         lines += adder(mod, lambda k: f"a{k}", lambda k: f"b{k}")
 
-    lines += ["", *control(), "op", "let vdd_v = v(vdd)", 'set vdd_v = "$&vdd_v"',
-              f'echo "vdd $vdd_v" > {ADDER_FILE}', "destroy $curplot", "set n = 0", f"while $n < {VECTORS}"]
-    for i, s in enumerate(sources):
-        lines += [f"  let level = (floor($n/{2 ** i}) - 2*floor($n/{2 ** (i + 1)}))*$vdd_v",
-                  f"  alter v{s} dc = $&level"]
-    lines.append("  op")
+    lines += ["", *control(), f"dc vvector 0 {VECTORS - 1} 1", "let vdd_v = v(vdd)[0]",
+              f'echo "vdd $&vdd_v" > {ADDER_FILE}', "set k = 0", f"while $k < {VECTORS}",
+              "  let number = floor(v(vector)[$k] + 0.5)"]
     for mod in mods:
         tag = short(mod.NAME)
         outs = adder_outputs(mod)
-        lines += [f"  let {o.lower()} = v({tag}_{o.lower()})" for o in outs]
-        lines.append(f'  echo "{tag} $n {" ".join(f"$&{o.lower()}" for o in outs)}" >> {ADDER_FILE}')
-    lines += ["  let next = $n + 1", '  set n = "$&next"', "  destroy $curplot", "end", ".endc", ".end", ""]
+        lines += [f"  let {o.lower()} = v({tag}_{o.lower()})[$k]" for o in outs]
+        lines.append(f'  echo "{tag} $&number {" ".join(f"$&{o.lower()}" for o in outs)}" >> {ADDER_FILE}')
+    lines += ["  let next = $k + 1", '  set k = "$&next"', "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -169,7 +169,10 @@ def figures(waves: dict, cell_names: list[str]) -> dict[str, float]:
             out[f"{tag}_{edge.name}_vs_kit"] = own / kit
             if edge.source == "c0":   # the carry below the top, which no bypass reaches
                 below = Edge(edge.name, edge.source, edge.t_ns, (f"c{BITS - 1}",))
-                out[f"{tag}_{edge.name}_c{BITS - 1}_ps"] = delay(waves, below, tag, hold, vdd) * 1e12
+                below_s = delay(waves, below, tag, hold, vdd)
+                out[f"{tag}_{edge.name}_c{BITS - 1}_ps"] = below_s * 1e12
+                if edge.name == "tp_c1":
+                    out[f"{tag}_c{BITS}_over_c{BITS - 1}_rise"] = own / below_s
     return out
 
 

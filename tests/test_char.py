@@ -1,14 +1,12 @@
 """kuriv.char: legal moves and arcs, measures, the slowest pick, brackets, failing inputs, one hand estimate."""
-import json
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kuriv import ROOT
 from kuriv.cells import cla1, pgn
-from kuriv.char import library, logic, run, sim
+from kuriv.char import fragment, library, logic, run, sim
 
 TYP = sim.Corner("typ", "tt", 1.20, 27)
 
@@ -178,28 +176,11 @@ def test_fall_delay_slope_matches_the_driver_resistance(tmp_path):
     assert slope_ns_per_pf == pytest.approx(hand_ns_per_pf, rel=0.3), (slope_ns_per_pf, hand_ns_per_pf)
 
 
-# the Makefile remakes one cell
-
-def test_touching_one_netlist_recharacterises_that_cell_only():
-    built = [ROOT / "build" / "char" / c / f"{x}.json" for c in ("typ", "slow")
-             for x in ("kuriv_pgn_1", "kuriv_cla1_4")]
-    missing = [str(p) for p in built if not p.is_file()]
-    assert not missing, f"run make lib first: {missing}"
-    out = subprocess.run(["make", "-n", "-W", "build/char/net/kuriv_pgn_1.spice", "lib"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=120)
-    assert out.returncode == 0, out.stderr
-    chars = [ln for ln in out.stdout.splitlines() if "kuriv.char cell" in ln]
-    assert sorted(ln.split("--corner")[1].split()[0] for ln in chars) == ["slow", "typ"]
-    assert all("kuriv_pgn_1" in ln for ln in chars)
-
-
 def test_liberty_reads_back_with_its_tables():
     from liberty.parser import parse_liberty
     for corner in ("typ", "slow"):
-        path = ROOT / "build" / "char" / corner / "kuriv_pgn_1.json"
-        result = json.loads(path.read_text())
-        text = library.text(sim.Corner(corner, result["corner"]["process"], result["corner"]["vdd"],
-                                       result["corner"]["temp"]), [result])
+        result = fragment.load(fragment.path(corner, "kuriv_pgn_1"), "kuriv_pgn_1", library.CORNERS[corner])
+        text = library.text(library.CORNERS[corner], [result])
         lib = parse_liberty(text)
         cell = lib.get_groups("cell")[0]
         pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "G"][0]

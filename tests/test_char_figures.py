@@ -1,18 +1,17 @@
 """Figures that signoff compares only within a factor of 1.35 (pin capacitance, leakage, internal energy),
 each against a second simulation: a deck written here, measured by ngspice's own meas and op."""
-import json
 import os
 import subprocess
 
 import pytest
 
 from kuriv import ROOT
-from kuriv.char import sim
+from kuriv.char import fragment, sim
 
 VDD = 1.2
 CORNER = sim.Corner("typ", "tt", VDD, 27)
-NET = ROOT / "build" / "char" / "net" / "kuriv_pgn_1.spice"
-RESULT = ROOT / "build" / "char" / "typ" / "kuriv_pgn_1.json"
+NET = ROOT / "build" / "extracted" / "kuriv_pgn_1.spice"
+RESULT = fragment.path("typ", "kuriv_pgn_1")
 
 
 def ngspice(tmp_path, body: list[str]) -> dict[str, float]:
@@ -35,8 +34,8 @@ def ngspice(tmp_path, body: list[str]) -> dict[str, float]:
 
 @pytest.fixture(scope="module")
 def result():
-    assert RESULT.is_file() and NET.is_file(), "run make lib first"
-    return json.loads(RESULT.read_text())
+    assert NET.is_file(), "run make extract first"
+    return fragment.load(RESULT, "kuriv_pgn_1", CORNER)
 
 
 def test_rise_capacitance_of_a(result, tmp_path):

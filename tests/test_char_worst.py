@@ -58,7 +58,7 @@ def table_value(cell_name, corner, output, related, kind, edge, slew, load):
 @pytest.mark.parametrize("case", CASES, ids=[f"{c[0]}-{c[1]}-{c[3]}-{c[2]}-{c[4]}-{c[5]}" for c in CASES])
 def test_table_holds_the_slowest_state(case, tmp_path):
     cell, corner, output, related, kind, edge, slew, load, slowest, entry, sampled, pins = case
-    spec = library.spec(cell, ROOT / "build" / "char" / "net" / f"{cell}.spice")
+    spec = library.spec(cell, ROOT / "build" / "extracted" / f"{cell}.spice")
     ch = run.Characteriser(spec, CORNERS[corner], Path(tmp_path), 2)
 
     def state(text):

@@ -84,6 +84,7 @@ def test_figures_take_ratio_over_the_kit_and_the_right_edges():
     f = delays.figures(w, ["kuriv_cla1_4"])
     assert f["cla1_4_tp_c0_c3_ps"] == pytest.approx(800, abs=2)
     assert f["cla1_4_tp_c1_c3_ps"] == pytest.approx(150, abs=2)
+    assert f["cla1_4_c4_over_c3_rise"] == pytest.approx(200 / 150, abs=0.02)    # not 150/200, not 1000/800
     assert f["kit_tp_wc_ps"] == pytest.approx(500, abs=2)
     assert f["cla1_4_tp_wc_vs_kit"] == pytest.approx(0.5, abs=0.01)
     assert f["cla1_4_tp_c0_vs_kit"] == pytest.approx(2.0, abs=0.01)

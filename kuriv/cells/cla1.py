@@ -24,7 +24,7 @@ FUNCTIONS = {f"C{k}": f"(NB{k}&{_carry(k)})" for k in range(1, BITS + 1)}
 # per bit exactly one of P, G and N (= not NB) is high (Ruiz eqns. 7 and 8)
 LEGAL = " & ".join(f"((P{k}&!G{k}&NB{k})|(!P{k}&G{k}&NB{k})|(!P{k}&!G{k}&!NB{k}))"
                    for k in range(1, BITS + 1))
-STEP_NS = 20   # every vector is held this long: a weak high creeps up for microseconds
+STEP_NS = 20   # settling at slow 18.0 ns (C4 falling at 60 fF), with a tenth more
 
 # restoring stages (widths and lengths in um); kind inv: one inverter Xk -> Ck that also drives the
 # pin; kind driver: a restoring inverter Xk -> Yk, then Yk -> Zk -> Ck; r_p/r_pl: a PMOS level

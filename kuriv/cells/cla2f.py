@@ -32,7 +32,7 @@ FUNCTIONS = {f"C{k}": f"(!N{k}&{_carry(k)})" for k in range(1, BITS + 1)}
 # per bit exactly one of P, G (= !GB) and N is high (Ruiz eqns. 7 and 8)
 LEGAL = " & ".join(f"((P{k}&GB{k}&!N{k})|(!P{k}&!GB{k}&!N{k})|(!P{k}&GB{k}&N{k}))"
                    for k in range(1, BITS + 1))
-STEP_NS = 20   # as kuriv_cla1_4: the weak highs of the slowest arcs at slow settle within it
+STEP_NS = 10   # settling at slow 8.9 ns (an output within 10% of its rail at 60 fF), with a tenth more
 
 # widths and lengths (um), as in the hand schematic
 W = dict(buf1_n=0.52, buf1_p=0.80, buf2_n=0.66, buf2_p=0.50,

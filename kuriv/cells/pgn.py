@@ -11,7 +11,7 @@ INPUTS = ["A", "B"]
 # Liberty syntax; kuriv.verilog turns these into Verilog
 FUNCTIONS = {"P": "(A^B)", "G": "(A&B)", "GB": "!(A&B)", "N": "!(A|B)", "NB": "(A|B)"}
 LEGAL = None
-STEP_NS = None
+STEP_NS = 7     # settling at slow 6 ns (A to N after B), with a tenth more
 
 # widths (um): NAND2 and NOR2 stacks, the two inverters, NOR2(G, N); a PMOS stays at 0.80 or less,
 # so that its diffusion clears the hi poly contacts of the five-track band

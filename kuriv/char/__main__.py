@@ -1,83 +1,205 @@
-"""python -m kuriv.char cell CELL --corner typ | python -m kuriv.char lib --corner typ"""
+"""python -m kuriv.char update|check|cell|kit|key|repro|lib|kitlib; `--help` on each"""
 from __future__ import annotations
 
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 from kuriv import ROOT
-from kuriv.char import library, run, sim
+from kuriv.char import fragment, key, library, run, sim
 
 CORNERS, KIT_CORNER = library.CORNERS, library.KIT_CORNER
+EXTRACTED = ROOT / "build" / "extracted"
+KIT = "kit"
+
+
+def _spec(cell: str, kit: bool, netlist: Path | None) -> run.CellSpec:
+    netlist = netlist or EXTRACTED / f"{cell}.spice"
+    if kit:
+        return library.kit_spec(cell, netlist, (sim.kit_root() / library.KIT_LIBERTY).read_text())
+    return library.spec(cell, netlist)
+
+
+def _files(kit: bool) -> list[Path]:
+    """Files besides netlists and models that a characterisation reads: the kit's Liberty for kit cells."""
+    return [sim.kit_root() / library.KIT_LIBERTY] if kit else []
+
+
+def _corners(kit: bool) -> dict[str, sim.Corner]:
+    return {KIT: KIT_CORNER} if kit else CORNERS
+
+
+def _keys(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
+    """Today's key of the cell at each of its corners. Only the characteriser and this cell's own
+    modules are imported here, so that the module list is that of a characterisation run."""
+    spec = _spec(cell, kit, netlist)
+    return {name: key.make(key.inputs(library.description(spec), corner, [spec.netlist], _files(kit)))
+            for name, corner in _corners(kit).items()}
+
+
+def _today(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
+    """Today's keys from a process of their own."""
+    cmd = [sys.executable, "-m", "kuriv.char", "key", cell] + (["--kit"] if kit else [])
+    if netlist:
+        cmd += ["--netlist", str(netlist)]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if proc.returncode != 0:
+        raise sim.SimError(f"the key of {cell} could not be computed: {proc.stderr.strip()[-400:]}")
+    return json.loads(proc.stdout)
+
+
+def stale(cells: list[str], kit_cells: list[str], folder: Path, netlists: Path | None) -> list[tuple]:
+    """(cell, kit, corner, reason) of every fragment that is missing, garbled, foreign or keyed to
+    other inputs than today's."""
+    out = []
+    for cell, kit in [(c, False) for c in cells] + [(c, True) for c in kit_cells]:
+        today = _today(cell, kit, netlists / f"{cell}.spice" if netlists else None)
+        for name, corner in _corners(kit).items():
+            p = fragment.path(name, cell, folder)
+            try:
+                committed = fragment.load(p, cell, corner)
+            except fragment.FragmentError as err:
+                out.append((cell, kit, name, str(err)))
+                continue
+            changed = key.changes(committed["key"], today[name])
+            if changed:
+                out.append((cell, kit, name, f"{p.relative_to(ROOT) if p.is_relative_to(ROOT) else p} is "
+                                             f"stale; inputs changed: {', '.join(changed)}"))
+    return out
+
+
+def characterise(cell: str, kit: bool, corner_name: str, netlist: Path | None, out: Path, jobs: int) -> dict:
+    spec = _spec(cell, kit, netlist)
+    corner = _corners(kit)[corner_name]
+    k = key.make(key.inputs(library.description(spec), corner, [spec.netlist], _files(kit)))
+    modules = key.kuriv_modules()
+    work = ROOT / "build" / "char" / "work" / corner_name / cell
+    t0 = time.monotonic()
+    result = run.Characteriser(spec, corner, work, jobs).characterise()
+    if key.kuriv_modules() != modules:
+        raise sim.SimError(f"kuriv modules were imported during the run, which its key misses: "
+                           f"{sorted(set(key.kuriv_modules()) - set(modules))}")
+    result["log"]["wall_seconds"] = round(time.monotonic() - t0, 1)
+    result = {"cell": result.pop("cell"), "corner": result.pop("corner"), "key": k} | result
+    fragment.write(result, out)
+    lg = result["log"]
+    print(f"kuriv.char: {cell} {corner.name} {corner.temp:g} C: {lg['runs']} runs in {lg['decks']} decks, "
+          f"{lg['wall_seconds']} s on {lg['jobs']} workers; {out}")
+    return result
+
+
+def _sub(cmd: list[str]) -> int:
+    return subprocess.run([sys.executable, "-m", "kuriv.char"] + cmd, cwd=ROOT).returncode
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="kuriv.char")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    c = sub.add_parser("cell", help="characterise one cell at one corner into build/char/CORNER/CELL.json")
+    u = sub.add_parser("update", help="characterise every fragment whose key differs from today's")
+    u.add_argument("cells", nargs="*")
+    u.add_argument("--kit", nargs="*", default=[], help="kit cells, at the kit's typical corner")
+    u.add_argument("--all", action="store_true", help="characterise every fragment afresh (a release)")
+    u.add_argument("--dry-run", action="store_true", help="print what is stale, characterise nothing")
+    u.add_argument("--netlists", type=Path, help="default: build/extracted")
+    u.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ck = sub.add_parser("check", help="fail on any fragment that is missing, garbled, foreign or stale")
+    ck.add_argument("cells", nargs="*")
+    ck.add_argument("--kit", nargs="*", default=[])
+    ck.add_argument("--folder", type=Path, default=fragment.FOLDER)
+    c = sub.add_parser("cell", help="characterise one cell at one corner into its fragment")
     c.add_argument("cell")
-    c.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    c.add_argument("--netlist", type=Path, help="default: build/char/net/CELL.spice")
-    c.add_argument("--out", type=Path, help="default: build/char/CORNER/CELL.json")
+    c.add_argument("--corner", required=True, choices=sorted(CORNERS) + [KIT])
+    c.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
+    c.add_argument("--out", type=Path, help="default: lib/char/CORNER/CELL.json")
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    k = sub.add_parser("kit", help="characterise one kit cell at the kit's typical corner into build/char/kit/CELL.json")
+    k = sub.add_parser("key", help="print today's key of one cell at each of its corners")
     k.add_argument("cell")
-    k.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    kl = sub.add_parser("kitlib", help="join build/char/kit/*.json into build/lib/kitref_typ_1p20V_25C.lib")
-    kl.add_argument("cells", nargs="+")
-    lib = sub.add_parser("lib", help="join build/char/CORNER/*.json into build/lib/<library>.lib")
+    k.add_argument("--kit", action="store_true")
+    k.add_argument("--netlist", type=Path)
+    r = sub.add_parser("repro", help="characterise one cell afresh and hold it to its fragments")
+    r.add_argument("cell")
+    r.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    lib = sub.add_parser("lib", help="join lib/char/CORNER/*.json into build/lib/<library>.lib")
     lib.add_argument("--corner", required=True, choices=sorted(CORNERS))
     lib.add_argument("cells", nargs="+")
     lib.add_argument("--out", type=Path)
+    kl = sub.add_parser("kitlib", help="join lib/char/kit/*.json into build/lib/kitref_typ_1p20V_25C.lib")
+    kl.add_argument("cells", nargs="+")
     args = ap.parse_args(argv)
 
-    if args.cmd in ("cell", "kit"):
-        try:
-            if args.cmd == "cell":
-                corner = CORNERS[args.corner]
-                netlist = args.netlist or ROOT / "build" / "char" / "net" / f"{args.cell}.spice"
-                out = args.out or ROOT / "build" / "char" / args.corner / f"{args.cell}.json"
-                spec = library.spec(args.cell, netlist)
-            else:
-                corner = KIT_CORNER
-                out = ROOT / "build" / "char" / "kit" / f"{args.cell}.json"
-                spec = library.kit_spec(args.cell, ROOT / "build" / "extracted" / f"{args.cell}.spice",
-                                        (sim.kit_root() / library.KIT_LIBERTY).read_text())
-        except sim.SimError as err:
-            print(f"kuriv.char: {err}", file=sys.stderr)
-            return 1
-        work = out.parent / f"{args.cell}.work"
-        t0 = time.monotonic()
-        try:
-            result = run.Characteriser(spec, corner, work, args.jobs).characterise()
-        except sim.SimError as err:
-            print(f"kuriv.char: {args.cell} at {args.corner} failed: {err}", file=sys.stderr)
-            return 1
-        result["log"]["wall_seconds"] = round(time.monotonic() - t0, 1)
-        run.write(result, out)
-        lg = result["log"]
-        print(f"kuriv.char: {args.cell} {corner.name} {corner.temp:g} C: {lg['runs']} runs in {lg['decks']} decks, "
-              f"{lg['wall_seconds']} s on {lg['jobs']} workers; {out}")
-        return 0
+    try:
+        if args.cmd == "key":
+            print(json.dumps(_keys(args.cell, args.kit, args.netlist)))
+            return 0
 
-    corner = CORNERS[args.corner] if args.cmd == "lib" else KIT_CORNER
-    folder = args.corner if args.cmd == "lib" else "kit"
-    results = []
-    for cell in args.cells:
-        path = ROOT / "build" / "char" / folder / f"{cell}.json"
-        if not path.is_file():
-            print(f"kuriv.char: no characterisation of {cell} at {corner.name} ({path})", file=sys.stderr)
-            return 1
-        results.append(json.loads(path.read_text()))
-    name = library.library_name(corner, "kuriv" if args.cmd == "lib" else "kitref")
-    out = (args.out if args.cmd == "lib" and args.out else ROOT / "build" / "lib" / f"{name}.lib")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(library.text(corner, results, name))
-    print(f"kuriv.char: {out}")
-    return 0
+        if args.cmd == "cell":
+            kit = args.corner == KIT
+            out = args.out or fragment.path(args.corner, args.cell)
+            try:
+                characterise(args.cell, kit, args.corner, args.netlist, out, args.jobs)
+            except sim.SimError as err:
+                print(f"kuriv.char: {args.cell} at {args.corner} failed: {err}", file=sys.stderr)
+                return 1
+            return 0
+
+        if args.cmd in ("update", "check"):
+            t0 = time.monotonic()
+            folder = fragment.FOLDER if args.cmd == "update" else args.folder
+            netlists = args.netlists if args.cmd == "update" else None
+            if args.cmd == "update" and args.all:
+                todo = [(c, False, n, "a release characterises every cell") for c in args.cells for n in CORNERS]
+                todo += [(c, True, KIT, "a release characterises every cell") for c in args.kit]
+            else:
+                todo = stale(args.cells, args.kit, folder, netlists)
+            for cell, kit, corner, reason in todo:
+                print(f"kuriv.char: {cell} at {corner}: {reason}")
+            if args.cmd == "check":
+                total = len(args.cells) * len(CORNERS) + len(args.kit)
+                print(f"kuriv.char: {total - len(todo)} of {total} fragments carry today's key "
+                      f"({time.monotonic() - t0:.1f} s)")
+                return 1 if todo else 0
+            if args.dry_run:
+                return 0
+            for cell, kit, corner, _ in todo:
+                cmd = ["cell", cell, "--corner", corner, "-j", str(args.jobs)]
+                if netlists:
+                    cmd += ["--netlist", str(netlists / f"{cell}.spice")]
+                if _sub(cmd) != 0:
+                    return 1
+            return 0
+
+        if args.cmd == "repro":
+            fails = []
+            for name in CORNERS:
+                committed = fragment.load(fragment.path(name, args.cell), args.cell, CORNERS[name])
+                out = ROOT / "build" / "char" / "repro" / name / f"{args.cell}.json"
+                fresh = characterise(args.cell, False, name, None, out, args.jobs)
+                changed = key.changes(committed["key"], fresh["key"])
+                if changed:
+                    fails.append(f"{name}: the fragment is stale ({', '.join(changed)})")
+                fails += [f"{name}: {d}" for d in fragment.differences(fresh, committed)]
+            for f in fails[:40]:
+                print(f"kuriv.char: {args.cell} reproduced: {f}", file=sys.stderr)
+            print(f"kuriv.char: {args.cell} reproduced within {fragment.REPRO_PCT:g}%: "
+                  f"{'no' if fails else 'yes'} ({len(fails)} differences)")
+            return 1 if fails else 0
+
+        corner = CORNERS[args.corner] if args.cmd == "lib" else KIT_CORNER
+        folder = args.corner if args.cmd == "lib" else KIT
+        results = [fragment.load(fragment.path(folder, c), c, corner) for c in args.cells]
+        name = library.library_name(corner, "kuriv" if args.cmd == "lib" else "kitref")
+        out = (args.out if args.cmd == "lib" and args.out else ROOT / "build" / "lib" / f"{name}.lib")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(library.text(corner, results, name))
+        print(f"kuriv.char: {out}")
+        return 0
+    except sim.SimError as err:
+        print(f"kuriv.char: {err}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -5,13 +5,16 @@ import re
 from pathlib import Path
 
 from kuriv import ROOT, cells, liberty
-from kuriv.char import run, sim
+from kuriv.cells import pgn
+from kuriv.char import logic, run, sim
 
 # table indices: a subset of the kit's slews, and loads that every kuriv cell settles within its
 # step_ns at the slow corner
 SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
 LOADS_PF = [0.001, 0.006, 0.015, 0.03, 0.06]
 DEFAULT_STEP_NS = 6.0
+BENCH_SLEW_NS = 0.03         # the delay_vectors deck's 50 ps ramps, 20 to 80 %
+BENCH_LOAD_PF = 0.01
 
 CORNERS = {
     "typ": sim.Corner("typ", "tt", 1.20, 27),
@@ -34,6 +37,24 @@ def lef_area_um2(lef: Path) -> float:
     return round(float(m.group(1)) * float(m.group(2)), 4)
 
 
+def bench_paths(mod) -> dict:
+    """The delay_vectors edges at a CLA cell's own pins: every bit from kill to propagate with C0 high
+    (A from 0x0 to 0xF, B = 0), then C0 falling (tp_c0) and rising again (tp_c1), every move held alike,
+    with the bench's ramps and load."""
+    if not mod.LEGAL or "C0" not in mod.INPUTS:
+        return {}
+    per_bit = {ab: {sig: logic.evaluate(logic.parse(f), {"A": ab[0], "B": ab[1]})
+                    for sig, f in pgn.FUNCTIONS.items()} for ab in ((0, 0), (1, 0))}
+
+    def state(ab, c0):
+        return [c0 if p == "C0" else per_bit[ab][p.rstrip("0123456789")] for p in mod.INPUTS]
+
+    kill_c1, prop_c1, prop_c0 = state((0, 0), 1), state((1, 0), 1), state((1, 0), 0)
+    return {"tp_c0": {"states": [kill_c1, prop_c1, prop_c0], "slew_ns": BENCH_SLEW_NS, "load_pf": BENCH_LOAD_PF},
+            "tp_c1": {"states": [kill_c1, prop_c1, prop_c0, prop_c1], "slew_ns": BENCH_SLEW_NS,
+                      "load_pf": BENCH_LOAD_PF}}
+
+
 def spec(name: str, netlist: Path) -> run.CellSpec:
     mod = cells.get(name)
     if not netlist.is_file():
@@ -42,7 +63,16 @@ def spec(name: str, netlist: Path) -> run.CellSpec:
         name=name, ports=list(mod.PORTS), inputs=list(mod.INPUTS), functions=dict(mod.FUNCTIONS),
         legal=mod.LEGAL, step_ns=float(mod.STEP_NS or DEFAULT_STEP_NS),
         slews_ns=list(getattr(mod, "SLEWS_NS", SLEWS_NS)), loads_pf=list(getattr(mod, "LOADS_PF", LOADS_PF)),
-        netlist=netlist, area_um2=lef_area_um2(ROOT / "build" / "lef" / f"{name}.lef"))
+        netlist=netlist, area_um2=lef_area_um2(ROOT / "build" / "lef" / f"{name}.lef"),
+        bench_paths=bench_paths(mod))
+
+
+def description(s: run.CellSpec) -> dict:
+    """What the key holds of a cell's description: everything of its spec but the netlist, which the
+    key hashes as a file."""
+    return {"ports": s.ports, "inputs": s.inputs, "functions": s.functions, "legal": s.legal,
+            "step_ns": s.step_ns, "slews_ns": s.slews_ns, "loads_pf": s.loads_pf, "area_um2": s.area_um2,
+            "refine": s.refine, "bench_paths": s.bench_paths}
 
 
 def _table(r: dict, key: str) -> liberty.Table:

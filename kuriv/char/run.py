@@ -13,6 +13,9 @@ from kuriv.char import logic, sim
 
 ENTRY_SLEW_NS = 0.1          # the move that enters a side state
 EDGE_AT_NS = 0.5             # first edge after the operating point
+DELAY_AT = 0.5               # delay threshold, share of the swing
+SETTLE_HOLDS_NS = [1, 2, 4, 6, 8, 10, 12, 15, 20, 30]
+SETTLE_PCT, SETTLE_PS = 1.0, 0.5
 RUNS_PER_DECK = 24
 DECK_TIMEOUT_S = 3600
 REFINE_ROUNDS = 2
@@ -33,6 +36,7 @@ class CellSpec:
     netlist: Path
     area_um2: float
     refine: bool = False             # probe the middle of every grid cell and add index points there
+    bench_paths: dict = field(default_factory=dict)   # delay_vectors edges: name -> states, slew, load
 
 
 @dataclass
@@ -40,6 +44,7 @@ class Measure:
     delay_ns: float
     slew_ns: float
     energy_pj: float
+    settle_ns: float = 0.0           # from the input's 50% until the output stays within 10% of its rail
 
 
 @dataclass
@@ -58,14 +63,14 @@ class Log:
 
 
 def _waves(cell: logic.Cell, vdd: float, path: list[logic.Move], slew_ns: float, step_ns: float,
-           first_state) -> tuple[dict, float]:
+           first_state, entry_slew_ns: float = ENTRY_SLEW_NS) -> tuple[dict, float]:
     """PWL of every input for a path of moves: the first at EDGE_AT_NS, each next step_ns later with
-    ENTRY_SLEW_NS ramps, and the last (the edge measured) with the table's slew. Returns the waves
+    entry_slew_ns ramps, and the last (the edge measured) with the table's slew. Returns the waves
     and the time at which the measured edge starts."""
     waves = {p: [(0.0, vdd * v)] for p, v in zip(cell.inputs, first_state)}
     t = EDGE_AT_NS * 1e-9
     for k, m in enumerate(path):
-        ramp = (slew_ns if k == len(path) - 1 else ENTRY_SLEW_NS) / 0.6 * 1e-9
+        ramp = (slew_ns if k == len(path) - 1 else entry_slew_ns) / 0.6 * 1e-9
         for p in m.pins:
             i = cell.inputs.index(p)
             waves[p] += [(t, vdd * m.before[i]), (t + ramp, vdd * m.after[i])]
@@ -91,7 +96,7 @@ def measure(cell: logic.Cell, vdd: float, w: sim.Wave, t_edge: float, slew_ns: f
                 raise sim.SimError(f"{o} should rest at {after[o]} but ends at {v[-1]:.3f} V")
             continue
         up = bool(after[o])
-        t50 = sim.crossing(w.time, v, 0.5 * vdd, up, t_edge)
+        t50 = sim.crossing(w.time, v, DELAY_AT * vdd, up, t_edge)
         lo_level, hi_level = (0.2, 0.8) if up else (0.8, 0.2)
         t_a = sim.crossing(w.time, v, lo_level * vdd, up, t_edge)
         t_b = sim.crossing(w.time, v, hi_level * vdd, up, t_edge)
@@ -101,7 +106,9 @@ def measure(cell: logic.Cell, vdd: float, w: sim.Wave, t_edge: float, slew_ns: f
             raise sim.SimError(f"{o} has not settled within 10% of the rail at the end of the window")
         if up:
             rising_loads += load_pf
-        outs[o] = Measure((t50 - t_in50) * 1e9, (t_b - t_a) * 1e9, 0.0)
+        away = np.nonzero((w.time >= t_edge) & (np.abs(v - vdd * after[o]) > 0.1 * vdd))[0]
+        t_in = w.time[min(away[-1] + 1, len(w.time) - 1)] if len(away) else t_edge
+        outs[o] = Measure((t50 - t_in50) * 1e9, (t_b - t_a) * 1e9, 0.0, (t_in - t_in50) * 1e9)
     t0 = t_edge
     idd = -w.i["VDD"]
     e_supply = vdd * sim.integral(w.time, idd, t0, t_end)
@@ -122,6 +129,20 @@ def slowest(candidates: list, delay_ns) -> object:
         if delay_ns(c) > delay_ns(best):
             best = c
     return best
+
+
+def settled_hold(holds: list[float], delays: dict[str, list[float]], op: dict[str, float]) -> float | None:
+    """The least hold from which on every output's delay lies within SETTLE_PCT or SETTLE_PS of its
+    delay from the operating point; None if the longest hold is still outside."""
+    def near(d, ref):
+        return d is not None and abs(d - ref) <= max(SETTLE_PCT / 100 * abs(ref), SETTLE_PS * 1e-3)
+
+    settled = None
+    for i in reversed(range(len(holds))):
+        if not all(near(delays[o][i], op[o]) for o in delays):
+            break
+        settled = holds[i]
+    return settled
 
 
 def bracket_search(passes, low: float, high: float, steps: int) -> float:
@@ -155,12 +176,16 @@ class Characteriser:
         self.deck_count = 0
 
     # runs
-    def simulate(self, jobs: list[tuple[list[logic.Move], tuple, float, float]], step: str) -> list[Result]:
-        """Each job: a path of moves (the last measured), the first state, slew (ns), load (pF)."""
+    def simulate(self, jobs: list[tuple], step: str, failed_ok: bool = False) -> list[Result | None]:
+        """Each job: a path of moves (the last measured), the first state, slew (ns), load (pF), and
+        optionally the hold between moves (ns, default step_ns) and the slew of the moves before. A
+        measure that fails fails the cell, or with failed_ok gives None."""
         vdd, spec = self.corner.vdd, self.spec
         runs, meta = [], []
-        for path, first, slew, load in jobs:
-            waves, t_edge = _waves(self.cell, vdd, path, slew, spec.step_ns, first)
+        for path, first, slew, load, *more in jobs:
+            hold = more[0] if more else spec.step_ns
+            entry_slew = more[1] if len(more) > 1 else ENTRY_SLEW_NS
+            waves, t_edge = _waves(self.cell, vdd, path, slew, hold, first, entry_slew)
             t_stop = t_edge + slew / 0.6 * 1e-9 + spec.step_ns * 1e-9
             runs.append(sim.Run(waves, load, t_stop, max(0.0, t_edge - 0.2e-9)))
             meta.append((path[-1], t_edge, slew, load, t_stop))
@@ -182,6 +207,8 @@ class Characteriser:
                     try:
                         results[k] = measure(self.cell, vdd, w, t_edge, slew, move, load, t_stop)
                     except sim.SimError as err:
+                        if failed_ok:
+                            continue
                         raise sim.SimError(f"{spec.name} {self.corner.name} {step}: move {move.pins} from "
                                            f"{self._state_text(move.before)}, slew {slew} ns, load {load} pF: "
                                            f"{err}") from err
@@ -229,6 +256,8 @@ class Characteriser:
                 ([m, transitions[k].move], r) for (kk, m), r in zip(entry_keys, entries) if kk == k]
             path_of[(a_k, e)] = slowest(options, lambda o: o[1].outputs[out].delay_ns)[0]
 
+        settling = self._settling(arcs, transitions, chosen, path_of, found, entry_keys, entries, s_mid, l_mid)
+
         # tables: every grid point of each distinct path, all outputs read from one run; where the
         # middle of a grid cell lies off the bilinear table, its slew and load join that path's index
         paths = sorted({tuple(p) for p in path_of.values()}, key=str)
@@ -273,13 +302,63 @@ class Characteriser:
                 raise sim.SimError(f"{spec.name}: pin {p} never moves in a transition")
             caps[p] = {"rise_pf": float(np.mean(rise)), "fall_pf": float(np.mean(fall))}
 
+        settling["window_ns"] = max(m.settle_ns for r in at.values() for m in r.outputs.values())
         leakage = self.leakage()
         return {"cell": spec.name, "corner": asdict(self.corner), "area_um2": spec.area_um2,
                 "inputs": spec.inputs, "functions": spec.functions, "slews_ns": spec.slews_ns,
-                "loads_pf": spec.loads_pf, "step_ns": spec.step_ns, "arcs": arc_out,
+                "loads_pf": spec.loads_pf, "step_ns": spec.step_ns, "settling": settling, "arcs": arc_out,
                 "capacitance": caps, "leakage_pw": leakage,
                 "log": {"runs": self.log.runs, "decks": self.log.decks,
                         "seconds": round(self.log.seconds, 1), "steps": self.log.steps, "jobs": self.jobs}}
+
+    def _settling(self, arcs, transitions, chosen, path_of, found, entry_keys, entries, s_mid, l_mid) -> dict:
+        """The least hold after which each case's delays lie within SETTLE_PCT or SETTLE_PS of the same
+        edge from its operating point, for every hold of SETTLE_HOLDS_NS from there up. The cases: the
+        kept entry path of each arc and edge (where the operating point was slowest, the slowest entry
+        into that state), and the bench paths of the cell's description, whose moves are all held alike."""
+        cases = []     # name, outputs, moves before the edge, edge, slew, load, entry slew, result from op
+        for (a_k, e), k in sorted(chosen.items()):
+            out, path = arcs[a_k].output, path_of[(a_k, e)]
+            options = [(m, r) for (kk, m), r in zip(entry_keys, entries) if kk == k]
+            if len(path) == 2:
+                entry = path[0]
+            elif options:
+                entry = slowest(options, lambda o: o[1].outputs[out].delay_ns)[0]
+            else:
+                continue
+            name = f"{arcs[a_k].related} to {out} {e}, {' '.join(entry.pins)} before"
+            cases.append((name, [out], [entry], transitions[k].move, s_mid, l_mid, ENTRY_SLEW_NS, found[k]))
+        refs = []
+        for name, bp in sorted(self.spec.bench_paths.items()):
+            states = [tuple(s) for s in bp["states"]]
+            moves = [logic.Move(a, b, tuple(p for p, x, y in zip(self.cell.inputs, a, b) if x != y))
+                     for a, b in zip(states, states[1:])]
+            refs.append((name, moves, bp["slew_ns"], bp["load_pf"]))
+        if refs:
+            got = self.simulate([([m[-1]], m[-1].before, sl, ld) for _, m, sl, ld in refs], "settling")
+            for (name, moves, sl, ld), r in zip(refs, got):
+                cases.append((f"bench {name}", sorted(r.outputs), moves[:-1], moves[-1], sl, ld, sl, r))
+
+        jobs, index = [], {}
+        for _, _, before, edge, sl, ld, es, _ in cases:
+            for h in SETTLE_HOLDS_NS:
+                key = (tuple(before), edge, sl, ld, h)
+                if key not in index:
+                    index[key] = len(jobs)
+                    jobs.append((before + [edge], before[0].before, sl, ld, h, es))
+        # a hold too short for the move before to finish leaves no delay to measure (None)
+        got = self.simulate(jobs, "settling", failed_ok=True)
+        rows, worst = [], 0.0
+        for name, outs, before, edge, sl, ld, es, ref in cases:
+            runs = [got[index[(tuple(before), edge, sl, ld, h)]] for h in SETTLE_HOLDS_NS]
+            delays = {o: [r.outputs[o].delay_ns if r and o in r.outputs else None for r in runs] for o in outs}
+            settled = settled_hold(SETTLE_HOLDS_NS, delays, {o: ref.outputs[o].delay_ns for o in outs})
+            rows.append({"case": name, "from": self._state_text(edge.before),
+                         "op_delay_ns": {o: ref.outputs[o].delay_ns for o in outs},
+                         "delay_ns": delays, "settled_ns": settled})
+            worst = None if worst is None or settled is None else max(worst, settled)
+        return {"holds_ns": SETTLE_HOLDS_NS, "within": f"{SETTLE_PCT:g}% or {SETTLE_PS:g} ps",
+                "hold_ns": worst, "cases": rows}
 
     def _fill(self, paths, grids, at: dict, step: str) -> None:
         todo = [(p, (s, l)) for p in paths for s in grids[p][0] for l in grids[p][1] if (p, (s, l)) not in at]

@@ -1,0 +1,167 @@
+"""The key of a characterisation fragment: a hash of every input that the characterisation read."""
+from __future__ import annotations
+
+import hashlib
+import importlib.metadata
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from kuriv import ROOT
+from kuriv.char import sim
+
+KIT_PREFIX = "$PDK_ROOT"
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?", re.I)
+_OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.I)
+
+
+def digest(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()[:16]
+
+
+def file_hash(path: Path) -> str:
+    try:
+        return digest(path.read_bytes())
+    except OSError as err:
+        raise sim.SimError(f"cannot read {path}: {err.strerror}") from None
+
+
+def label(path: Path) -> str:
+    """A path as the key names it: under the kit, from $PDK_ROOT; in the project, from its root."""
+    path = path.resolve()
+    kit_parent = sim.kit_root().parent.resolve()
+    for base, prefix in ((kit_parent, KIT_PREFIX + "/"), (ROOT, "")):
+        if path.is_relative_to(base):
+            return prefix + str(path.relative_to(base))
+    return str(path)
+
+
+def _expand(word: str) -> str:
+    word = word.strip("'\"")
+    env = dict(os.environ, PDK=sim.KIT, PDK_ROOT=str(sim.kit_root().parent))
+    return re.sub(r"\$\{?(\w+)\}?", lambda m: env.get(m.group(1), m.group(0)), word)
+
+
+def include_chain(path: Path) -> list[Path]:
+    """The file and every file that it reaches by .include, .inc or .lib FILE SECTION, in any section,
+    resolved from the including file's folder; a file named but missing fails."""
+    seen: list[Path] = []
+    todo = [path.resolve()]
+    while todo:
+        f = todo.pop(0)
+        if f in seen:
+            continue
+        if not f.is_file():
+            raise sim.SimError(f"the model chain names {f}, which does not exist")
+        seen.append(f)
+        for line in f.read_text(errors="replace").splitlines():
+            m = _INCLUDE.match(line)
+            if not m:
+                continue
+            kind, word, section = m.group(1).lower(), m.group(2), m.group(3)
+            if kind == "lib" and section is None:
+                continue                                  # a section's start, not a file
+            target = Path(_expand(word))
+            todo.append((target if target.is_absolute() else f.parent / target).resolve())
+    return seen
+
+
+def spiceinit_files(path: Path) -> list[Path]:
+    """The .spiceinit and each .osdi that it loads."""
+    if not path.is_file():
+        raise sim.SimError(f"no {path}")
+    out = [path.resolve()]
+    for line in path.read_text(errors="replace").splitlines():
+        m = _OSDI.match(line)
+        if m:
+            f = Path(_expand(m.group(1)))
+            if not f.is_file():
+                raise sim.SimError(f"{path} loads {f}, which does not exist")
+            out.append(f.resolve())
+    return out
+
+
+def kuriv_modules() -> list[Path]:
+    """Files of the kuriv modules imported in this process."""
+    out = set()
+    for mod in list(sys.modules.values()):
+        f = getattr(mod, "__file__", None)
+        if f and Path(f).resolve().is_relative_to(ROOT / "kuriv"):
+            out.add(Path(f).resolve())
+    return sorted(out)
+
+
+def packages() -> dict[str, str]:
+    """Distributions and versions of the packages imported in this process, besides Python's own."""
+    dists = importlib.metadata.packages_distributions()
+    out = {}
+    for name in list(sys.modules):
+        top = name.split(".")[0]
+        if top in sys.stdlib_module_names or top == "kuriv" or top.startswith("_") or top not in dists:
+            continue
+        for dist in dists[top]:
+            out[dist] = importlib.metadata.version(dist)
+    return dict(sorted(out.items()))
+
+
+def ngspice_version() -> str:
+    if shutil.which("ngspice") is None:
+        raise sim.SimError("ngspice is not on PATH")
+    proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60,
+                          stdin=subprocess.DEVNULL)
+    lines = [ln.strip("* ").strip() for ln in proc.stdout.splitlines() if "ngspice-" in ln or "Compiled" in ln]
+    if not lines:
+        raise sim.SimError(f"ngspice -v printed no version: {proc.stdout[:200]!r}")
+    return "; ".join(lines)
+
+
+def inputs(description: dict, corner: sim.Corner, netlists: list[Path], files: list[Path] = ()) -> dict[str, str]:
+    """Every input of one cell's characterisation at one corner, by the name that a stale key reports."""
+    models = sim.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    spiceinit = sim.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    out = {}
+    for n in netlists:
+        if not n.is_file():
+            raise sim.SimError(f"no netlist {n}: run make extract")
+        out[f"netlist {n.stem}"] = file_hash(n)
+    for f in files:
+        out[f"file {label(f)}"] = file_hash(f)
+    for f in include_chain(models):
+        out[f"model {label(f)}"] = file_hash(f)
+    for f in spiceinit_files(spiceinit):
+        out[f"{'osdi' if f.suffix == '.osdi' else 'spiceinit'} {label(f)}"] = file_hash(f)
+    for f in kuriv_modules():
+        out[f"module {label(f)}"] = file_hash(f)
+    out["ngspice"] = ngspice_version()
+    out["python"] = sys.version.split()[0]
+    for dist, version in packages().items():
+        out[f"package {dist}"] = version
+    out["corner"] = json.dumps({"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                                "temp": corner.temp}, sort_keys=True)
+    out["description"] = json.dumps(description, sort_keys=True)
+    return out
+
+
+def make(inputs_: dict[str, str]) -> dict:
+    return {"digest": digest(json.dumps(inputs_, sort_keys=True).encode()), "inputs": inputs_}
+
+
+def changes(committed: dict, today: dict) -> list[str]:
+    """The inputs whose hash or value differs between a fragment's key and today's, and those that
+    only one of them names."""
+    a, b = committed.get("inputs", {}), today["inputs"]
+    out = []
+    for name in sorted(set(a) | set(b)):
+        if name not in a:
+            out.append(f"{name} (new)")
+        elif name not in b:
+            out.append(f"{name} (no longer read)")
+        elif a[name] != b[name]:
+            out.append(name)
+    if not out and committed.get("digest") != today["digest"]:
+        out.append("digest")
+    return out

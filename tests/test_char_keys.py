@@ -1,0 +1,222 @@
+"""Keyed characterisation: each kind of input changes the key, a bad fragment fails with its path, the
+reproduction holds to 1 %, and a stale fragment is found without characterising."""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kuriv import ROOT
+from kuriv.char import fragment, key, library, sim
+
+TYP = library.CORNERS["typ"]
+NETLIST = ROOT / "build" / "extracted" / "kuriv_pgn_1.spice"
+
+
+def pgn_description(**changes):
+    d = {"ports": ["A", "B", "P", "G", "GB", "N", "NB", "VDD", "VSS"], "inputs": ["A", "B"],
+         "functions": {"P": "(A^B)"}, "legal": None, "step_ns": 6.0}
+    return d | changes
+
+
+def inputs(netlist=NETLIST, description=None):
+    return key.inputs(description or pgn_description(), TYP, [netlist])
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    assert NETLIST.is_file(), "run make extract first"
+    return NETLIST
+
+
+# each kind of input changes the key, and the change is named
+
+def test_a_netlist_byte(netlist, tmp_path):
+    copy = tmp_path / netlist.name
+    copy.write_bytes(netlist.read_bytes().replace(b"w=0.5u", b"w=0.6u", 1))
+    assert key.changes(key.make(inputs(netlist)), key.make(inputs(copy))) == ["netlist kuriv_pgn_1"]
+
+
+@pytest.fixture
+def kit_copy(tmp_path, monkeypatch):
+    """The kit's ngspice tree, copied, with PDK_ROOT on the copy."""
+    src = sim.kit_root() / "libs.tech" / "ngspice"
+    dst = tmp_path / "nokitroot" / sim.KIT / "libs.tech" / "ngspice"
+    shutil.copytree(src, dst, ignore=shutil.ignore_patterns("*.va", "*.pdf", "*.html", "__pycache__"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokitroot"))
+    return dst
+
+
+def test_a_file_deep_in_the_include_chain_of_a_copied_model_tree(netlist, kit_copy):
+    before = key.make(inputs(netlist))
+    deep = kit_copy / "models" / "sg13g2_moslv_parm.lib"       # cornerMOSlv.lib -> _mod.lib -> _parm.lib
+    deep.write_text(deep.read_text() + "\n* refitted\n")
+    assert key.changes(before, key.make(inputs(netlist))) == [
+        "model $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"]
+
+
+def test_an_osdi(netlist, kit_copy):
+    before = key.make(inputs(netlist))
+    osdi = kit_copy / "osdi" / "psp103.osdi"
+    osdi.write_bytes(osdi.read_bytes() + b"\0")
+    assert key.changes(before, key.make(inputs(netlist))) == [
+        "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"]
+
+
+def test_a_file_that_the_chain_names_but_is_missing_fails(netlist, kit_copy):
+    (kit_copy / "models" / "sg13g2_moslv_parm.lib").unlink()
+    with pytest.raises(sim.SimError, match="sg13g2_moslv_parm.lib, which does not exist"):
+        inputs(netlist)
+
+
+def test_a_kuriv_module(tmp_path, netlist):
+    proj = tmp_path / "proj"
+    shutil.copytree(ROOT / "kuriv", proj / "kuriv", ignore=shutil.ignore_patterns("__pycache__"))
+    (proj / "build").symlink_to(ROOT / "build")
+
+    def today():
+        out = subprocess.run([sys.executable, "-m", "kuriv.char", "key", "kuriv_pgn_1", "--netlist", str(netlist)],
+                             cwd=proj, capture_output=True, text=True, timeout=300,
+                             env={**os.environ, "PYTHONPATH": str(proj)})
+        assert out.returncode == 0, out.stderr
+        return json.loads(out.stdout)["typ"]
+
+    before = today()
+    run_py = proj / "kuriv" / "char" / "run.py"
+    run_py.write_text(run_py.read_text() + "\n")
+    assert key.changes(before, today()) == ["module kuriv/char/run.py"]
+
+
+def test_a_package_version(netlist, monkeypatch):
+    before = key.make(inputs(netlist))
+    assert "package numpy" in before["inputs"]
+    real = key.importlib.metadata.version
+    monkeypatch.setattr(key.importlib.metadata, "version", lambda d: "0.0" if d == "numpy" else real(d))
+    assert key.changes(before, key.make(inputs(netlist))) == ["package numpy"]
+
+
+def test_the_ngspice_version(netlist, tmp_path, monkeypatch):
+    before = key.make(inputs(netlist))
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho '** ngspice-46 : Circuit level simulation program'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    assert key.changes(before, key.make(inputs(netlist))) == ["ngspice"]
+
+
+def test_step_ns(netlist):
+    before = key.make(inputs(netlist))
+    after = key.make(inputs(netlist, pgn_description(step_ns=8.0)))
+    assert key.changes(before, after) == ["description"]
+
+
+def test_an_input_read_by_only_one_side_is_named():
+    a = key.make({"x": "1", "y": "2"})
+    b = key.make({"x": "1", "z": "3"})
+    assert key.changes(a, b) == ["y (no longer read)", "z (new)"]
+
+
+# fragments that are missing, garbled or foreign fail with their path
+
+def good_fragment(cell="kuriv_pgn_1", corner=TYP):
+    return {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                                     "temp": corner.temp},
+            "key": key.make({"x": "1"}), "arcs": [], "capacitance": {}, "leakage_pw": []}
+
+
+def test_a_good_fragment_loads(tmp_path):
+    p = fragment.path("typ", "kuriv_pgn_1", tmp_path)
+    fragment.write(good_fragment(), p)
+    assert fragment.load(p, "kuriv_pgn_1", TYP)["cell"] == "kuriv_pgn_1"
+
+
+@pytest.mark.parametrize("damage,match", [
+    (None, "no characterisation fragment"),
+    (lambda t: t[: len(t) // 2], "garbled"),
+    (lambda t: t.replace('"key"', '"kee"'), "no key"),
+    (lambda t: t.replace('"generated"', '"made"'), "not a fragment"),
+    (lambda t: t.replace('"kuriv_pgn_1"', '"kuriv_cla1_4"'), "foreign fragment, of cell kuriv_cla1_4"),
+    (lambda t: t.replace('"tt"', '"ss"'), "foreign fragment, characterised at"),
+])
+def test_a_bad_fragment_fails_with_its_path(tmp_path, damage, match):
+    p = fragment.path("typ", "kuriv_pgn_1", tmp_path)
+    if damage:
+        fragment.write(good_fragment(), p)
+        p.write_text(damage(p.read_text()))
+    with pytest.raises(fragment.FragmentError, match=match) as err:
+        fragment.load(p, "kuriv_pgn_1", TYP)
+    assert str(p) in str(err.value)
+
+
+def test_check_fails_on_a_garbled_fragment_and_names_it(tmp_path):
+    folder = tmp_path / "char"
+    for corner in library.CORNERS:
+        dst = fragment.path(corner, "kuriv_pgn_1", folder)
+        dst.parent.mkdir(parents=True)
+        shutil.copy(fragment.path(corner, "kuriv_pgn_1"), dst)
+    ok = subprocess.run([sys.executable, "-m", "kuriv.char", "check", "kuriv_pgn_1", "--folder", str(folder)],
+                        cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert ok.returncode == 0, ok.stdout + ok.stderr
+    bad = fragment.path("slow", "kuriv_pgn_1", folder)
+    bad.write_text(bad.read_text()[:100])
+    out = subprocess.run([sys.executable, "-m", "kuriv.char", "check", "kuriv_pgn_1", "--folder", str(folder)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert out.returncode == 1 and f"{bad}: garbled" in out.stdout
+
+
+# one netlist changed: that cell's fragments alone are stale
+
+def test_touching_one_netlist_makes_that_cell_alone_stale(tmp_path):
+    nets = tmp_path / "extracted"
+    nets.mkdir()
+    for cell in ("kuriv_pgn_1", "kuriv_cla1_4"):
+        shutil.copy(ROOT / "build" / "extracted" / f"{cell}.spice", nets)
+    touched = nets / "kuriv_pgn_1.spice"
+    touched.write_text(touched.read_text() + "* one more line\n")
+    out = subprocess.run([sys.executable, "-m", "kuriv.char", "update", "kuriv_pgn_1", "kuriv_cla1_4",
+                          "--netlists", str(nets), "--dry-run"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=300)
+    assert out.returncode == 0, out.stderr
+    stale = [ln for ln in out.stdout.splitlines() if "stale" in ln]
+    assert len(stale) == 2 and all("kuriv_pgn_1 at" in ln and "netlist kuriv_pgn_1" in ln for ln in stale), out.stdout
+
+
+# the reproduced cell within 1 %
+
+def arc_fragment(delay_ns, cap_pf=0.002, leak_pw=100.0):
+    table = {"slews_ns": [0.1], "loads_pf": [0.01], "delay_ns": [[delay_ns]], "slew_ns": [[0.05]],
+             "energy_pj": [[0.001]]}
+    return {"arcs": [{"output": "Y", "related": "A", "sense": "negative_unate", "when": None, "rise": table}],
+            "capacitance": {"A": {"rise_pf": cap_pf, "fall_pf": cap_pf}}, "leakage_pw": [["!A", leak_pw]]}
+
+
+@pytest.mark.parametrize("fresh,committed", [(0.1011, 0.1), (0.1, 0.1011), (0.0989, 0.1)])
+def test_a_delay_just_past_one_percent_fails_either_way(fresh, committed):
+    assert fragment.differences(arc_fragment(fresh), arc_fragment(committed))
+
+
+@pytest.mark.parametrize("fresh,committed", [(0.1009, 0.1), (0.1, 0.1009), (0.0991, 0.1)])
+def test_a_delay_within_one_percent_passes(fresh, committed):
+    assert not fragment.differences(arc_fragment(fresh), arc_fragment(committed))
+
+
+def test_capacitance_and_leakage_past_one_percent_fail():
+    assert fragment.differences(arc_fragment(0.1, cap_pf=0.00203), arc_fragment(0.1))
+    assert fragment.differences(arc_fragment(0.1, leak_pw=101.5), arc_fragment(0.1))
+
+
+def test_a_missing_arc_is_a_difference():
+    a = arc_fragment(0.1)
+    b = arc_fragment(0.1) | {"arcs": []}
+    assert fragment.differences(a, b) and fragment.differences(b, a)
+
+
+def test_the_fragment_writer_keeps_six_digits_and_reads_back(tmp_path):
+    p = tmp_path / "f.json"
+    f = good_fragment() | {"arcs": [{"x": [[1.23456789, 2.0], [3.0, 4.0]]}]}
+    fragment.write(f, p)
+    assert json.loads(p.read_text())["arcs"][0]["x"][0] == [1.23457, 2.0]

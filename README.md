@@ -24,19 +24,23 @@ Every other cell, view and study of the specification is listed in `signoff/pend
 On a fresh machine with the kit, Magic, ngspice, KLayout and `signoff` (the machine's EDA image):
 
     make          # set up .venv, build every view under build/, copy the committed views out
-    make test     # rebuild every view from source, run the tests, print signoff/pending, run signoff;
-                  # each part (build, characterisation, block, pytest, signoff) prints its seconds
+    make test     # rebuild every view from source, check the characterisation's keys, characterise
+                  # kuriv_pgn_1 again, route the block, run the tests, print signoff/pending, run
+                  # signoff; each part prints its seconds
 
-`make` and `make test` create the virtual environment and install the Python packages themselves.
+`make` and `make test` create the virtual environment and install the Python packages themselves, at
+the versions of `constraints.txt`.
 Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/), `make verilog`,
 `make compare` (the kit's 4-bit adder mapped by Yosys onto sg13g2_stdcell, as a SPICE subcircuit),
 `make benches` (the decks delay_vectors, adder512 and static), `make views`, `make extract`
-(`signoff extract`: the netlists that characterisation must simulate), `make lib` (Liberty at typ and
-slow from `kuriv.char`, one fragment per cell and corner, remade only for a cell whose netlist
-changed; `JOBS=N` sets its workers), `make kitref` (five kit cells characterised by `kuriv.char`, for
-the reference check of `signoff/kitref.toml`), `make block` and `make block-timing` (the routed test
-block and its timing at typ and slow), and `make study-restoring` (the restoring-stage study
-of kuriv_cla1_4, about 20 minutes on 8 cores).
+(`signoff extract`: the netlists that characterisation must simulate, kit cells' too), `make lib`
+(characterises every cell and corner whose fragment under `lib/char/` is stale, then joins the Liberty
+files at typ and slow and the kit cells' reference library; `JOBS=N` sets its workers), `make
+lib-check` (fails in seconds on a missing or stale fragment and names what changed), `make lib-repro`
+(characterises kuriv_pgn_1 again and holds it to its fragments within 1 %), `make lib-release`
+(characterises every cell from an empty `lib/char/`), `make block` and `make block-timing` (the routed
+test block and its timing at typ and slow), and `make study-restoring` (the restoring-stage study of
+kuriv_cla1_4, about 20 minutes on 8 cores).
 
 ## Sign-off
 
@@ -62,5 +66,7 @@ line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed of
 
 `kuriv.char` simulates each cell's `signoff extract` netlist in ngspice, finds each arc's slowest side
 state and entry path, and writes slew by load tables, pin capacitance, internal energy and the leakage
-of every legal state. The *Characterisation* chapter of the reference manual in `doc/` describes the
-method and its figures.
+of every legal state. Its results are committed under `lib/char/`, one fragment per cell and corner,
+each with the key of every input that it read; after a change to a cell, the kit, ngspice, the Python
+packages or the characteriser, run `make lib` and commit what it changed. The *Characterisation*
+chapter of the reference manual in `doc/` describes the method and its figures.
