@@ -103,9 +103,8 @@ delay to measure and counts as not settled.
 
 ``step_ns`` is the larger figure at the slower corner with a tenth more, rounded up to a whole
 nanosecond. ``tests/test_settling.py`` fails when a configuration's ``step_ns`` is below either figure
-of any of its corners. The figures of the fragments committed at commit FILLCOMMIT:
-
-FILLSETTLE
+of any of its corners. The figures of the fragments committed at commit 720f115 stand under
+*Results*.
 
 Indices
 -------
@@ -219,8 +218,8 @@ typical corner (tt, 1.20 V, 25 C), and joined into ``build/lib/kitref_typ_1p20V_
 Results
 -------
 
-Run counts and seconds of the characterisation in ``.ci/run`` on a clean clone at commit 31d0d5d with
-an empty HOME, held to two cores (``taskset -c 0,1``, two workers):
+``make lib-release`` on eight workers at commit 720f115 characterised every cell from an empty
+``lib/char/`` in 13.7 minutes. The fragments committed with that commit give:
 
 .. list-table::
    :header-rows: 1
@@ -229,67 +228,263 @@ an empty HOME, held to two cores (``taskset -c 0,1``, two workers):
      - corner
      - runs
      - seconds
+     - ``hold_ns``
+     - ``window_ns``
+     - ``step_ns``
    * - kuriv_pgn_1
      - typ
-     - 303
+     - 453
      - 17.1
+     - 1
+     - 2.94
+     - 7
    * - kuriv_cla1_4
      - typ
-     - 2296
-     - 187.4
+     - 2708
+     - 94.2
+     - 2
+     - 4.26
+     - 20
    * - kuriv_cla2f_4
      - typ
-     - 2502
-     - 638.1
+     - 2809
+     - 216.3
+     - 2
+     - 3.13
+     - 10
    * - kuriv_pgn_1
      - slow
-     - 378
-     - 22.1
+     - 418
+     - 17.6
+     - 6
+     - 4.42
+     - 7
    * - kuriv_cla1_4
      - slow
-     - 2489
-     - 203.6
+     - 2961
+     - 75.7
+     - 10
+     - 17.97
+     - 20
    * - kuriv_cla2f_4
      - slow
-     - 2627
-     - 773.7
+     - 3192
+     - 296.8
+     - 8
+     - 8.81
+     - 10
    * - sg13g2_inv_1
      - kit typ
-     - 660
-     - 8.4
+     - 680
+     - 4.1
+     - 1
+     - 3.06
+     - 6
    * - sg13g2_nand2_1
      - kit typ
-     - 1263
-     - 20.0
+     - 1303
+     - 7.9
+     - 1
+     - 3.66
+     - 6
    * - sg13g2_nor2_1
      - kit typ
-     - 1215
-     - 21.4
+     - 1255
+     - 6.8
+     - 2
+     - 5.11
+     - 6
    * - sg13g2_xor2_1
      - kit typ
-     - 1517
-     - 51.1
+     - 1597
+     - 15.1
+     - 2
+     - 5.00
+     - 6
    * - sg13g2_a21oi_1
      - kit typ
-     - 1613
-     - 41.2
+     - 1673
+     - 11.1
+     - 2
+     - 4.95
+     - 6
 
-The three kuriv cells take 1842 s at both corners and the kit cells 142 s; ``make test`` reports
-2016 s for the characterisation part, with extraction and the Liberty and Verilog writers. A
+The longest hold to settle is that of kuriv_cla1_4 at slow: C3 rising from P2 after C0 has fallen
+with every P high, which needs the falling carry to have passed (10 ns at 15 fF). Its step is set by
+its window, C4 falling at 60 fF and the slowest slew (18.0 ns). kuriv_cla2f_4 settles within 8.8 ns
+at slow, so its step is 10 ns, half of kuriv_cla1_4's. The kit cells keep signoff's 6 ns. A
 kuriv_cla2f_4 run costs about three times a kuriv_cla1_4 run: it has 54 devices against 24, and its
 extracted netlist carries the coupling of three tracks that run the cell's length.
 
-In ``.ci/run`` on a clean clone at commit ff57822 (six cores), ``signoff run signoff/kitref.toml``
+In ``.ci/run`` on a clean clone at commit 720f115 (two cores), ``signoff run signoff/kitref.toml``
 gives a median error of 4.5 % against the kit's tables (``kit_median_error_typ_extracted_pct``) and
 passes ``liberty``, ``reference``, ``logic`` and ``arcs``. ``signoff run signoff/kuriv.toml`` passes
 ``liberty`` for the three cells at both corners, and its ``arcs`` check passes every item but three of
-kuriv_cla1_4 and eleven of kuriv_cla2f_4. Nine of those are paths that signoff's sample of side states
-leaves out, slower than its slowest sample (see *Design review*, rows C1 and C5); two are misses of the
-characteriser: a slower state at a corner of one grid (C6) and an energy read from a path with
-contention (C7).
+kuriv_cla1_4 and eleven of kuriv_cla2f_4, the same items as before the step of kuriv_cla2f_4 was
+halved. Nine of those are paths that signoff's sample of side states leaves out, slower than its
+slowest sample (see *Design review*, rows C1 and C5); two are misses of the characteriser: a slower
+state at a corner of one grid (C6) and an energy read from a path with contention (C7).
+
+``make lib-repro`` reproduced both fragments of kuriv_pgn_1 with no difference past 1 % in that run.
+``tests/test_settling.py`` holds one settled hold, that of C3 rising from P2 after C0 in
+kuriv_cla1_4 at slow, to a second simulation measured with ngspice's own ``meas``: the delay after a
+10 ns hold lies within 1 % of the delay from the operating point, and after 8 ns it does not.
+There is no second simulation of ``window_ns``.
 
 A second simulation, written apart from the characteriser and measured with ngspice's own ``meas``
 and ``op``, gives the rise capacitance of A, the leakage with both inputs high and the energy of G
 rising from A of kuriv_pgn_1 within 3, 1 and 5 % (``tests/test_char_figures.py``). The slope of the
 fall delay of an inverter over load lies within 3 % of 0.69 R C with R = 3/4 VDD / Idsat
 (``tests/test_char.py``).
+
+Cost
+----
+
+The specification gives CI 60 minutes on two cores. CI characterises only kuriv_pgn_1; the rest of its
+time is signoff's. The parts of ``make test`` as ``.ci/run`` prints them, on clean clones at commit
+720f115 with an empty HOME, held to two cores (``taskset -c 0,1``) and on all eight:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - two cores, s
+     - eight cores, s
+   * - set-up (virtual environment)
+     - 30
+     - 30
+   * - build (layout, compare, benches)
+     - 6
+     - 6
+   * - extraction
+     - 8
+     - 6
+   * - key check
+     - 19
+     - 21
+   * - reproduced cell (kuriv_pgn_1, both corners)
+     - 57
+     - 32
+   * - join and Verilog
+     - 6
+     - 5
+   * - block
+     - 62
+     - 69
+   * - pytest
+     - 55
+     - 62
+   * - signoff (both configurations)
+     - 1650
+     - 560
+   * - total
+     - 1893
+     - 791
+
+signoff runs its checks side by side, so their seconds overlap. In the two-core run the checks of
+``signoff/kuriv.toml`` took: ``arcs`` 1438 s, ``spec`` 460 s, ``faults`` 205 s, ``logic`` 182 s,
+``routed`` 58 s, ``abutment`` 51 s and ``drc`` 44 s, and every other check 4 s or less; the four
+faults together take 205 s, because the bypass fault simulates its own row (``delay_vectors`` at both
+corners) and the stale-characteriser fault is a key comparison. ``signoff/kitref.toml`` took 13 s. On
+eight cores the same checks took 471, 370, 84, 211, 87, 163 and 10 s: ``arcs`` gains most from the
+cores, while ``logic`` and ``abutment`` wait on the other checks' runs.
+
+The share of each cell and corner in ``arcs`` and ``logic``, from the seconds of the ngspice runs in
+signoff's logs of the same two-core run (runs overlap, so these are shares, not core-seconds), and the
+seconds of the check that they give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - ``arcs`` share
+     - ``arcs``, s
+     - ``logic`` share
+     - ``logic``, s
+   * - kuriv_pgn_1
+     - typ
+     - 1.9 %
+     - 27
+     - 1.5 %
+     - 3
+   * - kuriv_pgn_1
+     - slow
+     - 5.0 %
+     - 72
+     - 8.8 %
+     - 16
+   * - kuriv_cla1_4
+     - typ
+     - 11.9 %
+     - 171
+     - 10.6 %
+     - 19
+   * - kuriv_cla1_4
+     - slow
+     - 10.9 %
+     - 157
+     - 17.3 %
+     - 31
+   * - kuriv_cla2f_4
+     - typ
+     - 38.1 %
+     - 548
+     - 27.1 %
+     - 49
+   * - kuriv_cla2f_4
+     - slow
+     - 32.2 %
+     - 463
+     - 34.8 %
+     - 63
+
+Each bench, run alone by ``signoff sim`` as one ngspice process at commit 720f115 (one core, beside
+the two-core run), and the same decks at commit 88af388:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typ, s
+     - slow, s
+     - typ at 88af388, s
+     - slow at 88af388, s
+   * - ``static``
+     - 124
+     - 96
+     - 107
+     - 84
+   * - ``adder512``
+     - 45
+     - 74
+     - 191
+     - 284
+   * - ``delay_vectors``
+     - 57
+     - 61
+     - 65
+     - 69
+
+``adder512`` was the slowest bench. It now runs its 512 vectors as one dc sweep of the vector number,
+in which each point starts from the last one's solution: 91 Newton iterations a point against 265 for
+an operating point from zero (slow corner), and the same levels to within 3 pV at every vector and
+output. What it judges is unchanged. ``static`` is now the slowest. Its one transient lasts as long
+as kuriv_cla1_4's walk (1458 moves of 20 ns), and kuriv_cla2f_4 stays in the circuit through all of
+it, although its own walk ends halfway since its step was halved; a deck holds one circuit, so the two
+walks cannot be given transients of their own without a bench per cell, and the locked rows read one
+``static`` bench. The typical run grew by about a sixth, within what the two runs beside it explain.
+
+Projection
+^^^^^^^^^^
+
+signoff's ``arcs`` sets CI's time, and kuriv_cla2f_4 takes 70 % of it. Ten cells at 27 C, with
+kuriv_cla1f_4 and kuriv_cla2_4 costed as kuriv_cla2f_4 and kuriv_sum4_1, kuriv_maj3_1, kuriv_maj3_2
+and kuriv_tfilt_1 each as kuriv_pgn_1, and kuriv_tmrdfrtp_1 as three times kuriv_pgn_1 for its
+constraints: ``arcs`` about 4100 s and ``logic`` about 540 s on two cores; the benches, which hold
+every CLA cell, double to about 900 s, and ``cold_margin``, ``seu``, ``ring`` and the filter's bench
+add perhaps 300 s. With the checks overlapping as they do today, signoff would take about 71 minutes
+and CI about 75 on two cores: over the 60. The temperature files add one configuration per temperature
+whose ``arcs`` re-simulates every table at each of its corners: nine more corners at about 2000 s
+each, some five hours on two cores. Neither fits; both are on ``signoff/pending``
+(``project:ci:ten-cells`` and ``project:view:lib-temps``) with these figures.

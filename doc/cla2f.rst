@@ -149,5 +149,9 @@ In the same run ``logic`` and ``liberty`` pass for the cell at both corners, and
 item of kuriv_cla2f_4 but eleven. Nine of them, on six arcs, are paths that signoff's sample of side
 states leaves out, whose tables ``tests/test_char_worst.py`` checks (*Design review*, C5); two are misses of the
 characteriser (C6, C7). The planted fault, the bypass gate's poly contact cut
-(``tests/faults/cla2f_bypass_contact.patch``), is caught by ``arcs``: with the bypass gate floating,
-C0 rising reaches C4 after 2596 ps at 640.8 ps and 60 fF, against the table's 1436 ps.
+(``tests/faults/cla2f_bypass_contact.patch``), was first caught by ``arcs``, which re-simulated every
+arc of the cell for it (with the bypass gate floating, C0 rising reached C4 after 2596 ps at 640.8 ps
+and 60 fF, against the table's 1436 ps). It is now caught by the row ``cla2f_4_bypass_lead`` alone,
+C4 over C3 on the rising carry of ``delay_vectors`` at most 0.95: the clean cell gives 0.868 at typ and
+0.766 at slow, the cell with the floating gate 1.114 and 1.135 (signoff's ``faults`` check in
+``.ci/run`` on a clean clone at commit 720f115).

@@ -183,7 +183,7 @@ or a check would be wrong, and low where only run time or the order of work suff
      - The budget is 60 minutes on two cores. The *Characterisation* chapter keeps a cost table
        projected to ten cells and the temperature files.
      - The *Cost* section of the *Characterisation* chapter, with its runs. Pending
-       ``project:ci:two-cores`` while a run misses it.
+       ``project:ci:ten-cells``, the projection that misses it.
    * - T4
      - ``step_ns`` set from output settling alone does not bound the start level of a weak-high node,
        and a shorter step can pass a ratio by the hold, not the cell.

@@ -84,10 +84,11 @@ def test_a_step_just_below_the_settling_fails():
     assert not below_settling({"cell": [{"name": "x", "step_ns": 18}]}, {("x", "slow"): fake(10, 17.97)})
 
 
-def test_each_configurations_step_covers_the_recorded_settling():
-    config = tomllib.loads((ROOT / "signoff" / "kuriv.toml").read_text())
+@pytest.mark.parametrize("name,corners", [("kuriv", library.CORNERS), ("kitref", {"kit": library.KIT_CORNER})])
+def test_each_configurations_step_covers_the_recorded_settling(name, corners):
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     frags = {(c, k): fragment.load(fragment.path(k, c), c, corner)
-             for c in config["library"]["cells"] for k, corner in library.CORNERS.items()}
+             for c in config["library"]["cells"] for k, corner in corners.items()}
     assert below_settling(config, frags) == []
 
 

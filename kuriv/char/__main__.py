@@ -1,4 +1,4 @@
-"""python -m kuriv.char update|check|cell|kit|key|repro|lib|kitlib; `--help` on each"""
+"""python -m kuriv.char update|check|cell|key|repro|lib|kitlib; `--help` on each"""
 from __future__ import annotations
 
 import argparse
