@@ -381,6 +381,10 @@ time is signoff's. The parts of ``make test`` as ``.ci/run`` prints them, on cle
      - 1893
      - 791
 
+A second two-core run, on a clean clone at commit 3d2d8cf (the same code and fragments, with these
+documents), took 2089 s: set-up 26, build 6, extraction 7, key check 20, reproduced cell 60, join 6,
+block 85, pytest 74 and signoff 1805 s. The spread between the two runs is about a tenth.
+
 signoff runs its checks side by side, so their seconds overlap. In the two-core run the checks of
 ``signoff/kuriv.toml`` took: ``arcs`` 1438 s, ``spec`` 460 s, ``faults`` 205 s, ``logic`` 182 s,
 ``routed`` 58 s, ``abutment`` 51 s and ``drc`` 44 s, and every other check 4 s or less; the four
