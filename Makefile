@@ -126,7 +126,6 @@ test: venv
 	@$(call TIMED,pytest,pytest)
 	@echo "--- signoff/pending"; cat signoff/pending
 	@$(call TIMED,signoff,signoff)
-	@$(PY) -m kuriv.seconds build/signoff/kuriv/report.json build/signoff/kitref/report.json
 
 # Study decks of benches/creep on the hand schematic (review of the plan, case 2)
 study-creep:

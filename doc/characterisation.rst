@@ -383,7 +383,10 @@ time is signoff's. The parts of ``make test`` as ``.ci/run`` prints them, on cle
 
 A second two-core run, on a clean clone at commit 3d2d8cf (the same code and fragments, with these
 documents), took 2089 s: set-up 26, build 6, extraction 7, key check 20, reproduced cell 60, join 6,
-block 85, pytest 74 and signoff 1805 s. The spread between the two runs is about a tenth.
+block 85, pytest 74 and signoff 1805 s. The spread between the two runs is about a tenth. Both runs,
+and the eight-core ones, ended in an error after signoff had finished, because ``make test`` then
+called a module that does not exist; the call is gone, and the two-core run of the mended commit is
+given below.
 
 signoff runs its checks side by side, so their seconds overlap. In the two-core run the checks of
 ``signoff/kuriv.toml`` took: ``arcs`` 1438 s, ``spec`` 460 s, ``faults`` 205 s, ``logic`` 182 s,

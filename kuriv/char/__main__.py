@@ -33,12 +33,15 @@ def _corners(kit: bool) -> dict[str, sim.Corner]:
     return {KIT: KIT_CORNER} if kit else CORNERS
 
 
+def _key(spec: run.CellSpec, corner: sim.Corner, kit: bool) -> dict:
+    return key.make(key.inputs(library.description(spec), corner, [spec.netlist], _files(kit)))
+
+
 def _keys(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
     """Today's key of the cell at each of its corners. Only the characteriser and this cell's own
     modules are imported here, so that the module list is that of a characterisation run."""
     spec = _spec(cell, kit, netlist)
-    return {name: key.make(key.inputs(library.description(spec), corner, [spec.netlist], _files(kit)))
-            for name, corner in _corners(kit).items()}
+    return {name: _key(spec, corner, kit) for name, corner in _corners(kit).items()}
 
 
 def _today(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
@@ -75,7 +78,7 @@ def stale(cells: list[str], kit_cells: list[str], folder: Path, netlists: Path |
 def characterise(cell: str, kit: bool, corner_name: str, netlist: Path | None, out: Path, jobs: int) -> dict:
     spec = _spec(cell, kit, netlist)
     corner = _corners(kit)[corner_name]
-    k = key.make(key.inputs(library.description(spec), corner, [spec.netlist], _files(kit)))
+    k = _key(spec, corner, kit)
     modules = key.kuriv_modules()
     work = ROOT / "build" / "char" / "work" / corner_name / cell
     t0 = time.monotonic()

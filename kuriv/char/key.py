@@ -121,8 +121,6 @@ def ngspice_version() -> str:
 
 def inputs(description: dict, corner: sim.Corner, netlists: list[Path], files: list[Path] = ()) -> dict[str, str]:
     """Every input of one cell's characterisation at one corner, by the name that a stale key reports."""
-    models = sim.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    spiceinit = sim.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     out = {}
     for n in netlists:
         if not n.is_file():
@@ -130,9 +128,9 @@ def inputs(description: dict, corner: sim.Corner, netlists: list[Path], files: l
         out[f"netlist {n.stem}"] = file_hash(n)
     for f in files:
         out[f"file {label(f)}"] = file_hash(f)
-    for f in include_chain(models):
+    for f in include_chain(sim.models_file()):
         out[f"model {label(f)}"] = file_hash(f)
-    for f in spiceinit_files(spiceinit):
+    for f in spiceinit_files(sim.spiceinit_file()):
         out[f"{'osdi' if f.suffix == '.osdi' else 'spiceinit'} {label(f)}"] = file_hash(f)
     for f in kuriv_modules():
         out[f"module {label(f)}"] = file_hash(f)

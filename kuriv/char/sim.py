@@ -51,9 +51,16 @@ def kit_root() -> Path:
     return Path(root) / KIT
 
 
+def models_file() -> Path:
+    return kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+def spiceinit_file() -> Path:
+    return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+
+
 def header(corner: Corner) -> list[str]:
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
-    return [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+    return [f".lib {models_file()} mos_{corner.process}",
             f".temp {corner.temp:g}",
             f".param vdd={corner.vdd:g}"]
 
@@ -95,7 +102,7 @@ def deck(title: str, netlist: Path, cell: str, ports: list[str], inputs: list[st
 
 
 def spiceinit(folder: Path) -> None:
-    src = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    src = spiceinit_file()
     if not src.is_file():
         raise SimError(f"no {src}")
     shutil.copy(src, folder / ".spiceinit")
