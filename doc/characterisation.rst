@@ -385,8 +385,9 @@ A second two-core run, on a clean clone at commit 3d2d8cf (the same code and fra
 documents), took 2089 s: set-up 26, build 6, extraction 7, key check 20, reproduced cell 60, join 6,
 block 85, pytest 74 and signoff 1805 s. The spread between the two runs is about a tenth. Both runs,
 and the eight-core ones, ended in an error after signoff had finished, because ``make test`` then
-called a module that does not exist; the call is gone, and the two-core run of the mended commit is
-given below.
+called a module that does not exist. The call is gone at commit c8f2b84, whose two-core clean-clone
+run passed (exit 0) in 1858 s: set-up 23, build 5, extraction 5, key check 14, reproduced cell 43,
+join 4, block 69, pytest 70 and signoff 1625 s.
 
 signoff runs its checks side by side, so their seconds overlap. In the two-core run the checks of
 ``signoff/kuriv.toml`` took: ``arcs`` 1438 s, ``spec`` 460 s, ``faults`` 205 s, ``logic`` 182 s,
