@@ -15,7 +15,7 @@ REPRO_CELL := kuriv_pgn_1
 export PDK := ihp-sg13g2
 
 .PHONY: all venv layout verilog compare benches views extract lib join lib-check lib-repro lib-release \
-	block block-timing test pytest signoff study-creep study-restoring clean
+	block block-pins block-timing test pytest signoff study-creep study-restoring clean
 all: views
 
 venv: $(VENV)/.ok
@@ -93,6 +93,13 @@ block: layout
 	  { tail -40 ../flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.spef build/block/
 
+# OpenROAD's access points per pin of each kuriv master and two kit cells, and the Metal1 of each Via1
+# that the router dropped on a pin beyond the pin's LEF shapes
+block-pins: block
+	$(PY) -m kuriv.pinaccess --grt $(BLOCK_RESULTS)/5_1_grt.odb --def $(BLOCK_RESULTS)/6_final.def \
+	  --lef $(foreach c,$(CELLS),lef/$(c).lef) --masters $(CELLS) sg13g2_xor2_1 sg13g2_dfrbpq_1 \
+	  --out build/block/pin_access.txt
+
 # Setup and hold of the routed block with kuriv's Liberty beside the kit's, at typ and slow (the kit's slow
 # file is at 125 C, kuriv's at 27 C)
 KIT_LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
@@ -122,7 +129,7 @@ test: venv
 	@$(call TIMED,key check,lib-check)
 	@$(call TIMED,reproduced cell,lib-repro)
 	@$(call TIMED,join and verilog,join verilog)
-	@$(call TIMED,block,block)
+	@$(call TIMED,block,block block-pins)
 	@$(call TIMED,pytest,pytest)
 	@echo "--- signoff/pending"; cat signoff/pending
 	@$(call TIMED,signoff,signoff)

@@ -111,7 +111,20 @@ Indices
 
 kuriv cells use five slews (0.0186, 0.0966, 0.3294, 0.6408 and 1.263 ns) and five loads (1, 6, 15, 30
 and 60 fF). Every arc settles within its cell's step at 60 fF at the slow corner, since ``make lib``
-fails on any output that has not.
+fails on any output that has not. Each output's ``max_capacitance`` and the library's
+``default_max_capacitance`` are the last load, and each input's ``max_transition`` and
+``default_max_transition`` the last slew.
+
+The kit's cells take up to 300 fF, kuriv's up to 60 fF. kuriv's outputs drive the next stage of a
+carry chain and a sum gate, a few femtofarads, through small drivers, and at 60 fF their slews already
+reach the last slew index. At the slow corner, from an 18.6 ps input, P of kuriv_pgn_1 rises in
+1.10 ns at 60 fF (0.06 ns at 1 fF), C4 of kuriv_cla2f_4 in 0.85 ns, and C4 of kuriv_cla1_4 falls in
+8.69 ns (2.02 ns at 1 fF). At 300 fF the slews would lie about five times as far past the index, where
+no kuriv or kit input is characterised, so the index stops at 60 fF and a larger load must be
+buffered. Note that the falling carries of kuriv_cla1_4 at the slow corner pass the last slew index
+at every load (C4 from P1, 2.02 ns at 1 fF), and so the ``max_transition`` of any input that they
+drive. This is the slow chain of ``kuriv:spec:cla1_4_tp_c0_vs_kit``. The figures
+are those of the fragments committed at commit PINCOMMIT (``make lib``, 8 cores).
 
 Kit cells are characterised on the kit's own seven by seven index, and the middle of every grid cell
 is simulated as well. Where a delay or slew there lies more than 4 % and 1.6 ps off the bilinear

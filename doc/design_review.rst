@@ -4,8 +4,9 @@ Design review
 The table below holds every fault found in the review of the plan (rows O1 to B5 and, from its second
 round, R1 to R4, and from its third, T1 to T5), in a second reading of the plan and the specification before anything was
 simulated (rows S1 to S5, all of which held for the plan as written), by a random fault draw on
-the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7), and in drawing
-kuriv_cla2f_4 (rows D1 to D3). Each row names the test or
+the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7), in drawing
+kuriv_cla2f_4 (rows D1 to D3), and in a trial of the library as a new user takes it at commit 88af388
+(rows V1 to V8). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
 or a check would be wrong, and low where only run time or the order of work suffers.
@@ -327,4 +328,71 @@ or a check would be wrong, and low where only run time or the order of work suff
        ``signoff/pending`` with their attempts.
      - ``signoff run`` (``delay_vectors``); pending ``kuriv:spec:cla2f_4_tp_c1_vs_kit`` and the
        other ``cla2f_4`` rows.
-
+   * - V1
+     - The LEF was Magic's: antenna areas without their layer or ``ANTENNAMODEL``, supply pins
+       without ``SHAPE ABUTMENT``, and the obsolete ``NOWIREEXTENSIONATPIN``, over which OpenROAD
+       warned once per file.
+     - low
+     - ``kuriv.magic`` writes each LEF in the form of the kit's sg13g2_nand2_1 and fails on a pin it
+       cannot put in that form.
+     - ``tests/test_lef.py`` on every built LEF, OpenROAD reading it with no warning among them;
+       signoff ``lef``.
+   * - V2
+     - The Liberty named ``voltage_name`` VDD and VSS with no ``voltage_map``, and its
+       ``default_max_transition`` of 2.5 ns lay past the last slew index, 1.263 ns.
+     - medium
+     - A ``voltage_map`` for each supply, and ``default_max_capacitance`` and
+       ``default_max_transition`` at the last index of the tables.
+     - ``tests/test_liberty.py``; signoff ``liberty``.
+   * - V3
+     - Every signal pin was a 0.16 um Metal1 strip, and the template counted the track at 0.42 um,
+       where a Via1's Metal1 lies 0.095 um from the VSS rail. On the routed block every one of the 74
+       Via1 that the router dropped on a kuriv pin put Metal1 beyond the pin.
+     - medium
+     - Pins are 0.26 um wide, count only tracks where a Via1 clears both rails, and hold a Via1_YY
+       pad whole on at least one track. On the routed block 13 of 75 landings reach beyond the pin
+       (*Views*, Pin access). kuriv_cla2f_4's pins hold a whole pad on one track only, because its
+       through tracks T1 and T3 pass 0.18 um from their ends.
+     - ``tests/test_template.py``, ``tests/test_layoutfacts.py`` on every built cell; ``make
+       block-pins``.
+   * - V4
+     - The README gave neither the time that ``make`` takes nor the tools, legal inputs or the slow
+       corner's temperature, and its kuriv_cla2f_4 row gave 47.04 um and an enable chain.
+     - low
+     - The README says each, with the runs that timed it.
+     - A clean clone with an empty HOME, on two and on eight cores.
+   * - V5
+     - Bad inputs failed far from their cause: a netlist whose ``.subckt`` pins differ from the
+       description ended in ngspice's "incomplete or empty netlist", a truncated Liberty in a parser
+       traceback naming no file, and ``python -m kuriv layout nokit_cell`` in a traceback. A rail
+       width of 1.60 um built kuriv_pgn_1 with every net merged and Magic DRC 0.
+     - high
+     - Each stops with one line that names the file and the cause. The row template checks the
+       relations that the drawing assumes of it, from the VSS rail to the NWell's top.
+     - ``tests/test_char_errors.py``, ``tests/test_liberty.py``, ``tests/test_magic.py`` (the
+       ``test_cli_`` cases), ``tests/test_template.py::test_relation_just_past_its_limit_fails``.
+   * - V6
+     - A failed ``make layout`` deleted the GDS and LEF of the cell that failed and kept the others.
+     - low
+     - Every cell is built in a folder of its own and all are moved in only when all succeeded.
+     - ``tests/test_magic.py::test_failed_run_changes_no_built_file`` and
+       ``test_failed_generator_installs_no_cell``.
+   * - V7
+     - At the slow corner the falling carries of kuriv_cla1_4 leave it with slews past the last
+       slew index at every load (C4 from P1: 2.02 ns at 1 fF, 8.69 ns at 60 fF, against 1.263 ns),
+       and so the ``max_transition`` of every input that they drive.
+     - medium
+     - None yet: it is the slow chain of the restoring stage, whose attempts stand in pending.
+     - Pending ``kuriv:spec:cla1_4_tp_c0_vs_kit``; *Characterisation*, Indices.
+   * - V8
+     - The ``static`` walk held each state of kuriv_cla2f_4 for its step, 10 ns since the step was
+       set from the settling of its delays, and read a supply current that was still moving: after
+       hold 195, 8.96 nA at typ (the cell's largest) and from -212 to +29 nA at slow as the solver's
+       tolerances changed. At slow the walk stopped on a time step too small at 23.04 us.
+     - medium
+     - Every walk holds for the longest step of the cells on the deck, 20 ns, and the transient runs at
+       ``reltol`` 1e-4. Hold 195 then reads 3.92 nA at typ and 3.43 nA at slow, and 1.67 nA after
+       40 ns at slow: the current after that move still creeps down (*Weak high creep*), and the bench
+       does not check that a reading has settled. Pending ``project:bench:static-settled``.
+     - ``tests/test_decks.py::test_static_walks_share_the_longest_step_in_either_order``; signoff
+       ``spec`` (``static``).

@@ -5,7 +5,6 @@ import argparse
 import ast
 import functools
 import itertools
-import math
 import operator
 import re
 import sys
@@ -240,20 +239,29 @@ def adder512(cell_names: list[str]) -> str:
     return "\n".join(lines)
 
 
-def static_circuit(mods, walks) -> list[str]:
+def static_hold_ns(mods) -> int:
+    """One hold for every walk, the longest step of the cells. A cell's step lets its delays settle,
+    and its supply current may take longer: after 10 ns, hold 195 of kuriv_cla2f_4's walk read from
+    -212 to +29 nA at slow as the solver's tolerances changed, and 3.43 nA after 20 ns."""
+    if any(not float(mod.STEP_NS).is_integer() for mod in mods):
+        raise ValueError("static reads the holds on a 1 ns grid: STEP_NS must be whole")
+    return max(int(mod.STEP_NS) for mod in mods)
+
+
+def static_circuit(mods, walks, hold_ns: int) -> list[str]:
     """Each cell on its own supply, its inputs from pwl sources that walk its legal moves."""
     lines = ["vss vss 0 0"]
     for mod in mods:
         tag, walk = short(mod.NAME), walks[mod.NAME]
         lines += ["", f"* {tag}: {len(legal_states(mod.INPUTS, mod.LEGAL))} legal states, "
-                  f"{len(walk) - 1} moves, {mod.STEP_NS} ns holds",
+                  f"{len(walk) - 1} moves, {hold_ns} ns holds",
                   f"vdd_{tag} {tag}_vdd 0 {{vdd}}"]
         for i, pin in enumerate(mod.INPUTS):
             points = [(0, walk[0][i])]
             for j in range(1, len(walk)):
                 if walk[j][i] != walk[j - 1][i]:
                     # moves lie off the reading grid, so that no reading falls on an edge
-                    t_ps = round(j * mod.STEP_NS * 1000) + READ_BEFORE_PS
+                    t_ps = j * hold_ns * 1000 + READ_BEFORE_PS
                     points += [(t_ps, walk[j - 1][i]), (t_ps + RAMP_PS, walk[j][i])]
             lines.append(f"v{tag}_{pin.lower()} {tag}_{pin.lower()} 0 dc 0 pwl(")
             lines += pwl([(t, "{vdd}" if v else "0") for t, v in points]) + ["+ )"]
@@ -279,17 +287,16 @@ def static_ops(mods) -> list[str]:
     return lines
 
 
-def static_walk(mods, walks) -> list[str]:
+def static_walk(mods, walks, hold_ns: int) -> list[str]:
     """Control lines: one transient for every cell's walk, the current at the end of each hold."""
-    if any(not float(mod.STEP_NS).is_integer() for mod in mods):
-        raise ValueError("static reads the holds on a 1 ns grid: STEP_NS must be whole")
-    grid_ns = math.gcd(*(int(mod.STEP_NS) for mod in mods))
-    stop_ns = max(len(walks[mod.NAME]) * mod.STEP_NS for mod in mods)
+    grid_ns = hold_ns
+    stop_ns = max(len(walks[mod.NAME]) for mod in mods) * hold_ns
     # gear: trapezoidal integration rings on the supply current by 10 uA at the hold ends. steps of
     # 1 ns at most: 20 ns steps read the weak highs' current 45% low; 1 ns reads it within 2% of
     # 0.1 ns (the largest of the walk, kuriv_cla2f_4 at typ: 3.404 against 3.458 nA) in a fifth of the time
     # within 0.5% (typ, the first 780 holds, where 0.05 ns stopped on a time step too small)
-    lines = ["", "* walks", "option method=gear", f"tran {grid_ns}n {stop_ns}n 0 {TMAX_NS}n",
+    # reltol 1e-4: at 1e-3 the slow walk stopped on a time step too small in kuriv_cla1_4 (23.04 us)
+    lines = ["", "* walks", "option method=gear reltol=1e-4", f"tran {grid_ns}n {stop_ns}n 0 {TMAX_NS}n",
              "let t_last_s = time[length(time) - 1]",
              f"if t_last_s < {(stop_ns - grid_ns / 2) * 1e-9:.9e}",
              '  echo "static: the transient stopped at $&t_last_s s"', "else"]
@@ -299,12 +306,12 @@ def static_walk(mods, walks) -> list[str]:
                                      for mod in mods)]
     for mod in mods:
         tag, holds = short(mod.NAME), len(walks[mod.NAME]) - 1
-        per_hold = int(mod.STEP_NS) // grid_ns
+        per_hold = hold_ns // grid_ns
         levels = []
         for k, net in enumerate(outputs[mod.NAME]):
             levels += [f"  let v{k} = {net}[($j + 1)*{per_hold}]"]
         words = " ".join(f"$&v{k}" for k in range(len(outputs[mod.NAME])))
-        reads += [f"* {tag}: hold j ends at (j + 1) * {mod.STEP_NS} ns", "set j = 1", f"while $j <= {holds}",
+        reads += [f"* {tag}: hold j ends at (j + 1) * {hold_ns} ns", "set j = 1", f"while $j <= {holds}",
                   f"  let i_a = -vdd_{tag}#branch[($j + 1)*{per_hold}]",
                   f'  echo "{tag} entry $j $&i_a" >> {STATIC_FILE}', *levels,
                   f'  echo "{tag} level $j {words}" >> {STATIC_FILE}',
@@ -312,14 +319,15 @@ def static_walk(mods, walks) -> list[str]:
     return lines + [f"  {line}" for line in reads] + ["end"]
 
 
-def static(cell_names: list[str]) -> str:
+def static(cell_names: list[str], hold_ns: int | None = None) -> str:
     mods = [cells.get(c) for c in cell_names]
     walks = {mod.NAME: cell_walk(mod) for mod in mods}
+    hold_ns = hold_ns or static_hold_ns(mods)
     lines = title("static", "supply current of each CLA cell in every legal input state")
     lines += ["* operating points from power-up, then one transient that takes every legal move once;",
               "* the current is read at the end of each hold", ""]
-    lines += static_circuit(mods, walks)
-    lines += ["", *control(), *static_ops(mods), *static_walk(mods, walks), ".endc", ".end", ""]
+    lines += static_circuit(mods, walks, hold_ns)
+    lines += ["", *control(), *static_ops(mods), *static_walk(mods, walks, hold_ns), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -9,11 +9,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from kuriv.template import Row
+from kuriv.template import CUT_ENC_ACTIV_UM, CUT_SPACE_UM, M1_END_UM, M1_W_UM, Row
 
 GRID_UM = 0.005
 
-# Device rows, between the tap strips.
+# device rows, between the tap strips
 N_LO_UM = 0.48           # NMOS diffusion bottom (pSD.j + pSD.c1: nFET 0.33 from the tap Activ)
 N_HI_MAX_UM = 1.14       # Cnt.e: lo poly-contact cut 0.14 above
 P_HI_UM = 3.30           # PMOS diffusion top (pSD.i + pSD.d1: pFET 0.33 from the tap Activ)
@@ -22,11 +22,7 @@ GATE_L_UM = 0.13         # Gat.a
 GATE_L_MAX_UM = 0.50     # Cnt.f 0.11 to the next contact column at the 0.48 um pitch
 ENDCAP_UM = 0.18         # Gat.c
 CUT_UM = 0.16            # Cnt.a
-CUT_SPACE_UM = 0.18      # Cnt.b
-CUT_ENC_ACTIV_UM = 0.07  # Cnt.c
 CUT_ENC_POLY_UM = 0.07   # Cnt.d
-M1_END_UM = 0.05         # M1.c1
-M1_W_UM = 0.16           # M1.a
 DIFF_END_UM = CUT_UM / 2 + CUT_ENC_ACTIV_UM   # diffusion past a contact column's centre
 CONTACT_ACTIV_MIN_UM = 0.30   # Cnt.a and Cnt.c
 
@@ -36,10 +32,10 @@ LEVEL_Y_UM = {"lo": 1.36, "mid": 1.77, "hi": 2.18}   # cut centres of poly conta
 FIVE_TRACK_Y_UM = {"t0": 1.08, "lo": 1.47, "mid": 1.87, "hi": 2.27, "t4": 2.66}
 CHANNEL_POLY_W_UM = 0.14                          # poly channel: Gat.b 0.18 to lo and hi pads
 
-# Pin strips of gate columns: lo pins cover the tracks at 0.84 and 1.26, hi pins 2.10 and 2.52
-# (M1.d: a hi strip of 0.16 x 0.59 um clears the 0.09 um2 area rule)
-PIN_LO_BOTTOM_UM = 0.76
-PIN_HI_TOP_UM = 2.64
+# pin strips of gate columns: lo pins hold a Via1_YY pad whole on the tracks at 0.84 and 1.26,
+# hi pins on 2.52 and 2.94
+PIN_LO_BOTTOM_UM = 0.695
+PIN_HI_TOP_UM = 3.085
 
 
 def snap(v: float) -> float:
@@ -235,13 +231,13 @@ class RowCell:
 
     # pins
     def pin_strip(self, name: str, i: int, y1: float, y2: float, direction: str) -> None:
-        x = self.x(i)
-        self.m1_v(i, y1, y2)
-        self.canvas.pin(name, "m1", x - M1_W_UM / 2, y1, x + M1_W_UM / 2, y2, direction)
+        x, w = self.x(i), self.canvas.row.pin_width_um
+        self.m1_v(i, y1, y2, w)
+        self.canvas.pin(name, "m1", x - w / 2, y1, x + w / 2, y2, direction)
 
     def gate_pin(self, name: str, i: int, level: str) -> None:
         """An input pin on gate column i: poly contact at lo (strip over the NMOS row,
-        tracks 0.84 and 1.26) or hi (strip over the PMOS row, tracks 2.10 and 2.52)."""
+        tracks 0.84 and 1.26) or hi (strip over the PMOS row, tracks 2.52 and 2.94)."""
         self.pc(i, level)
         if level == "lo":
             self.pin_strip(name, i, PIN_LO_BOTTOM_UM, self.levels["lo"] + CUT_UM / 2 + M1_END_UM, "input")

@@ -215,7 +215,7 @@ def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None
                                 f"{pitch} * (i + 1), i = 0 .. {last_column - 1}")
         measured[f"{what} columns"] = len(columns)
 
-    # Pins: each signal pin a Metal1 pin shape centred on x = k * pitch over >= pin_min_tracks tracks
+    # pins on the tracks, as wide as the template
     pin_idx = layout.find_layer(*LAYERS["Metal1.pin"])
     txt_idx = layout.find_layer(*LAYERS["Metal1.text"])
     labels = {}
@@ -239,13 +239,22 @@ def read(gds: Path | str, row: template.Row | None = None, cell_name: str | None
         k = cx / row.pin_track_x_pitch_um
         if abs(k - round(k)) * row.pin_track_x_pitch_um > TOL_UM:
             findings.append(f"pin {name}: centre x {cx:.3f} is off the pin tracks k * {row.pin_track_x_pitch_um}")
+        width = _um(b.width(), dbu)
+        measured[f"pin {name} width"] = width
+        if width < row.pin_width_um - TOL_UM:
+            findings.append(f"pin {name}: {width:.3f} um wide, narrower than {row.pin_width_um}")
         y1, y2 = _um(b.bottom, dbu), _um(b.top, dbu)
-        p = row.track_y_pitch_um
-        tracks = [j for j in range(0, int(row.height_um / p) + 2) if y1 - TOL_UM <= j * p <= y2 + TOL_UM]
+        tracks = [y for y in row.usable_tracks() if y1 - TOL_UM <= y <= y2 + TOL_UM]
         measured[f"pin {name} tracks"] = len(tracks)
         if len(tracks) < row.pin_min_tracks:
-            findings.append(f"pin {name}: spans {len(tracks)} horizontal tracks (y {y1:.3f}..{y2:.3f}), "
-                            f"fewer than {row.pin_min_tracks}")
+            findings.append(f"pin {name}: spans {len(tracks)} tracks where a Via1 can land "
+                            f"(y {y1:.3f}..{y2:.3f}), fewer than {row.pin_min_tracks}")
+        half = template.VIA1_PAD_ALONG_UM / 2
+        whole = [y for y in tracks if y1 - TOL_UM <= y - half and y + half <= y2 + TOL_UM]
+        measured[f"pin {name} whole vias"] = len(whole)
+        if len(whole) < row.pin_min_whole_vias:
+            findings.append(f"pin {name}: holds a Via1 pad whole on {len(whole)} tracks "
+                            f"(y {y1:.3f}..{y2:.3f}), fewer than {row.pin_min_whole_vias}")
     return Facts(cell.name, findings, measured)
 
 

@@ -180,7 +180,7 @@ def test_static_sources_hold_each_state_of_the_walk():
     deck = decks.static([CLA])
     corners = pwl_levels(deck)
     assert sorted(corners) == sorted(f"vcla1_4_{p.lower()}" for p in mod.INPUTS)
-    step_ps = mod.STEP_NS * 1000
+    step_ps = decks.static_hold_ns([mod]) * 1000
     for j, state in enumerate(walk):
         # at the reading, just before the next ramp, and just after this one
         nxt = (j + 1) * step_ps + decks.READ_BEFORE_PS
@@ -190,6 +190,17 @@ def test_static_sources_hold_each_state_of_the_walk():
     stop_ns = int(re.search(r"^tran \S+ (\d+)n ", deck, re.M).group(1))
     assert stop_ns == len(walk) * mod.STEP_NS
     assert f"while $j <= {len(walk) - 1}" in deck
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_static_walks_share_the_longest_step_in_either_order(order):
+    names = ["kuriv_cla1_4", "kuriv_cla2f_4"][::order]
+    steps = [cells.get(n).STEP_NS for n in names]
+    assert steps[0] != steps[1]
+    deck = decks.static(names)
+    assert decks.static_hold_ns([cells.get(n) for n in names]) == max(steps)
+    assert re.search(rf"^tran {max(steps)}n ", deck, re.M)
+    assert deck.count(f"moves, {max(steps)} ns holds") == 2
 
 
 # one operating point against a plain deck of its own
@@ -220,7 +231,7 @@ def test_static_operating_point_agrees_with_a_plain_deck(tmp_path):
     walks = {CLA: decks.cell_walk(mod)}
     bench = tmp_path / "bench"
     bench.mkdir()
-    ngspice(bench, "\n".join(["* static op states", *decks.static_circuit([mod], walks),
+    ngspice(bench, "\n".join(["* static op states", *decks.static_circuit([mod], walks, decks.static_hold_ns([mod])),
                               *decks.control(), *decks.static_ops([mod]), ".endc", ".end"]))
     _, rows = post.read_rows(bench / decks.STATIC_FILE)
     op_a = {int(w[2]): float(w[3]) for _, w in rows if w[1] == "op"}

@@ -1,5 +1,3 @@
-"""kuriv.layoutfacts: built cells keep the row template and the column grid; a frame moved 5 nm past
-any number fails."""
 import tomllib
 from pathlib import Path
 
@@ -28,9 +26,9 @@ def frame_shapes(row):
         "nwell": ("NWell", -no, row.nwell_y_lo_um, w + no, row.nwell_y_hi_um),
         "psd_lo": ("pSD", -o, *row.psd_band_lo_um[:1], w + o, row.psd_band_lo_um[1]),
         "psd_hi": ("pSD", -o, *row.psd_band_hi_um[:1], w + o, row.psd_band_hi_um[1]),
-        # a pin exactly over two horizontal tracks at x = 1 pitch
-        "pin_A": ("Metal1", row.pin_track_x_pitch_um - 0.08, 2 * row.track_y_pitch_um,
-                  row.pin_track_x_pitch_um + 0.08, 3 * row.track_y_pitch_um),
+        # a pin at x = 1 pitch that holds a Via1_YY pad exactly on two tracks
+        "pin_A": ("Metal1", row.pin_track_x_pitch_um - row.pin_width_um / 2, 2 * row.track_y_pitch_um - 0.145,
+                  row.pin_track_x_pitch_um + row.pin_width_um / 2, 3 * row.track_y_pitch_um + 0.145),
     }
     for k in range(4):
         x = row.tap_cut_x0_um + k * row.tap_cut_pitch_um
@@ -168,3 +166,13 @@ def test_pin_with_two_shapes_is_judged_by_its_tallest(tmp_path, row, order):
     path = write_frame(tmp_path / "two.gds", shapes, labels={"A": (x1 + 0.08, y1 + 0.05)})  # in both
     facts = layoutfacts.read(path, row)
     assert facts.findings == [] and facts.measured["pin A tracks"] == 2
+
+
+def test_pin_that_holds_no_via_pad_whole_fails(tmp_path, row):
+    """Over both tracks, 5 nm short of the pad at each end."""
+    shapes = frame_shapes(row)
+    shapes["pin_A"] = apply(apply(shapes["pin_A"], "bottom", 0.005), "top", -0.005)
+    facts = layoutfacts.read(write_frame(tmp_path / "f.gds", shapes), row)
+    assert facts.measured["pin A tracks"] == 2 and facts.measured["pin A whole vias"] == 0
+    assert [f for f in facts.findings if "whole" in f] == [
+        "pin A: holds a Via1 pad whole on 0 tracks (y 0.700..1.400), fewer than 1"]

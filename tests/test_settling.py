@@ -109,43 +109,52 @@ def test_bench_paths_of_both_chains_move_every_bit_to_propagate_then_c0():
 # one settled hold against a second simulation, measured by ngspice's own meas
 
 def second_delay(tmp_path, name, hold_ns):
-    """C0 falls (every P high), then after hold_ns P2 falls and G2 rises; without a hold, the edge starts
-    from the operating point of the state after C0. The delay from the edge's 50 % to C3's rising 50 %."""
+    """delay_vectors' tp_C1 edge of kuriv_cla1_4 at slow with 30 ps ramps and 10 fF: every bit moves from
+    kill to propagate with C0 high, C0 falls hold_ns later and rises hold_ns after that; without a hold,
+    C0 rises from the operating point of every bit propagating with C0 low. The delay from C0's rising
+    50 % to C4's."""
     corner, vdd = library.CORNERS["slow"], 1.08
     mod = cells.get("kuriv_cla1_4")
-    state = {p: 1 if p.startswith(("P", "NB")) else 0 for p in mod.INPUTS} | {"C0": 0}
-    t_edge, ramp = 0.5 + (hold_ns or 0), 0.3294 / 0.6
+    ramp = library.BENCH_SLEW_NS / 0.6
+    if hold_ns:
+        t_prop, t_fall, t_edge = 0.5, 0.5 + hold_ns, 0.5 + 2 * hold_ns
+    else:
+        t_edge = 0.5
     lines = ["* second simulation"] + sim.header(corner) + [
         f'.include "{ROOT / "build" / "extracted" / "kuriv_cla1_4.spice"}"',
         "xdut " + " ".join(p.lower() for p in mod.PORTS) + " kuriv_cla1_4", f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     for p in mod.INPUTS:
-        v0 = vdd * state[p]
-        if p == "C0" and hold_ns:
-            lines.append(f"vc0 c0 0 pwl(0 {vdd} 0.5n {vdd} {0.5 + 0.1 / 0.6:.6g}n 0)")
-        elif p in ("P2", "G2"):
-            v1 = vdd - v0
-            lines.append(f"v{p.lower()} {p.lower()} 0 pwl(0 {v0} {t_edge}n {v0} {t_edge + ramp:.6g}n {v1})")
+        q = p.lower()
+        if p == "C0":
+            rise = f"{t_edge}n 0 {t_edge + ramp:.6g}n {vdd})"
+            if hold_ns:
+                lines.append(f"v{q} {q} 0 pwl(0 {vdd} {t_fall}n {vdd} {t_fall + ramp:.6g}n 0 " + rise)
+            else:
+                lines.append(f"v{q} {q} 0 pwl(0 0 " + rise)
+        elif p.startswith(("P", "NB")):
+            lines.append(f"v{q} {q} 0 pwl(0 0 {t_prop}n 0 {t_prop + ramp:.6g}n {vdd})" if hold_ns
+                         else f"v{q} {q} 0 {vdd}")
         else:
-            lines.append(f"v{p.lower()} {p.lower()} 0 {v0}")
-    lines += [f"c{o.lower()} {o.lower()} 0 15f" for o in mod.FUNCTIONS]
+            lines.append(f"v{q} {q} 0 0")
+    lines += [f"c{o.lower()} {o.lower()} 0 {library.BENCH_LOAD_PF * 1e3:g}f" for o in mod.FUNCTIONS]
     lines += [sim.OPTIONS, f".tran 5p {t_edge + 10:.6g}n",
-              f".meas tran t_c3 when v(c3)={vdd / 2} rise=1 td={t_edge}n", ".end"]
+              f".meas tran t_c4 when v(c4)={vdd / 2} rise=1 td={t_edge}n", ".end"]
     folder = tmp_path / name
     folder.mkdir()
     (folder / "d.sp").write_text("\n".join(lines) + "\n")
     sim.spiceinit(folder)
     out = subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                          env={**os.environ, "PDK": sim.KIT}).stdout
-    m = re.search(r"^t_c3\s*=\s*(\S+)", out, re.M)
+    m = re.search(r"^t_c4\s*=\s*(\S+)", out, re.M)
     return float(m.group(1)) * 1e9 - (t_edge + ramp / 2) if m else None
 
 
 def test_the_settled_hold_of_one_path_against_a_second_simulation(tmp_path):
     frag = fragment.load(fragment.path("slow", "kuriv_cla1_4"), "kuriv_cla1_4", library.CORNERS["slow"])
-    case = next(c for c in frag["settling"]["cases"] if c["case"] == "P2 to C3 rise, C0 before")
-    assert case["settled_ns"] == 10
+    case = next(c for c in frag["settling"]["cases"] if c["case"] == "bench tp_c1")
+    assert case["settled_ns"] == 10 == frag["settling"]["hold_ns"]
     op = second_delay(tmp_path, "op", None)
     at10, at8 = second_delay(tmp_path, "h10", 10), second_delay(tmp_path, "h8", 8)
-    assert op == pytest.approx(case["op_delay_ns"]["C3"], rel=0.01)
+    assert op == pytest.approx(case["op_delay_ns"]["C4"], rel=0.01)
     assert at10 == pytest.approx(op, rel=0.01)
     assert at8 is None or abs(at8 - op) > 0.01 * op, (at8, op)

@@ -301,62 +301,62 @@ box 13.840um 3.020um 14.000um 3.280um; paint m1
 box 14.800um 3.020um 14.960um 3.780um; paint m1
 box 15.760um 3.020um 15.920um 3.280um; paint m1
 box 0.880um 1.230um 1.040um 1.490um; paint m1
-box 0.880um 0.760um 1.040um 1.490um; paint m1
+box 0.830um 0.695um 1.090um 1.490um; paint m1
 box 0.400um 1.690um 0.560um 3.150um; paint m1
 box 0.400um 1.690um 1.520um 1.850um; paint m1
 box 1.360um 0.510um 1.520um 1.850um; paint m1
 box 1.840um 1.230um 2.000um 1.490um; paint m1
-box 1.840um 0.760um 2.000um 1.490um; paint m1
+box 1.790um 0.695um 2.050um 1.490um; paint m1
 box 1.840um 2.050um 2.000um 2.310um; paint m1
-box 1.840um 2.050um 2.000um 2.640um; paint m1
+box 1.790um 2.050um 2.050um 3.085um; paint m1
 box 2.800um 1.230um 2.960um 1.490um; paint m1
-box 2.800um 0.760um 2.960um 1.490um; paint m1
+box 2.750um 0.695um 3.010um 1.490um; paint m1
 box 2.320um 0.510um 2.480um 3.280um; paint m1
 box 2.320um 1.640um 2.480um 1.900um; paint m1
 box 5.200um 1.640um 5.360um 1.900um; paint m1
 box 5.200um 0.510um 5.360um 1.850um; paint m1
 box 4.240um 0.510um 4.400um 3.280um; paint m1
-box 4.240um 0.510um 4.400um 3.280um; paint m1
+box 4.190um 0.510um 4.450um 3.280um; paint m1
 box 2.800um 2.050um 2.960um 2.310um; paint m1
 box 2.800um 2.100um 4.400um 2.260um; paint m1
 box 5.680um 1.230um 5.840um 1.490um; paint m1
-box 5.680um 0.760um 5.840um 1.490um; paint m1
+box 5.630um 0.695um 5.890um 1.490um; paint m1
 box 5.680um 2.050um 5.840um 2.310um; paint m1
-box 5.680um 2.050um 5.840um 2.640um; paint m1
+box 5.630um 2.050um 5.890um 3.085um; paint m1
 box 6.640um 1.230um 6.800um 1.490um; paint m1
-box 6.640um 0.760um 6.800um 1.490um; paint m1
+box 6.590um 0.695um 6.850um 1.490um; paint m1
 box 6.160um 0.510um 6.320um 3.280um; paint m1
 box 6.160um 1.640um 6.320um 1.900um; paint m1
 box 9.040um 1.640um 9.200um 1.900um; paint m1
 box 9.040um 0.510um 9.200um 1.850um; paint m1
 box 8.080um 0.510um 8.240um 3.280um; paint m1
-box 8.080um 0.510um 8.240um 3.280um; paint m1
+box 8.030um 0.510um 8.290um 3.280um; paint m1
 box 6.640um 2.050um 6.800um 2.310um; paint m1
 box 6.640um 2.100um 8.240um 2.260um; paint m1
 box 9.520um 1.230um 9.680um 1.490um; paint m1
-box 9.520um 0.760um 9.680um 1.490um; paint m1
+box 9.470um 0.695um 9.730um 1.490um; paint m1
 box 9.520um 2.050um 9.680um 2.310um; paint m1
-box 9.520um 2.050um 9.680um 2.640um; paint m1
+box 9.470um 2.050um 9.730um 3.085um; paint m1
 box 10.480um 1.230um 10.640um 1.490um; paint m1
-box 10.480um 0.760um 10.640um 1.490um; paint m1
+box 10.430um 0.695um 10.690um 1.490um; paint m1
 box 10.000um 0.510um 10.160um 3.280um; paint m1
 box 10.000um 1.640um 10.160um 1.900um; paint m1
 box 12.880um 1.640um 13.040um 1.900um; paint m1
 box 12.880um 0.510um 13.040um 1.850um; paint m1
 box 11.920um 0.510um 12.080um 3.280um; paint m1
-box 11.920um 0.510um 12.080um 3.280um; paint m1
+box 11.870um 0.510um 12.130um 3.280um; paint m1
 box 10.480um 2.050um 10.640um 2.310um; paint m1
 box 10.480um 2.100um 12.080um 2.260um; paint m1
 box 13.360um 1.230um 13.520um 1.490um; paint m1
-box 13.360um 0.760um 13.520um 1.490um; paint m1
+box 13.310um 0.695um 13.570um 1.490um; paint m1
 box 13.360um 2.050um 13.520um 2.310um; paint m1
-box 13.360um 2.050um 13.520um 2.640um; paint m1
+box 13.310um 2.050um 13.570um 3.085um; paint m1
 box 14.320um 1.230um 14.480um 1.490um; paint m1
-box 14.320um 0.760um 14.480um 1.490um; paint m1
+box 14.270um 0.695um 14.530um 1.490um; paint m1
 box 13.840um 0.510um 14.000um 3.280um; paint m1
 box 13.840um 1.640um 14.000um 1.900um; paint m1
 box 15.760um 0.510um 15.920um 3.280um; paint m1
-box 15.760um 0.510um 15.920um 3.280um; paint m1
+box 15.710um 0.510um 15.970um 3.280um; paint m1
 box 14.320um 2.050um 14.480um 2.310um; paint m1
 box 14.320um 2.100um 15.920um 2.260um; paint m1
 box 0.000um -0.220um 16.320um 0.220um
@@ -369,87 +369,87 @@ label VDD c m1
 port make 18
 port class inout
 port use power
-box 0.880um 0.760um 1.040um 1.490um
+box 0.830um 0.695um 1.090um 1.490um
 label C0 c m1
 port make 1
 port class input
 port use signal
-box 1.840um 0.760um 2.000um 1.490um
+box 1.790um 0.695um 2.050um 1.490um
 label P1 c m1
 port make 2
 port class input
 port use signal
-box 1.840um 2.050um 2.000um 2.640um
+box 1.790um 2.050um 2.050um 3.085um
 label NB1 c m1
 port make 4
 port class input
 port use signal
-box 2.800um 0.760um 2.960um 1.490um
+box 2.750um 0.695um 3.010um 1.490um
 label G1 c m1
 port make 3
 port class input
 port use signal
-box 4.240um 0.510um 4.400um 3.280um
+box 4.190um 0.510um 4.450um 3.280um
 label C1 c m1
 port make 14
 port class output
 port use signal
-box 5.680um 0.760um 5.840um 1.490um
+box 5.630um 0.695um 5.890um 1.490um
 label P2 c m1
 port make 5
 port class input
 port use signal
-box 5.680um 2.050um 5.840um 2.640um
+box 5.630um 2.050um 5.890um 3.085um
 label NB2 c m1
 port make 7
 port class input
 port use signal
-box 6.640um 0.760um 6.800um 1.490um
+box 6.590um 0.695um 6.850um 1.490um
 label G2 c m1
 port make 6
 port class input
 port use signal
-box 8.080um 0.510um 8.240um 3.280um
+box 8.030um 0.510um 8.290um 3.280um
 label C2 c m1
 port make 15
 port class output
 port use signal
-box 9.520um 0.760um 9.680um 1.490um
+box 9.470um 0.695um 9.730um 1.490um
 label P3 c m1
 port make 8
 port class input
 port use signal
-box 9.520um 2.050um 9.680um 2.640um
+box 9.470um 2.050um 9.730um 3.085um
 label NB3 c m1
 port make 10
 port class input
 port use signal
-box 10.480um 0.760um 10.640um 1.490um
+box 10.430um 0.695um 10.690um 1.490um
 label G3 c m1
 port make 9
 port class input
 port use signal
-box 11.920um 0.510um 12.080um 3.280um
+box 11.870um 0.510um 12.130um 3.280um
 label C3 c m1
 port make 16
 port class output
 port use signal
-box 13.360um 0.760um 13.520um 1.490um
+box 13.310um 0.695um 13.570um 1.490um
 label P4 c m1
 port make 11
 port class input
 port use signal
-box 13.360um 2.050um 13.520um 2.640um
+box 13.310um 2.050um 13.570um 3.085um
 label NB4 c m1
 port make 13
 port class input
 port use signal
-box 14.320um 0.760um 14.480um 1.490um
+box 14.270um 0.695um 14.530um 1.490um
 label G4 c m1
 port make 12
 port class input
 port use signal
-box 15.760um 0.510um 15.920um 3.280um
+box 15.710um 0.510um 15.970um 3.280um
 label C4 c m1
 port make 17
 port class output

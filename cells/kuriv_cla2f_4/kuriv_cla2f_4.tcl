@@ -745,7 +745,7 @@ box 45.520um 3.020um 45.680um 3.280um; paint m1
 box 47.440um 3.020um 47.600um 3.280um; paint m1
 box 48.400um 3.020um 48.560um 3.780um; paint m1
 box 0.830um 1.140um 1.090um 1.300um; paint m1
-box 0.880um 0.400um 1.040um 1.300um; paint m1
+box 0.830um 0.400um 1.090um 1.405um; paint m1
 box 1.360um 0.500um 1.520um 3.280um; paint m1
 box 1.360um 2.160um 48.080um 2.320um; paint m1
 box 2.750um 2.160um 3.010um 2.320um; paint m1
@@ -755,16 +755,16 @@ box 3.230um 1.480um 3.490um 1.640um; paint m1
 box 3.230um 2.500um 3.490um 2.660um; paint m1
 box 3.280um 1.480um 4.400um 1.640um; paint m1
 box 4.670um 2.500um 4.930um 2.660um; paint m1
-box 4.720um 2.500um 4.880um 3.100um; paint m1
+box 4.670um 2.500um 4.930um 3.100um; paint m1
 box 4.670um 1.820um 4.930um 1.980um; paint m1
 box 4.720um 1.820um 15.440um 1.980um; paint m1
 box 4.240um 0.500um 4.400um 1.640um; paint m1
 box 5.200um 0.500um 5.360um 1.640um; paint m1
 box 5.200um 1.480um 12.080um 1.640um; paint m1
 box 6.590um 1.140um 6.850um 1.300um; paint m1
-box 6.640um 0.400um 6.800um 1.300um; paint m1
+box 6.590um 0.400um 6.850um 1.300um; paint m1
 box 6.590um 2.500um 6.850um 2.660um; paint m1
-box 6.640um 2.500um 6.800um 3.100um; paint m1
+box 6.590um 2.500um 6.850um 3.100um; paint m1
 box 7.120um 0.500um 7.280um 1.640um; paint m1
 box 7.120um 2.500um 7.280um 3.280um; paint m1
 box 7.070um 1.480um 7.330um 1.640um; paint m1
@@ -780,9 +780,9 @@ box 7.600um 2.500um 10.640um 2.660um; paint m1
 box 10.960um 0.500um 11.120um 1.300um; paint m1
 box 10.910um 1.140um 11.170um 1.300um; paint m1
 box 10.910um 2.500um 11.170um 2.660um; paint m1
-box 10.960um 2.500um 11.120um 3.280um; paint m1
+box 10.910um 2.500um 11.170um 3.280um; paint m1
 box 12.350um 2.500um 12.610um 2.660um; paint m1
-box 12.400um 2.500um 12.560um 3.100um; paint m1
+box 12.350um 2.500um 12.610um 3.100um; paint m1
 box 14.270um 2.500um 14.530um 2.660um; paint m1
 box 12.400um 2.500um 14.480um 2.660um; paint m1
 box 15.230um 1.820um 15.490um 1.980um; paint m1
@@ -802,9 +802,9 @@ box 11.920um 0.500um 12.080um 1.640um; paint m1
 box 12.880um 0.500um 13.040um 1.640um; paint m1
 box 12.880um 1.480um 23.600um 1.640um; paint m1
 box 18.110um 1.140um 18.370um 1.300um; paint m1
-box 18.160um 0.400um 18.320um 1.300um; paint m1
+box 18.110um 0.400um 18.370um 1.300um; paint m1
 box 18.110um 2.500um 18.370um 2.660um; paint m1
-box 18.160um 2.500um 18.320um 3.100um; paint m1
+box 18.110um 2.500um 18.370um 3.100um; paint m1
 box 18.640um 0.500um 18.800um 1.640um; paint m1
 box 18.640um 2.500um 18.800um 3.280um; paint m1
 box 18.590um 1.480um 18.850um 1.640um; paint m1
@@ -820,9 +820,9 @@ box 19.120um 2.500um 22.160um 2.660um; paint m1
 box 22.480um 0.500um 22.640um 1.300um; paint m1
 box 22.430um 1.140um 22.690um 1.300um; paint m1
 box 22.430um 2.500um 22.690um 2.660um; paint m1
-box 22.480um 2.500um 22.640um 3.280um; paint m1
+box 22.430um 2.500um 22.690um 3.280um; paint m1
 box 23.870um 2.500um 24.130um 2.660um; paint m1
-box 23.920um 2.500um 24.080um 3.100um; paint m1
+box 23.870um 2.500um 24.130um 3.100um; paint m1
 box 25.790um 2.500um 26.050um 2.660um; paint m1
 box 23.920um 2.500um 26.000um 2.660um; paint m1
 box 26.750um 1.820um 27.010um 1.980um; paint m1
@@ -842,9 +842,9 @@ box 23.440um 0.500um 23.600um 1.640um; paint m1
 box 24.400um 0.500um 24.560um 1.640um; paint m1
 box 24.400um 1.480um 35.120um 1.640um; paint m1
 box 29.630um 1.140um 29.890um 1.300um; paint m1
-box 29.680um 0.400um 29.840um 1.300um; paint m1
+box 29.630um 0.400um 29.890um 1.300um; paint m1
 box 29.630um 2.500um 29.890um 2.660um; paint m1
-box 29.680um 2.500um 29.840um 3.100um; paint m1
+box 29.630um 2.500um 29.890um 3.100um; paint m1
 box 30.160um 0.500um 30.320um 1.640um; paint m1
 box 30.160um 2.500um 30.320um 3.280um; paint m1
 box 30.110um 1.480um 30.370um 1.640um; paint m1
@@ -860,9 +860,9 @@ box 30.640um 2.500um 33.680um 2.660um; paint m1
 box 34.000um 0.500um 34.160um 1.300um; paint m1
 box 33.950um 1.140um 34.210um 1.300um; paint m1
 box 33.950um 2.500um 34.210um 2.660um; paint m1
-box 34.000um 2.500um 34.160um 3.280um; paint m1
+box 33.950um 2.500um 34.210um 3.280um; paint m1
 box 35.390um 2.500um 35.650um 2.660um; paint m1
-box 35.440um 2.500um 35.600um 3.100um; paint m1
+box 35.390um 2.500um 35.650um 3.100um; paint m1
 box 37.310um 2.500um 37.570um 2.660um; paint m1
 box 35.440um 2.500um 37.520um 2.660um; paint m1
 box 38.270um 1.820um 38.530um 1.980um; paint m1
@@ -882,9 +882,9 @@ box 34.960um 0.500um 35.120um 1.640um; paint m1
 box 35.920um 0.500um 36.080um 1.640um; paint m1
 box 35.920um 1.480um 46.640um 1.640um; paint m1
 box 41.150um 1.140um 41.410um 1.300um; paint m1
-box 41.200um 0.400um 41.360um 1.300um; paint m1
+box 41.150um 0.400um 41.410um 1.300um; paint m1
 box 41.150um 2.500um 41.410um 2.660um; paint m1
-box 41.200um 2.500um 41.360um 3.100um; paint m1
+box 41.150um 2.500um 41.410um 3.100um; paint m1
 box 41.680um 0.500um 41.840um 1.640um; paint m1
 box 41.680um 2.500um 41.840um 3.280um; paint m1
 box 41.630um 1.480um 41.890um 1.640um; paint m1
@@ -900,7 +900,7 @@ box 42.160um 2.500um 45.200um 2.660um; paint m1
 box 45.520um 0.500um 45.680um 1.300um; paint m1
 box 45.470um 1.140um 45.730um 1.300um; paint m1
 box 45.470um 2.500um 45.730um 2.660um; paint m1
-box 45.520um 2.500um 45.680um 3.280um; paint m1
+box 45.470um 2.500um 45.730um 3.280um; paint m1
 box 46.910um 1.820um 47.170um 1.980um; paint m1
 box 46.480um 0.500um 46.640um 1.640um; paint m1
 box 47.440um 0.500um 47.600um 1.640um; paint m1
@@ -918,87 +918,87 @@ label VDD c m1
 port make 18
 port class inout
 port use power
-box 0.880um 0.400um 1.040um 1.300um
+box 0.830um 0.400um 1.090um 1.405um
 label C0 c m1
 port make 1
 port class input
 port use signal
-box 4.720um 2.500um 4.880um 3.100um
+box 4.670um 2.500um 4.930um 3.100um
 label P1 c m1
 port make 2
 port class input
 port use signal
-box 6.640um 0.400um 6.800um 1.300um
+box 6.590um 0.400um 6.850um 1.300um
 label N1 c m1
 port make 4
 port class input
 port use signal
-box 6.640um 2.500um 6.800um 3.100um
+box 6.590um 2.500um 6.850um 3.100um
 label GB1 c m1
 port make 3
 port class input
 port use signal
-box 10.960um 2.500um 11.120um 3.280um
+box 10.910um 2.500um 11.170um 3.280um
 label C1 c m1
 port make 14
 port class output
 port use signal
-box 12.400um 2.500um 12.560um 3.100um
+box 12.350um 2.500um 12.610um 3.100um
 label P2 c m1
 port make 5
 port class input
 port use signal
-box 18.160um 0.400um 18.320um 1.300um
+box 18.110um 0.400um 18.370um 1.300um
 label N2 c m1
 port make 7
 port class input
 port use signal
-box 18.160um 2.500um 18.320um 3.100um
+box 18.110um 2.500um 18.370um 3.100um
 label GB2 c m1
 port make 6
 port class input
 port use signal
-box 22.480um 2.500um 22.640um 3.280um
+box 22.430um 2.500um 22.690um 3.280um
 label C2 c m1
 port make 15
 port class output
 port use signal
-box 23.920um 2.500um 24.080um 3.100um
+box 23.870um 2.500um 24.130um 3.100um
 label P3 c m1
 port make 8
 port class input
 port use signal
-box 29.680um 0.400um 29.840um 1.300um
+box 29.630um 0.400um 29.890um 1.300um
 label N3 c m1
 port make 10
 port class input
 port use signal
-box 29.680um 2.500um 29.840um 3.100um
+box 29.630um 2.500um 29.890um 3.100um
 label GB3 c m1
 port make 9
 port class input
 port use signal
-box 34.000um 2.500um 34.160um 3.280um
+box 33.950um 2.500um 34.210um 3.280um
 label C3 c m1
 port make 16
 port class output
 port use signal
-box 35.440um 2.500um 35.600um 3.100um
+box 35.390um 2.500um 35.650um 3.100um
 label P4 c m1
 port make 11
 port class input
 port use signal
-box 41.200um 0.400um 41.360um 1.300um
+box 41.150um 0.400um 41.410um 1.300um
 label N4 c m1
 port make 13
 port class input
 port use signal
-box 41.200um 2.500um 41.360um 3.100um
+box 41.150um 2.500um 41.410um 3.100um
 label GB4 c m1
 port make 12
 port class input
 port use signal
-box 45.520um 2.500um 45.680um 3.280um
+box 45.470um 2.500um 45.730um 3.280um
 label C4 c m1
 port make 17
 port class output

@@ -179,7 +179,7 @@ box 7.120um 2.680um 7.280um 3.280um; paint m1
 box 8.080um 2.600um 8.240um 3.780um; paint m1
 box 10.000um 2.600um 10.160um 3.200um; paint m1
 box 0.400um 0.560um 0.560um 3.280um; paint m1
-box 0.400um 0.560um 0.560um 3.280um; paint m1
+box 0.350um 0.560um 0.610um 3.280um; paint m1
 box 0.400um 1.790um 2.000um 1.950um; paint m1
 box 1.840um 1.740um 2.000um 2.000um; paint m1
 box 3.280um 1.740um 3.440um 2.000um; paint m1
@@ -190,7 +190,7 @@ box 2.320um 2.580um 3.440um 2.740um; paint m1
 box 3.280um 2.580um 3.440um 3.180um; paint m1
 box 0.880um 2.190um 2.480um 2.350um; paint m1
 box 0.880um 2.140um 1.040um 2.400um; paint m1
-box 2.320um 0.500um 2.480um 2.740um; paint m1
+box 2.270um 0.500um 2.530um 2.740um; paint m1
 box 2.800um 1.340um 2.960um 1.600um; paint m1
 box 2.800um 2.140um 2.960um 2.400um; paint m1
 box 2.800um 1.340um 2.960um 2.400um; paint m1
@@ -198,9 +198,9 @@ box 5.680um 1.340um 5.840um 1.600um; paint m1
 box 5.680um 2.140um 5.840um 2.400um; paint m1
 box 5.680um 1.340um 5.840um 2.400um; paint m1
 box 2.800um 2.190um 5.840um 2.350um; paint m1
-box 2.800um 1.340um 2.960um 2.400um; paint m1
+box 2.750um 1.340um 3.010um 2.400um; paint m1
 box 3.760um 1.340um 3.920um 1.600um; paint m1
-box 3.760um 0.760um 3.920um 1.600um; paint m1
+box 3.710um 0.695um 3.970um 1.600um; paint m1
 box 5.200um 0.560um 5.360um 1.160um; paint m1
 box 5.200um 1.000um 6.320um 1.160um; paint m1
 box 6.160um 1.000um 6.320um 3.200um; paint m1
@@ -209,13 +209,13 @@ box 6.640um 2.140um 6.800um 2.400um; paint m1
 box 8.080um 1.340um 8.240um 1.600um; paint m1
 box 8.080um 2.140um 8.240um 2.400um; paint m1
 box 8.080um 1.340um 8.240um 2.400um; paint m1
-box 8.080um 1.340um 8.240um 2.400um; paint m1
+box 8.030um 1.340um 8.290um 2.400um; paint m1
 box 7.120um 0.560um 7.280um 3.280um; paint m1
-box 7.120um 0.560um 7.280um 3.280um; paint m1
+box 7.070um 0.560um 7.330um 3.280um; paint m1
 box 9.040um 0.560um 9.200um 2.740um; paint m1
 box 9.040um 2.580um 10.160um 2.740um; paint m1
 box 10.000um 2.580um 10.160um 3.200um; paint m1
-box 9.040um 0.560um 9.200um 2.740um; paint m1
+box 8.990um 0.560um 9.250um 2.740um; paint m1
 box 0.000um -0.220um 10.560um 0.220um
 label VSS c m1
 port make 9
@@ -226,37 +226,37 @@ label VDD c m1
 port make 8
 port class inout
 port use power
-box 0.400um 0.560um 0.560um 3.280um
+box 0.350um 0.560um 0.610um 3.280um
 label G c m1
 port make 4
 port class output
 port use signal
-box 2.320um 0.500um 2.480um 2.740um
+box 2.270um 0.500um 2.530um 2.740um
 label GB c m1
 port make 5
 port class output
 port use signal
-box 2.800um 1.340um 2.960um 2.400um
+box 2.750um 1.340um 3.010um 2.400um
 label B c m1
 port make 2
 port class input
 port use signal
-box 3.760um 0.760um 3.920um 1.600um
+box 3.710um 0.695um 3.970um 1.600um
 label A c m1
 port make 1
 port class input
 port use signal
-box 8.080um 1.340um 8.240um 2.400um
+box 8.030um 1.340um 8.290um 2.400um
 label N c m1
 port make 6
 port class output
 port use signal
-box 7.120um 0.560um 7.280um 3.280um
+box 7.070um 0.560um 7.330um 3.280um
 label NB c m1
 port make 7
 port class output
 port use signal
-box 9.040um 0.560um 9.200um 2.740um
+box 8.990um 0.560um 9.250um 2.740um
 label P c m1
 port make 3
 port class output

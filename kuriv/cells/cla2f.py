@@ -44,8 +44,11 @@ W = dict(buf1_n=0.52, buf1_p=0.80, buf2_n=0.66, buf2_p=0.50,
 # a P gate 0.50); T1..T3: the through tracks
 LEVELS = {"d": 1.22, "T1": 1.56, "T2": 1.90, "T3": 2.24, "u": 2.58,
           "lo": 1.22, "mid": 1.90, "hi": 2.58}
-PIN_LOW_UM = (0.40, 1.30)    # pins over the NMOS row: tracks 0.42 and 0.84
-PIN_HIGH_UM = (2.50, 3.10)   # pins over the PMOS row: tracks 2.52 and 2.94
+# pins over the NMOS row cover the tracks at 0.84 and 1.26 and hold a Via1 pad whole at 0.84, since
+# T1 passes 0.18 above; over the PMOS row they cover 2.52 and 2.94 and hold one at 2.94, under T3
+PIN_LOW_UM = (0.40, 1.30)
+PIN_HIGH_UM = (2.50, 3.10)
+PIN_C0_TOP_UM = 1.405        # no T1 over C0: a pad whole at 1.26 too
 
 
 def _and(k: int) -> str:
@@ -125,7 +128,7 @@ def layout(row):
     # buffer: C0 pin on its gate at d; C0B on T3 to both second inverters; X0 out on T1, its drains
     # joined through poly so that T3 passes
     rc.pc(at["b1"], "d", flat=True)
-    pin_low("C0", at["b1"])
+    rc.pin_strip("C0", at["b1"], PIN_LOW_UM[0], PIN_C0_TOP_UM, "input")
     rc.join(at["b2"])
     rc.channel(at["b2"], at["f9"], "T3")
     rc.pc(at["b5"], "T3", flat=True)

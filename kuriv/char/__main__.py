@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from kuriv import ROOT
+from kuriv import ROOT, liberty
 from kuriv.char import fragment, key, library, run, sim
 
 CORNERS, KIT_CORNER = library.CORNERS, library.KIT_CORNER
@@ -20,7 +20,7 @@ KIT = "kit"
 def _spec(cell: str, kit: bool, netlist: Path | None) -> run.CellSpec:
     netlist = netlist or EXTRACTED / f"{cell}.spice"
     if kit:
-        return library.kit_spec(cell, netlist, (sim.kit_root() / library.KIT_LIBERTY).read_text())
+        return library.kit_spec(cell, netlist, sim.kit_root() / library.KIT_LIBERTY)
     return library.spec(cell, netlist)
 
 
@@ -144,7 +144,7 @@ def main(argv=None) -> int:
             out = args.out or fragment.path(args.corner, args.cell)
             try:
                 characterise(args.cell, kit, args.corner, args.netlist, out, args.jobs)
-            except sim.SimError as err:
+            except (sim.SimError, liberty.LibertyError) as err:
                 print(f"kuriv.char: {args.cell} at {args.corner} failed: {err}", file=sys.stderr)
                 return 1
             return 0
@@ -200,7 +200,7 @@ def main(argv=None) -> int:
         out.write_text(library.text(corner, results, name))
         print(f"kuriv.char: {out}")
         return 0
-    except sim.SimError as err:
+    except (sim.SimError, liberty.LibertyError) as err:
         print(f"kuriv.char: {err}", file=sys.stderr)
         return 1
 

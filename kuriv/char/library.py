@@ -122,17 +122,11 @@ def text(corner: sim.Corner, results: list[dict], name: str | None = None) -> st
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
-def kit_spec(name: str, netlist: Path, kit_lib_text: str) -> run.CellSpec:
+def kit_spec(name: str, netlist: Path, kit_lib: Path) -> run.CellSpec:
     if not netlist.is_file():
-        raise sim.SimError(f"no netlist {netlist}: run make kitref")
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not m:
-        raise sim.SimError(f"{netlist}: no .subckt {name}")
-    ports = m.group(1).split()
-    try:
-        cell = liberty.find_cell(kit_lib_text, name)
-    except ValueError as err:
-        raise sim.SimError(f"the kit's Liberty: {err}") from None
+        raise sim.SimError(f"no netlist {netlist}: run make extract")
+    ports = sim.subckt_pins(netlist, name)
+    cell = liberty.read_cell(kit_lib, name)
     inputs, functions, slews, loads = [], {}, None, None
     for pin in cell.get_groups("pin"):
         pname = liberty.name_of(pin)
@@ -145,7 +139,10 @@ def kit_spec(name: str, netlist: Path, kit_lib_text: str) -> run.CellSpec:
             slews = [float(v) for v in t.get_array("index_1")[0]]
             loads = [float(v) for v in t.get_array("index_2")[0]]
     if not functions or slews is None:
-        raise sim.SimError(f"{name}: no output with a timing table in the kit's Liberty")
+        raise liberty.LibertyError(f"{kit_lib}: {name} has no output with a timing table")
+    missing = [p for p in inputs + list(functions) if p not in ports]
+    if missing:
+        raise sim.SimError(f"{netlist}: .subckt {name} lacks the kit Liberty's pins {' '.join(missing)}")
     inputs = [p for p in ports if p in inputs]
     return run.CellSpec(name=name, ports=ports, inputs=inputs, functions=functions, legal=None,
                         step_ns=DEFAULT_STEP_NS, slews_ns=slews, loads_pf=loads, netlist=netlist,

@@ -170,6 +170,9 @@ def _deck_job(args):
 class Characteriser:
     def __init__(self, spec: CellSpec, corner: sim.Corner, work: Path, jobs: int):
         self.spec, self.corner, self.work, self.jobs = spec, corner, work, max(1, jobs)
+        # ngspice reports pins of another count only as an empty netlist, and runs pins of another
+        # order on the wrong nodes
+        sim.check_pins(spec.netlist, spec.name, spec.ports)
         self.cell = logic.Cell(spec.name, spec.inputs, spec.functions, spec.legal)
         self.outputs = list(spec.functions)
         self.log = Log()

@@ -59,6 +59,52 @@ def spiceinit_file() -> Path:
     return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def subckt_pins(netlist: Path, cell: str) -> list[str]:
+    """The pins of `.subckt cell` in a netlist, its `+` lines joined; names compare as SPICE's do,
+    without case."""
+    if not netlist.is_file():
+        raise SimError(f"no netlist {netlist}")
+    cards: list[str] = []
+    for ln in netlist.read_text(errors="replace").splitlines():
+        ln = ln.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.startswith("+") and cards:
+            cards[-1] += " " + ln[1:]
+        else:
+            cards.append(ln)
+    names = []
+    for card in cards:
+        words = card.split()
+        if len(words) < 2 or words[0].lower() != ".subckt":
+            continue
+        if words[1].lower() == cell.lower():
+            pins = []
+            for w in words[2:]:
+                if "=" in w or w.lower() == "params:":
+                    break
+                pins.append(w)
+            return pins
+        names.append(words[1])
+    held = f" (it holds {', '.join(names)})" if names else ""
+    raise SimError(f"{netlist}: no .subckt {cell}{held}")
+
+
+def check_pins(netlist: Path, cell: str, ports: list[str]) -> None:
+    """Fail unless `.subckt cell` in the netlist has the description's ports, in its order."""
+    pins = subckt_pins(netlist, cell)
+    if [p.upper() for p in pins] == [p.upper() for p in ports]:
+        return
+    missing = [p for p in ports if p.upper() not in {q.upper() for q in pins}]
+    extra = [p for p in pins if p.upper() not in {q.upper() for q in ports}]
+    if missing or extra:
+        what = "; ".join(([f"missing {' '.join(missing)}"] if missing else [])
+                         + ([f"not in the description {' '.join(extra)}"] if extra else []))
+    else:
+        what = f"in the order {' '.join(pins)}, not {' '.join(ports)}"
+    raise SimError(f"{netlist}: .subckt {cell} pins differ from the cell's description: {what}")
+
+
 def header(corner: Corner) -> list[str]:
     return [f".lib {models_file()} mos_{corner.process}",
             f".temp {corner.temp:g}",

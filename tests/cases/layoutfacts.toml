@@ -133,8 +133,22 @@ expect = "off the pin tracks"
 name = "pin_one_track"
 shape = "pin_A"
 op = "top"
-delta_um = -0.005
+delta_um = -0.15
 expect = "fewer than 2"
+
+[[case]]
+name = "pin_on_the_rail_track"
+shape = "pin_A"
+op = "move_y"
+delta_um = -0.42
+expect = "fewer than 2"
+
+[[case]]
+name = "pin_narrow"
+shape = "pin_A"
+op = "right"
+delta_um = -0.005
+expect = "narrower than 0.26"
 
 [[case]]
 name = "gate_column_right"

@@ -1,0 +1,135 @@
+Views
+=====
+
+Each cell has a GDS layout, a LEF abstract, a Liberty model at each corner and a Verilog model. They
+take the forms of the kit's own ``sg13g2_stdcell`` views, so that OpenROAD, OpenSTA and Yosys read
+kuriv's files beside the kit's with no warning.
+
+LEF
+---
+
+Magic writes the LEF from the layout (``lef write``), and ``kuriv.magic`` puts it in the form of the
+kit's cell LEF:
+
+- Only Metal1 shapes are written in a ``PORT`` or ``OBS``, since kuriv cells route on Metal1 and
+  GatPoly only.
+- Every ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` names the pin's layer, and ``ANTENNAMODEL
+  OXIDE1`` comes before the gate areas.
+- The VDD and VSS pins carry ``SHAPE ABUTMENT``.
+- The obsolete ``NOWIREEXTENSIONATPIN`` is dropped.
+
+A pin that cannot be put in this form fails the build with the cell's name and the cause. A pin's
+``PORT`` holds all the Metal1 of its net, as Magic finds it, so a router may land on any of it.
+
+Pins
+----
+
+Every signal pin is a vertical Metal1 strip on a pin track (x a whole number of 0.48 um) and is
+0.26 um wide, as wide as the kit's narrowest pins. A Via1's Metal1 (0.21 um across with V1.c) then
+lies inside the strip. A horizontal track counts for a pin only where a Via1_XY pad on it keeps M1.b
+to both rails, which leaves out the tracks at 0.42 and 3.36 um. Each pin covers at least two such
+tracks and holds a Via1_YY pad (0.21 by 0.29 um) whole on at least one. These numbers are in the row
+template and are read back from every built GDS.
+
+Every pin of kuriv_pgn_1 and kuriv_cla1_4 holds a whole pad on at least two tracks, and so does C0
+of kuriv_cla2f_4. The other pins of kuriv_cla2f_4 hold one on a single track, since its through
+tracks T1 and T3 pass 0.18 um from the pins' ends, and a pad on the second track would break M1.b
+to them.
+
+Pin access was measured on the routed test block with ``make block-pins``: OpenROAD's pin access on
+the block with every instance but those of one master removed, and the Via1 that the detailed router
+dropped on each pin of the final DEF, with the area of its Metal1 that lies beyond the pin's LEF
+shapes. The rows for 0.16 um pins are of the block at commit 12dc91d, those for 0.26 um of the block
+at commit PINCOMMIT (both on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - master
+     - pin width
+     - valid Via1 access points per pin
+     - pins without an access point
+     - Via1 on its pins
+     - of them reaching beyond the pin
+     - Metal1 beyond the pins (um\ :sup:`2`)
+   * - kuriv_pgn_1
+     - 0.16 um
+     - 4.86
+     - 0
+     - 40
+     - 40
+     - 0.785
+   * - kuriv_pgn_1
+     - 0.26 um
+     - 5.14
+     - 0
+     - 41
+     - 5
+     - 0.076
+   * - kuriv_cla1_4
+     - 0.16 um
+     - 4.65
+     - 0
+     - 17
+     - 17
+     - 0.368
+   * - kuriv_cla1_4
+     - 0.26 um
+     - 4.88
+     - 0
+     - 17
+     - 4
+     - 0.091
+   * - kuriv_cla2f_4
+     - 0.16 um
+     - 3.06
+     - 0
+     - 17
+     - 17
+     - 0.416
+   * - kuriv_cla2f_4
+     - 0.26 um
+     - 4.71
+     - 0
+     - 17
+     - 4
+     - 0.109
+   * - sg13g2_xor2_1 (kit)
+     -
+     - 6.67
+     - 0
+     - 24
+     - 8
+     - 0.205
+   * - sg13g2_dfrbpq_1 (kit)
+     -
+     - 6.50
+     - 0
+     - 76
+     - 8
+     - 0.140
+
+The landings that still reach beyond a kuriv pin are Via1_XY pads, 0.29 um across, on a 0.26 um
+strip, and pads on the 0.16 um Metal1 of an output's net outside its pin strip (C1 to C4 of
+kuriv_cla2f_4). The block routed with no violation at both widths. It is small (13 % utilisation),
+so these figures show how the router lands on a pin, not how a dense block routes.
+
+Liberty
+-------
+
+``kuriv.char`` joins one Liberty file per corner from its fragments. The header carries the kit's
+units, thresholds and defaults, and a ``voltage_map`` for VDD (the corner's supply) and VSS (0 V),
+which each cell's ``pg_pin`` names. The slew and load indices of kuriv cells end at 1.263 ns and
+60 fF, and ``default_max_transition`` and ``default_max_capacitance``, each input's
+``max_transition`` and each output's ``max_capacitance`` are these last points, so a timing tool
+never reads a table past its end.
+
+The kit's cells take up to 300 fF, kuriv's up to 60 fF. *Characterisation*, Indices gives the
+reason.
+
+Verilog
+-------
+
+Each model states the function of its outputs for legal inputs and a ``specify`` path for each timing
+arc, with the ``cell_rise`` and ``cell_fall`` of the typical Liberty at its middle table point
+(329.4 ps and 15 fF); its header says so.

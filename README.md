@@ -5,9 +5,8 @@ carry path of an adder so that it can be measured on silicon across temperature.
 static multi-output carry-lookahead units of G.A. Ruiz, *New static multi-output carry lookahead CMOS
 adders* (IEE Proceedings, 1997): CLA-I and CLA-II, with and without the C0-to-C4 bypass, with the
 P/G/N generator and sum block around them, triple-redundant read-out cells and a test block for a
-shuttle. Today's cells synthesised from `sg13g2_stdcell` give ring frequencies but no cell that holds
-the carry chain alone; CLA-II passes the carry through NMOS pass transistors, and that weak high is
-what moves between -40 and 125 C.
+shuttle. CLA-II passes the carry through NMOS pass transistors, and that weak high is what moves
+between -40 and 125 C.
 
 ## Cells built
 
@@ -15,51 +14,98 @@ what moves between -40 and 125 C.
 |---|---|---|
 | kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6); Metal1 and GatPoly only | 10.56 x 3.78 |
 | kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4; each stage a restoring inverter with a PMOS level restorer | 16.32 x 3.78 |
-| kuriv_cla2f_4 | CLA-II with the C0-to-C4 bypass, 4 bits (Ruiz Figs. 4 and 5): C1..C4 from C0, P1..P4, GB1..GB4, N1..N4; C0 buffered, each stage a restoring inverter with a keeper and a driver, the bypass gated by an enable chain | 47.04 x 3.78 |
+| kuriv_cla2f_4 | CLA-II with the C0-to-C4 bypass, 4 bits (Ruiz Figs. 4 and 5): C1..C4 from C0, P1..P4, GB1..GB4, N1..N4; C0 buffered, each stage a restoring inverter with a keeper and a driver, the bypass gated by an AND chain of the four P | 48.96 x 3.78 |
 
-Every other cell, view and study of the specification is listed in `signoff/pending` until built.
+The CLA cells are correct only on legal inputs: for every bit exactly one of P, G and N is high (G is
+!GB in kuriv_cla2f_4, N is !NB in kuriv_cla1_4), as kuriv_pgn_1 gives them. Their Verilog models,
+Liberty functions and characterisation hold for those inputs alone. The other cells, views and studies
+of the specification are not built; each stands in `signoff/pending`.
+
+## Views
+
+| view | where | made by |
+|---|---|---|
+| GDS | `build/gds/<cell>.gds` (not committed) | `make layout` |
+| LEF abstract | `lef/<cell>.lef` | `make layout`, copied by `make views` |
+| Liberty, typical and slow | `lib/kuriv_typ_1p20V_27C.lib`, `lib/kuriv_slow_1p08V_27C.lib` | `make lib` |
+| Verilog model | `verilog/<cell>.v` | `make verilog` |
+| schematic | `cells/<cell>/<cell>.spice` | by hand |
+| Magic Tcl of the layout | `cells/<cell>/<cell>.tcl` | `make layout`, copied by `make views` |
+
+The typical corner is tt 1.20 V at 27 C. The slow corner is ss 1.08 V at 27 C, not at the 125 C of the
+kit's slow file: the library is characterised at 27 C only, and the other temperatures are pending.
+
+## Tools
+
+The machine must have the kit under `$PDK_ROOT`, and on the `PATH`: Magic, ngspice, KLayout (with its
+Python module), Yosys, Icarus Verilog, OpenROAD, `signoff` and GNU make and patch; OpenROAD-flow-scripts
+must be at `$FLOW_HOME`. This machine has Magic 8.3.629, ngspice 45, KLayout 0.30.8, Yosys 0.69,
+Icarus Verilog 13.0 and OpenROAD 26Q2. ngspice must read the kit as `PDK=ihp-sg13g2`, which the
+Makefile sets. Python 3.11 or later builds the virtual environment `.venv` from `constraints.txt`.
 
 ## Commands
 
-On a fresh machine with the kit, Magic, ngspice, KLayout and `signoff` (the machine's EDA image):
-
     make          # set up .venv, build every view under build/, copy the committed views out
     make test     # rebuild every view from source, check the characterisation's keys, characterise
-                  # kuriv_pgn_1 again, route the block, run the tests, print signoff/pending, run
-                  # signoff; each part prints its seconds
+                  # kuriv_pgn_1 again, route the block, run the tests, print signoff/pending, run signoff
 
-`make` and `make test` create the virtual environment and install the Python packages themselves, at
-the versions of `constraints.txt`.
-Other targets: `make layout` (generator -> Magic Tcl -> GDS and LEF under build/), `make verilog`,
-`make compare` (the kit's 4-bit adder mapped by Yosys onto sg13g2_stdcell, as a SPICE subcircuit),
-`make benches` (the decks delay_vectors, adder512 and static), `make views`, `make extract`
-(`signoff extract`: the netlists that characterisation must simulate, kit cells' too), `make lib`
-(characterises every cell and corner whose fragment under `lib/char/` is stale, then joins the Liberty
-files at typ and slow and the kit cells' reference library; `JOBS=N` sets its workers), `make
+| command | 2 cores | 8 cores | run |
+|---|---|---|---|
+| `make`, clean clone | TIME2M | TIME8M | RUNM |
+| `make test`, in `.ci/run` on a clean clone | TIME2T | TIME8T | RUNT |
+
+`make` characterises nothing when the committed fragments under `lib/char/` are current, and it takes
+about 13 minutes more on 8 cores when every fragment is stale. Each part of `make test` prints its
+seconds, and `signoff run` takes most of it.
+
+Other targets: `make layout` (generator, then Magic Tcl, then GDS and LEF under `build/`; a failure
+leaves `build/` as it was), `make verilog`, `make compare` (the kit's 4-bit adder mapped by Yosys onto
+sg13g2_stdcell, as a SPICE subcircuit), `make benches` (the decks delay_vectors, adder512 and static),
+`make views`, `make extract` (`signoff extract`: the netlists that characterisation simulates, kit
+cells' too), `make lib` (characterises every cell and corner whose fragment is stale, then joins the
+Liberty files at typ and slow and the kit cells' reference library; `JOBS=N` sets its workers), `make
 lib-check` (fails in seconds on a missing or stale fragment and names what changed), `make lib-repro`
 (characterises kuriv_pgn_1 again and holds it to its fragments within 1 %), `make lib-release`
-(characterises every cell from an empty `lib/char/`), `make block` and `make block-timing` (the routed
-test block and its timing at typ and slow), and `make study-restoring` (the restoring-stage study of
-kuriv_cla1_4, about 20 minutes on 8 cores).
+(characterises every cell from an empty `lib/char/`), `make block`, `make block-pins` and `make
+block-timing` (the routed test block, its pin access and its timing at typ and slow), and `make
+study-restoring` (the restoring-stage study of kuriv_cla1_4, about 20 minutes on 8 cores).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off tool, and does not check what it checks.
-`make test` ends with `signoff run signoff/kuriv.toml` and `signoff run signoff/kitref.toml`; the last
-line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, with its reason; no release is cut while that file holds a row.
+`make test` ends with `signoff run signoff/kuriv.toml` and `signoff run signoff/kitref.toml`. The last
+line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed off. Each run writes
+`build/signoff/<name>/report.json` and each tool's log beside it. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, with its reason, and no release is cut while that file holds a
+row. Today kuriv's verdict is OPEN: its `arcs` items are tables of side states that signoff's sample
+leaves out or that the characteriser does not yet hold at every point, and its `spec` items are the
+delays of the CLA cells against the kit's adder and the benches and cells not yet built. kitref's
+verdict is PASS.
+
+## Reference manual
+
+The chapters in `doc/`:
+
+| chapter | file |
+|---|---|
+| *Views*: LEF, Liberty and Verilog forms, pin access | `doc/views.rst` |
+| *Characterisation*: method, keys, settling, results and cost | `doc/characterisation.rst` |
+| *kuriv_cla2f_4*: design and its attempts | `doc/cla2f.rst` |
+| *Restoring stage of kuriv_cla1_4* | `doc/restoring_stage.rst` |
+| *Weak high creep of the kuriv_cla1_4 carry chain* | `doc/weak_high_creep.rst` |
+| *Test block* | `doc/block.rst` |
+| *Design review*: every finding, its fix and its test | `doc/design_review.rst` |
 
 ## Layout
 
-- `tech/row.toml`: the row template (the kit's row: 3.78 um, CoreSite 0.48 um, rails, tap cuts,
-  NWell and pSD edges, pin tracks). `python -m kuriv.layoutfacts build/gds/*.gds` reads every number
-  back from the GDS, and gate and contact column centres too; the tests fail on any cell that differs,
-  and on any drawn device whose W or L differs from the hand schematic's.
+- `tech/row.toml`: the row template (the kit's row: 3.78 um, CoreSite 0.48 um, rails, tap cuts, NWell
+  and pSD edges, pin tracks and pin width). `kuriv.template` checks that its numbers fit together, and
+  `python -m kuriv.layoutfacts build/gds/*.gds` reads every number back from the GDS.
 - `kuriv/cells/<cell>.py`: a cell's single description (pins, functions, legal inputs, step time)
   and its layout in `kuriv.draw` columns; `kuriv.magic` runs `magic -dnull -noconsole` with the kit's
   technology and fails on any Magic DRC error.
 - `cells/<cell>/<cell>.spice`: the schematic, written by hand. `cells/<cell>/<cell>.tcl`, `lef/`,
-  `lib/`, `verilog/`, `benches/*.sp` and `compare/kit_adder4.spice`: generated, committed by
+  `lib/`, `verilog/`, `benches/*.sp` and `compare/kit_adder4.spice` are generated, committed by
   `make views` and compared with a fresh build by signoff.
 
 ## Characterisation
@@ -67,6 +113,5 @@ line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed of
 `kuriv.char` simulates each cell's `signoff extract` netlist in ngspice, finds each arc's slowest side
 state and entry path, and writes slew by load tables, pin capacitance, internal energy and the leakage
 of every legal state. Its results are committed under `lib/char/`, one fragment per cell and corner,
-each with the key of every input that it read; after a change to a cell, the kit, ngspice, the Python
-packages or the characteriser, run `make lib` and commit what it changed. The *Characterisation*
-chapter of the reference manual in `doc/` describes the method and its figures.
+each with the key of every input that it read. After a change to a cell, the kit, ngspice, the Python
+packages or the characteriser, run `make lib` and commit what it changed.
