@@ -124,7 +124,7 @@ no kuriv or kit input is characterised, so the index stops at 60 fF and a larger
 buffered. Note that the falling carries of kuriv_cla1_4 at the slow corner pass the last slew index
 at every load (C4 from P1, 2.02 ns at 1 fF), and so the ``max_transition`` of any input that they
 drive. This is the slow chain of ``kuriv:spec:cla1_4_tp_c0_vs_kit``. The figures
-are those of the fragments committed at commit PINCOMMIT (``make lib``, 8 cores).
+are those of the fragments committed at commit 2beef10 (``make lib``, 8 cores).
 
 Kit cells are characterised on the kit's own seven by seven index, and the middle of every grid cell
 is simulated as well. Where a delay or slew there lies more than 4 % and 1.6 ps off the bilinear

@@ -40,7 +40,7 @@ Pin access was measured on the routed test block with ``make block-pins``: OpenR
 the block with every instance but those of one master removed, and the Via1 that the detailed router
 dropped on each pin of the final DEF, with the area of its Metal1 that lies beyond the pin's LEF
 shapes. The rows for 0.16 um pins are of the block at commit 12dc91d, those for 0.26 um of the block
-at commit PINCOMMIT (both on 8 cores).
+at commit 2beef10 (both on 8 cores).
 
 .. list-table::
    :header-rows: 1

@@ -49,14 +49,18 @@ Makefile sets. Python 3.11 or later builds the virtual environment `.venv` from 
     make test     # rebuild every view from source, check the characterisation's keys, characterise
                   # kuriv_pgn_1 again, route the block, run the tests, print signoff/pending, run signoff
 
-| command | 2 cores | 8 cores | run |
-|---|---|---|---|
-| `make`, clean clone | TIME2M | TIME8M | RUNM |
-| `make test`, in `.ci/run` on a clean clone | TIME2T | TIME8T | RUNT |
+| command | 2 cores | 8 cores |
+|---|---|---|
+| `make` | 1.1 min (64 s) | 0.9 min (55 s) |
+| `.ci/run` (`make venv`, then `make test`) | 36.5 min (2191 s) | 11.5 min (691 s) |
 
-`make` characterises nothing when the committed fragments under `lib/char/` are current, and it takes
-about 13 minutes more on 8 cores when every fragment is stale. Each part of `make test` prints its
-seconds, and `signoff run` takes most of it.
+Each was run on its own clean clone of commit 2beef10 with an empty HOME, two cores being `taskset -c 0,1`.
+`signoff run` took 1907 s of the two-core `make test` and 477 s of the eight-core one.
+
+`make` characterises nothing when the committed fragments under `lib/char/` are current. When every
+fragment is stale, `make lib JOBS=8` takes about 12 minutes on 8 cores (11.4 and 11.6 minutes in the
+two runs that made the fragments of commit 2beef10). Each part of `make test` prints its
+seconds.
 
 Other targets: `make layout` (generator, then Magic Tcl, then GDS and LEF under `build/`; a failure
 leaves `build/` as it was), `make verilog`, `make compare` (the kit's 4-bit adder mapped by Yosys onto
