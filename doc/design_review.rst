@@ -346,11 +346,11 @@ or a check would be wrong, and low where only run time or the order of work suff
      - ``tests/test_liberty.py``; signoff ``liberty``.
    * - V3
      - Every signal pin was a 0.16 um Metal1 strip, and the template counted the track at 0.42 um,
-       where a Via1's Metal1 lies 0.095 um from the VSS rail. On the routed block every one of the 74
+       where a Via1's Metal1 lies 0.095 um from the VSS rail. On the routed block of commit 12dc91d every one of the 74
        Via1 that the router dropped on a kuriv pin put Metal1 beyond the pin.
      - medium
      - Pins are 0.26 um wide, count only tracks where a Via1 clears both rails, and hold a Via1_YY
-       pad whole on at least one track. On the routed block 13 of 75 landings reach beyond the pin
+       pad whole on at least one track. On the block of commit 2beef10, 13 of 75 landings reach beyond the pin
        (*Views*, Pin access). kuriv_cla2f_4's pins hold a whole pad on one track only, because its
        through tracks T1 and T3 pass 0.18 um from their ends.
      - ``tests/test_template.py``, ``tests/test_layoutfacts.py`` on every built cell; ``make
@@ -388,11 +388,12 @@ or a check would be wrong, and low where only run time or the order of work suff
      - The ``static`` walk held each state of kuriv_cla2f_4 for its step, 10 ns since the step was
        set from the settling of its delays, and read a supply current that was still moving: after
        hold 195, 8.96 nA at typ (the cell's largest) and from -212 to +29 nA at slow as the solver's
-       tolerances changed. At slow the walk stopped on a time step too small at 23.04 us.
+       tolerances changed. At slow the walk stopped on a time step too small at 23.04 us (signoff
+       run and scratch runs of the deck, on the layout of commit 2beef10 before this fix).
      - medium
      - Every walk holds for the longest step of the cells on the deck, 20 ns, and the transient runs at
-       ``reltol`` 1e-4. Hold 195 then reads 3.92 nA at typ and 3.43 nA at slow, and 1.67 nA after
-       40 ns at slow: the current after that move still creeps down (*Weak high creep*), and the bench
+       ``reltol`` 1e-4. Hold 195 then reads 3.92 nA at typ and 3.43 nA at slow (``.ci/run`` at commit
+       2beef10), and 1.67 nA after 40 ns at slow (a scratch run of the deck): the current after that move still creeps down (*Weak high creep*), and the bench
        does not check that a reading has settled. Pending ``project:bench:static-settled``.
      - ``tests/test_decks.py::test_static_walks_share_the_longest_step_in_either_order``; signoff
        ``spec`` (``static``).

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from kuriv.char import sim
+
 SUPPLIES = ("VDD", "VSS")
 RAIL = {"0": "VSS", "1": "VDD"}
 
@@ -23,20 +25,12 @@ def kit_spice() -> Path:
 
 
 def kit_ports(spice: Path | None = None) -> dict[str, list[str]]:
-    """Port order of every .subckt in the kit's cell netlist, continuation lines joined."""
-    spice = spice or kit_spice()
+    """Port order of every .subckt in the kit's cell netlist."""
+    spice = Path(spice or kit_spice())
     try:
-        text = Path(spice).read_text()
-    except OSError as err:
-        raise KitnetError(f"cannot read the kit's cell netlist {spice}: {err.strerror}") from None
-    text = re.sub(r"\n\+", " ", text)
-    ports = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise KitnetError(f"{spice}: unparsed line {line!r}")
-            ports[words[1]] = words[2:]
+        ports = sim.subckts(spice)
+    except sim.SimError as err:
+        raise KitnetError(f"cannot read the kit's cell netlist: {err}") from None
     if not ports:
         raise KitnetError(f"{spice}: no .subckt lines")
     return ports

@@ -59,13 +59,15 @@ def spiceinit_file() -> Path:
     return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def subckt_pins(netlist: Path, cell: str) -> list[str]:
-    """The pins of `.subckt cell` in a netlist, its `+` lines joined; names compare as SPICE's do,
-    without case."""
-    if not netlist.is_file():
-        raise SimError(f"no netlist {netlist}")
+def subckts(netlist: Path) -> dict[str, list[str]]:
+    """Every `.subckt NAME pins` of a netlist by its name, its `+` lines joined and comments between
+    them skipped; the pins end at the first parameter."""
+    try:
+        text = netlist.read_text(errors="replace")
+    except OSError as err:
+        raise SimError(f"{netlist}: {err.strerror}") from None
     cards: list[str] = []
-    for ln in netlist.read_text(errors="replace").splitlines():
+    for ln in text.splitlines():
         ln = ln.strip()
         if not ln or ln.startswith("*"):
             continue
@@ -73,20 +75,31 @@ def subckt_pins(netlist: Path, cell: str) -> list[str]:
             cards[-1] += " " + ln[1:]
         else:
             cards.append(ln)
-    names = []
+    out = {}
     for card in cards:
         words = card.split()
-        if len(words) < 2 or words[0].lower() != ".subckt":
+        if words[0].lower() != ".subckt":
             continue
-        if words[1].lower() == cell.lower():
-            pins = []
-            for w in words[2:]:
-                if "=" in w or w.lower() == "params:":
-                    break
-                pins.append(w)
+        if len(words) < 2:
+            raise SimError(f"{netlist}: unparsed line {card!r}")
+        pins = []
+        for w in words[2:]:
+            if "=" in w or w.lower() == "params:":
+                break
+            pins.append(w)
+        out[words[1]] = pins
+    return out
+
+
+def subckt_pins(netlist: Path, cell: str) -> list[str]:
+    """The pins of `.subckt cell` in a netlist; names compare as SPICE's do, without case."""
+    if not netlist.is_file():
+        raise SimError(f"no netlist {netlist}")
+    found = subckts(netlist)
+    for name, pins in found.items():
+        if name.lower() == cell.lower():
             return pins
-        names.append(words[1])
-    held = f" (it holds {', '.join(names)})" if names else ""
+    held = f" (it holds {', '.join(found)})" if found else ""
     raise SimError(f"{netlist}: no .subckt {cell}{held}")
 
 
