@@ -4,8 +4,8 @@ Characterisation
 kuriv's Liberty files come from ``kuriv.char``, which drives ngspice on the netlist that
 ``signoff extract`` writes for each cell, with the kit's ``cornerMOSlv.lib`` section of the corner.
 Each cell's result at each corner is a fragment, ``lib/char/<corner>/<cell>.json``, committed with
-the key of every input that it read. ``make lib`` characterises again only the fragments whose key
-differs from today's, and joins the fragments into one library per corner
+the key of every input that it read. ``make lib`` characterises again each cell with a fragment whose
+key differs from today's, at all its corners, and joins the fragments into one library per corner
 (``build/lib/kuriv_typ_1p20V_27C.lib`` and ``build/lib/kuriv_slow_1p08V_27C.lib``). ``make views``
 copies the two files to ``lib/``, and ``kuriv.verilog`` takes the specify delays of ``verilog/`` from
 the typical one. CI judges the fragments by their keys and does not characterise them again (see
@@ -51,24 +51,63 @@ related pin and the sense that the two edges give. Where one pin drives an outpu
 kuriv_pgn_1 from A or B, and every P to a carry of kuriv_cla1_4), each sense gets a ``when`` over the
 pins that stay still: the least set of them that decides the sense, as a small sum of products. For
 P2 to C2 of kuriv_cla1_4 the conditions are ``G1|(C0&P1)`` (C1 high, positive) and
-``(!P1&!G1)|(!C0&!G1)`` (C1 low, negative). kuriv_pgn_1 has 12 arcs, and kuriv_cla1_4 and
-kuriv_cla2f_4 have 44 each.
+``(!P1&!G1)|(!C0&!G1)`` (C1 low, negative).
 
-Note that a ``when`` cannot name a pin that moves with the related pin, so a rising G1 from both P
-and N falls under one arc.
+The side state of a transition is the value of the pins that stay still in every transition of its
+output and related pin. In the CLA cells it moves a delay by up to a factor of two: a carry that
+charges the chain node of its own bit waits longer the more of the bits above propagate, since the
+node then charges theirs through their pass devices, and in kuriv_cla2f_4 with C0 low and every other
+bit propagating the bypass still holds X4 low until the AND chain turns it off (C1 of kuriv_cla2f_4 rising
+from GB1, typical corner, 329.4 ps and 15 fF: 406 to 424 ps with bit 2 killed, 860 ps with bits 2
+to 4 propagating and C0 low). A table that holds the slowest of these states is slower than most of them
+by a third, and a re-simulation that draws a few states meets its state only by chance. So the arcs of
+kuriv cells are split:
 
-Each arc is characterised at its slowest side state:
+1. Every transition is simulated from the operating point of its state at five probe points: the
+   middle slew and load, and the four corners of the grid, at every corner of the cell (typical and
+   slow).
+2. For each output and related pin, the side states are taken in order of their delay at the middle
+   point (typical corner), slowest first, and each joins the first part in which every delay and slew,
+   of both edges, at every probe point and corner, lies within 4 % or 1.6 ps of every other state's
+   (four fifths of the re-simulation's 5 % and 2 ps), else starts a part of its own. A state's figure
+   is the greatest over the moves that it holds (GB1 falling from P and from N is one state).
+3. Each part gets a ``when`` over the pins that stay still: true of its states and false of every
+   other state of that output and related pin, each state that never occurs left free. It is grown
+   from each state by dropping pins while it meets no other part, so that it names the pins that
+   matter: ``!C0&P2&P3&P4`` is the bypass fight of C1 from GB1 above. Each ``when`` has an ``sdf_cond``
+   beside it, the same condition in SDF's form, which the Verilog ``specify`` paths take as their
+   ``if``.
 
-1. Every transition is simulated once at the middle slew and load of the table, from the operating
-   point of its starting state, with the edge 0.5 ns after the start. The slowest transition of each
-   arc and output edge is kept (918 transitions for kuriv_cla1_4).
-2. Each kept starting state is entered again by every legal move into it, held ``step_ns`` (see
-   *Settling and step time*), and the slowest entry is kept. For kuriv_cla1_4 the entries agree with
-   the operating point to within 0.5 ps, because the level restorer holds every chain node at a rail
-   (G1 falling with bits 2 to 4 propagating, slow corner, 96.6 ps and 1 fF: all ten paths between
-   1985.8 and 1986.1 ps, in a probe of ``kuriv.char`` at commit 1df4e4f).
-3. The table of the kept path is simulated at every slew and load. A transition that drives several
-   outputs gives all their tables from the same runs.
+Both corners share one set of parts, so that the two libraries have the same ``when`` and
+``sdf_cond`` and an SDF of either corner meets the Verilog paths. Every state of an output and related
+pin lies in one part, and the libraries hold no arc without a ``when`` beside the parts: OpenSTA then
+takes the slowest part for a path whose side state it does not know. Kit cells are not split, so that
+their arcs stay those of the kit's own tables.
+
+Note that a ``when`` cannot name a pin that moves with the related pin, so a falling GB1 from both P
+and N falls under one part, and a part can still hold states far apart (C1 of kuriv_cla2f_4 rising
+from GB1 with bits 2 to 4 propagating and C0 low: 860 ps from P, 582 ps from N).
+
+Each part and edge is characterised as follows:
+
+1. Transitions whose delays and slews agree within 0.5 % or 0.5 ps at the five probe points are
+   taken as one, and the first of them stands in for the others at the other grid points.
+2. The slowest state at the middle point is entered again by every legal move into it, held
+   ``step_ns`` (see *Settling and step time*), and the slowest entry is kept. For kuriv_cla1_4 the
+   entries agree with the operating point to within 0.5 ps, because the level restorer holds every
+   chain node at a rail (G1 falling with bits 2 to 4 propagating, slow corner, 96.6 ps and 1 fF: all
+   ten paths between 1985.8 and 1986.1 ps, in a probe of ``kuriv.char`` at commit 1df4e4f).
+3. The kept path of the slowest state and every other state of the part (one for each set of the
+   first step) are simulated at every slew and load. The delay table holds at each point the
+   slowest of them, and the slew table the greatest slew, so that a state that is slowest only at
+   another point than the middle one sets that point. A transition that drives several outputs gives
+   all their tables from the same runs.
+4. The energy table is that of the part's median state: the state whose energy at the middle point,
+   from its operating point, is the median of the part's (the lower of the two middle ones of an even
+   count). The fragment names that state (``energy_from``), as it names the slowest (``from``).
+
+Note that a state that agrees with another within 0.5 % at all five probe points and differs from it
+only between them is not seen (``tests/test_char_split.py`` holds such a case as a listed miss).
 
 A measure that does not cross its threshold within the window, or an output that has not settled
 within 10 % of its rail at the end of the window, fails the cell; a table entry is never clipped.
@@ -124,7 +163,8 @@ no kuriv or kit input is characterised, so the index stops at 60 fF and a larger
 buffered. Note that the falling carries of kuriv_cla1_4 at the slow corner pass the last slew index
 at every load (C4 from P1, 2.02 ns at 1 fF), and so the ``max_transition`` of any input that they
 drive. This is the slow chain of ``kuriv:spec:cla1_4_tp_c0_vs_kit``. The figures
-are those of the fragments committed at commit 2beef10 (``make lib``, 8 cores).
+are those of the fragments committed at commit 2beef10 (``make lib``, 8 cores), and the fragments of
+the split arcs give the same to three digits (the greatest over each output and related pin's parts).
 
 Kit cells are characterised on the kit's own seven by seven index, and the middle of every grid cell
 is simulated as well. Where a delay or slew there lies more than 4 % and 1.6 ps off the bilinear
@@ -141,10 +181,10 @@ Other figures
      - how it is taken
    * - pin capacitance
      - charge drawn from the pin's source over a transition, over the swing, averaged over every
-       transition of the side-state search in which the pin rises (``rise_capacitance``) or falls
+       transition at the middle probe point in which the pin rises (``rise_capacitance``) or falls
    * - internal energy
-     - energy from VDD over the window of each table run, less the leakage over that window and the
-       load's C VDD\ :sup:`2` for each output that rises; written under every arc of the run
+     - energy from VDD over the window of a table run of the arc's median state (see *Arcs*), less
+       the leakage over that window and the load's C VDD\ :sup:`2` for each output that rises
    * - leakage
      - power from every source at the operating point of each legal state (162 for kuriv_cla1_4),
        each with its state as ``when``; ``cell_leakage_power`` is their mean
@@ -180,9 +220,10 @@ first 16 hexadecimal digits of SHA-256) or its value:
    * - ``ngspice``, ``python``, ``package ...``
      - the version line of ``ngspice -v``, Python's version, and the version of each package that the
        characteriser imports
-   * - ``corner``, ``description``
-     - the corner, and the cell's ports, functions, ``legal``, ``step_ns``, indices, area and
-       ``delay_vectors`` edges
+   * - ``corners``, ``description``
+     - every corner of the cell, since its parts come from all of them (see *Arcs*), and the cell's
+       ports, functions, ``legal``, ``step_ns``, indices, area, ``delay_vectors`` edges and whether
+       its arcs are split
    * - ``file ...``
      - the kit's typical Liberty, for a kit cell (its functions and index are read from it)
 
@@ -201,7 +242,8 @@ The targets:
    * - target
      - what it does
    * - ``make lib``
-     - characterises each cell and corner whose fragment is missing or stale, then joins the libraries
+     - characterises each cell with a fragment that is missing or stale, at all its corners, then
+       joins the libraries
    * - ``make lib-check``
      - characterises nothing, and fails on a fragment that is missing, garbled, of another cell or
        corner, or stale, naming each input that changed
@@ -231,14 +273,17 @@ typical corner (tt, 1.20 V, 25 C), and joined into ``build/lib/kitref_typ_1p20V_
 Results
 -------
 
-``make lib-release`` on eight workers at commit 720f115 characterised every cell from an empty
-``lib/char/`` in 13.7 minutes. The fragments committed with that commit give:
+``make lib JOBS=8`` characterised every cell afresh after the split of arcs, in 41.9 minutes on eight
+workers (kuriv_pgn_1 33 s, kuriv_cla1_4 570 s and kuriv_cla2f_4 1772 s for both corners, the kit
+cells 89 s), and made the fragments committed with it. They give, per corner, the timing groups
+(arcs), the runs and the seconds of simulation:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
+     - arcs
      - runs
      - seconds
      - ``hold_ns``
@@ -246,107 +291,124 @@ Results
      - ``step_ns``
    * - kuriv_pgn_1
      - typ
-     - 453
-     - 17.1
+     - 12
+     - 425
+     - 16.9
      - 1
-     - 2.94
+     - 2.93
      - 7
    * - kuriv_cla1_4
      - typ
-     - 2708
-     - 94.2
-     - 2
-     - 4.26
+     - 169
+     - 14125
+     - 287.3
+     - 4
+     - 4.29
      - 20
    * - kuriv_cla2f_4
      - typ
-     - 2809
-     - 216.3
+     - 183
+     - 14691
+     - 827.9
      - 2
      - 3.13
      - 10
    * - kuriv_pgn_1
      - slow
-     - 418
-     - 17.6
+     - 12
+     - 395
+     - 15.4
      - 6
-     - 4.42
+     - 4.43
      - 7
    * - kuriv_cla1_4
      - slow
-     - 2961
-     - 75.7
+     - 169
+     - 13576
+     - 274.9
      - 10
-     - 17.97
+     - 18.14
      - 20
    * - kuriv_cla2f_4
      - slow
-     - 3192
-     - 296.8
+     - 183
+     - 15276
+     - 917.1
      - 8
-     - 8.81
+     - 8.86
      - 10
    * - sg13g2_inv_1
      - kit typ
-     - 680
-     - 4.1
+     - 1
+     - 1005
+     - 8.1
      - 1
      - 3.06
      - 6
    * - sg13g2_nand2_1
      - kit typ
-     - 1303
-     - 7.9
+     - 2
+     - 1618
+     - 13.6
      - 1
-     - 3.66
+     - 3.72
      - 6
    * - sg13g2_nor2_1
      - kit typ
-     - 1255
-     - 6.8
+     - 2
+     - 2195
+     - 16.4
      - 2
      - 5.11
      - 6
    * - sg13g2_xor2_1
      - kit typ
-     - 1597
-     - 15.1
+     - 4
+     - 1854
+     - 25.5
      - 2
      - 5.00
      - 6
    * - sg13g2_a21oi_1
      - kit typ
-     - 1673
-     - 11.1
+     - 3
+     - 3270
+     - 23.0
      - 2
-     - 4.95
+     - 5.13
      - 6
 
-The longest hold to settle is that of kuriv_cla1_4 at slow: C3 rising from P2 after C0 has fallen
-with every P high, which needs the falling carry to have passed (10 ns at 15 fF). Its step is set by
-its window, C4 falling at 60 fF and the slowest slew (18.0 ns). kuriv_cla2f_4 settles within 8.8 ns
-at slow, so its step is 10 ns, half of kuriv_cla1_4's. The kit cells keep signoff's 6 ns. A
+Before the split kuriv_pgn_1 had 12 arcs, and kuriv_cla1_4 and kuriv_cla2f_4 had 44 each; the split
+leaves kuriv_pgn_1 as it was and gives kuriv_cla1_4 169 and kuriv_cla2f_4 183. A CLA cell's runs grew
+about fivefold (2747 and 3122 at typ before): 4590 are the probe, and most of the rest are the tables
+of every state that a part holds. Each Liberty file is 1.3 MB, most of it the tables of the CLA cells'
+timing groups.
+
+The longest hold to settle is that of kuriv_cla1_4 at slow: the ``delay_vectors`` edge tp_C1, C0
+rising after it has fallen with every P high, which needs the falling carry to have passed (10 ns at
+10 fF). Its step is set by its window, C4 falling at 60 fF and the slowest slew (18.1 ns), a tenth
+under its 20 ns step. kuriv_cla2f_4 settles within 8.9 ns at slow, so its step is 10 ns, half of
+kuriv_cla1_4's. The kit cells keep signoff's 6 ns. A
 kuriv_cla2f_4 run costs about three times a kuriv_cla1_4 run: it has 54 devices against 24, and its
 extracted netlist carries the coupling of three tracks that run the cell's length.
 
-In ``.ci/run`` on a clean clone at commit 720f115 (two cores), ``signoff run signoff/kitref.toml``
-gives a median error of 4.5 % against the kit's tables (``kit_median_error_typ_extracted_pct``) and
-passes ``liberty``, ``reference``, ``logic`` and ``arcs``. ``signoff run signoff/kuriv.toml`` passes
-``liberty`` for the three cells at both corners, and its ``arcs`` check passes every item but three of
-kuriv_cla1_4 and eleven of kuriv_cla2f_4, the same items as before the step of kuriv_cla2f_4 was
-halved. Nine of those are paths that signoff's sample of side states leaves out, slower than its
-slowest sample (see *Design review*, rows C1 and C5); two are misses of the characteriser: a slower
-state at a corner of one grid (C6) and an energy read from a path with contention (C7).
+``signoff run signoff/kuriv.toml`` on the working tree that became the commit of the split (eight
+cores) passes ``liberty`` for the three cells at both corners, and ``arcs`` passes all its 3456 items
+with the default draw of side states; with the review's draw, ``--only arcs --seed 20261222``, it
+passes all 3455. ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against
+the kit's tables (``kit_median_error_typ_extracted_pct``) and passes ``liberty``, ``reference``,
+``logic`` and ``arcs``.
 
-``make lib-repro`` reproduced both fragments of kuriv_pgn_1 with no difference past 1 % in that run.
-``tests/test_settling.py`` holds one settled hold, that of C3 rising from P2 after C0 in
+``make lib-repro`` reproduces both fragments of kuriv_pgn_1 within 1 % in ``.ci/run``.
+``tests/test_settling.py`` holds one settled hold, that of the ``delay_vectors`` edge tp_C1 of
 kuriv_cla1_4 at slow, to a second simulation measured with ngspice's own ``meas``: the delay after a
 10 ns hold lies within 1 % of the delay from the operating point, and after 8 ns it does not.
 There is no second simulation of ``window_ns``.
 
 A second simulation, written apart from the characteriser and measured with ngspice's own ``meas``
 and ``op``, gives the rise capacitance of A, the leakage with both inputs high and the energy of G
-rising from A of kuriv_pgn_1 within 3, 1 and 5 % (``tests/test_char_figures.py``). The slope of the
+rising from A of kuriv_pgn_1 within 3, 1 and 5 %, and the energy of C1 rising from NB1 of kuriv_cla1_4
+from the state that its fragment names as the median within 5 % (``tests/test_char_figures.py``). The slope of the
 fall delay of an inverter over load lies within 3 % of 0.69 R C with R = 3/4 VDD / Idsat
 (``tests/test_char.py``).
 

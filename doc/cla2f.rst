@@ -145,10 +145,11 @@ C4 later than CLA-I's rising carry, which is a strong low on CLA-I's inverted ch
 is strong and reaches C4 in a third of CLA-I's time at typ and an eighth at slow. Every ratio to the
 kit adder stays over 1 (see ``signoff/pending``).
 
-In the same run ``logic`` and ``liberty`` pass for the cell at both corners, and ``arcs`` passes every
-item of kuriv_cla2f_4 but eleven. Nine of them, on six arcs, are paths that signoff's sample of side
-states leaves out, whose tables ``tests/test_char_worst.py`` checks (*Design review*, C5); two are misses of the
-characteriser (C6, C7). The planted fault, the bypass gate's poly contact cut
+In the same run ``logic`` and ``liberty`` passed for the cell at both corners, and ``arcs`` passed every
+item but eleven: nine of them paths that signoff's sample of side states left out (*Design review*,
+C5), two misses of the characteriser (C6, C7). Since the arcs were split by ``when``
+(*Characterisation*, Arcs), the cell has 183 timing groups, and ``arcs`` passes every item with the
+default draw and with the review's seed 20261222. The planted fault, the bypass gate's poly contact cut
 (``tests/faults/cla2f_bypass_contact.patch``), was first caught by ``arcs``, which re-simulated every
 arc of the cell for it (with the bypass gate floating, C0 rising reached C4 after 2596 ps at 640.8 ps
 and 60 fF, against the table's 1436 ps). It is now caught by the row ``cla2f_4_bypass_lead`` alone,

@@ -6,7 +6,8 @@ round, R1 to R4, and from its third, T1 to T5), in a second reading of the plan 
 simulated (rows S1 to S5, all of which held for the plan as written), by a random fault draw on
 the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7), in drawing
 kuriv_cla2f_4 (rows D1 to D3), and in a trial of the library as a new user takes it at commit 88af388
-(rows V1 to V8). Each row names the test or
+(rows V1 to V8), and in a second draw of signoff's sample of side states at that commit (rows A1 to
+A3, ``signoff run signoff/kuriv.toml --only arcs --seed 20261222``). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
 or a check would be wrong, and low where only run time or the order of work suffers.
@@ -255,9 +256,9 @@ or a check would be wrong, and low where only run time or the order of work suff
        (bits 2 to 4 propagating). The tables hold those states and lie 10.2, 12.8 and 5.0 % over the
        sample's slowest (``signoff run`` in ``.ci/run`` at ba8deb9, the same at 364179a).
      - medium
-     - None in the tables, which hold the slowest state. The items stand in ``signoff/pending`` with
-       reasons that start with 'tool:'.
-     - ``tests/test_char_worst.py`` simulates both states at each item's point.
+     - Arcs are split by ``when`` into parts whose states lie within 4 % of each other (A1), so that
+       any sample of a part meets its slowest state; the 'tool:' rows are gone.
+     - Signoff ``arcs`` with the default draw and with seed 20261222.
    * - C2
      - Kit cells on the kit's seven by seven index miss signoff's between-point check by up to
        10.3 % (``sg13g2_nor2_1`` falling at 951.9 ps and 12.2 fF, in the first ``signoff run
@@ -283,24 +284,29 @@ or a check would be wrong, and low where only run time or the order of work suff
        with C0 low when the edge starts, and GB3 to C3 falling and N3 to C3 rising at slow. The tables
        hold those paths and lie 8.9 to 47.6 % over the sample's slowest (``signoff run`` at 31d0d5d).
      - medium
-     - None in the tables, which hold the slowest path. The items stand in ``signoff/pending`` with
-       reasons that start with 'tool:'.
-     - ``tests/test_char_worst.py`` simulates both paths at each item's point.
+     - As C1: the bypass-on states have parts of their own (A1); the 'tool:' rows are gone.
+     - Signoff ``arcs`` with the default draw and with seed 20261222.
    * - C6
      - The characteriser picks an arc's slowest side state at the middle of its grid only. For P1 to
        C3 of kuriv_cla2f_4 with C0 high, rising, a state with bit 4 killed is slower at 640.8 ps and
        6 fF: signoff finds 1424 ps against the table's 1293 ps (``signoff run`` at 31d0d5d).
      - high
-     - None yet: a table that takes the slower of several states at every point would add about 25
-       runs a state. Pending ``kuriv:arcs:kuriv_cla2f_4/typ/delay/P1-C3@C0/rise``.
-     - Signoff ``arcs``.
+     - Every state of a part is simulated at every grid point, states that agree within 0.5 % at the
+       five probe points once, and each table holds the slowest delay and the greatest slew at each
+       point (*Characterisation*, Arcs). A state that differs from its stand-in only between the
+       probe points is still missed.
+     - ``tests/test_char_split.py`` (a state slowest only at a corner of the grid; the miss between
+       probe points as a listed case); signoff ``arcs``.
    * - C7
      - Internal energy is read from the runs of the slowest delay path. For kuriv_cla2f_4 at slow,
        from P2 to C2, that path's contention gives 113.3 fJ against 20.8 to 77.3 fJ over signoff's
        sampled states (``signoff run`` at 31d0d5d).
      - medium
-     - None yet. Pending ``kuriv:arcs:kuriv_cla2f_4/slow/energy/C2``.
-     - Signoff ``arcs``.
+     - The energy table of each part is that of its median state at the middle point, from its
+       operating point; the fragment names the state (``energy_from``).
+     - ``tests/test_char_split.py::test_energy_is_the_median_states_not_the_slowest_ones``;
+       ``tests/test_char_figures.py::test_energy_of_a_carry_from_its_median_state`` (a second
+       simulation within 5 %); signoff ``arcs``.
    * - D1
      - Two contact columns side by side join their diffusion. The first kuriv_cla2f_4 had the pass
        transistor's drain column next to the pull-down's source column: X1 to X4 merged with VSS and
@@ -397,3 +403,26 @@ or a check would be wrong, and low where only run time or the order of work suff
        does not check that a reading has settled. Pending ``project:bench:static-settled``.
      - ``tests/test_decks.py::test_static_walks_share_the_longest_step_in_either_order``; signoff
        ``spec`` (``static``).
+   * - A1
+     - With seed 20261222, 26 arcs items were tables slower than the draw's slowest state, by up to
+       64.7 % (kuriv_cla2f_4 typ, GB3 to C3 rising). The bypass-on fight of kuriv_cla2f_4 (C0 low,
+       the other bits propagating, the AND chain still holding PA high) sets those tables, most
+       states are a third faster, and 23 of the items stood on no pending row.
+     - high
+     - Each output and related pin is split by ``when`` over the pins that stay still into parts
+       whose states lie within 4 % or 1.6 ps of each other at five probe points at both corners,
+       with ``sdf_cond`` beside each ``when`` and conditional Verilog paths (*Characterisation*,
+       Arcs).
+     - ``tests/test_char_split.py``; signoff ``arcs`` with the default draw and with seed 20261222.
+   * - A2
+     - A table faster than a sampled state: kuriv_cla1_4 typ, NB2 to C2 rising at 640.8 ps and 1 fF,
+       377.7 ps against 404.8 ps (-6.7 %), a state slower away from the middle point (as C6).
+     - high
+     - As C6.
+     - As C6.
+   * - A3
+     - Internal energies read from the slowest delay path: kuriv_cla1_4 typ C1 from NB1, 85.35 fJ
+       against -49.73 to 17.16 fJ over the sample, and kuriv_cla2f_4 typ C1 and C4 (as C7).
+     - medium
+     - As C7.
+     - As C7.

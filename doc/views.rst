@@ -127,9 +127,17 @@ never reads a table past its end.
 The kit's cells take up to 300 fF, kuriv's up to 60 fF. *Characterisation*, Indices gives the
 reason.
 
+Where the state of the pins that stay still moves a delay by more than 4 %, an arc is split into
+timing groups with a ``when`` each and an ``sdf_cond`` beside it, the same condition in SDF's form
+(``C0 == 1'b0 && P2 == 1'b1``), as the kit writes its own conditional arcs. The groups of one output
+and related pin cover every legal state, and there is no group without a ``when`` beside them; both
+corners have the same groups. *Characterisation*, Arcs gives the rule.
+
 Verilog
 -------
 
 Each model states the function of its outputs for legal inputs and a ``specify`` path for each timing
-arc, with the ``cell_rise`` and ``cell_fall`` of the typical Liberty at its middle table point
-(329.4 ps and 15 fF); its header says so.
+group, with the ``cell_rise`` and ``cell_fall`` of the typical Liberty at its middle table point
+(329.4 ps and 15 fF); its header says so. A group with a ``when`` gives a conditional path whose
+``if`` is the group's ``sdf_cond``, so that an SDF written by a timing tool from either Liberty meets
+the path by its ``COND``.

@@ -24,7 +24,7 @@ def liberty_to_verilog(expr: str) -> str:
 
 def specify(cell, lib: Path) -> tuple[list[str], float, float]:
     """One path delay per timing group of the cell's Liberty group: rise and fall at the middle point
-    of its tables, under the group's when. Returns the lines and that point's slew (ns) and load (pF),
+    of its tables, under the group's sdf_cond, so that an SDF's COND meets its path. Returns the lines and that point's slew (ns) and load (pF),
     which every table must share."""
     name = liberty.name_of(cell)
     lines, points = [], set()
@@ -42,9 +42,11 @@ def specify(cell, lib: Path) -> tuple[list[str], float, float]:
                 values.append(float(v[i][j]))
                 points.add((float(slews[i]), float(loads[j])))
             related = str(t["related_pin"]).strip('"')
-            when = str(t["when"]).strip('"') if "when" in t else None
             path = f"({related} => {out}) = ({values[0]:.3f}, {values[1]:.3f});"
-            lines.append(f"    if ({liberty_to_verilog(when)}) {path}" if when else f"    {path}")
+            if "when" in t and "sdf_cond" not in t:
+                raise liberty.LibertyError(f"{lib}: {name}: a timing group of {out} has a when and no sdf_cond")
+            cond = str(t["sdf_cond"]).strip('"') if "sdf_cond" in t else None
+            lines.append(f"    if ({cond}) {path}" if cond else f"    {path}")
     if not lines:
         raise liberty.LibertyError(f"{lib}: {name} has no timing groups")
     if len(points) != 1:

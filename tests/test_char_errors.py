@@ -75,18 +75,17 @@ def test_the_joined_pin_list_is_ngspice_s(tmp_path):
 def test_kuriv_char_cell_prints_one_line_for_a_pin_list_that_differs(tmp_path):
     assert (ROOT / "build" / "lef" / "kuriv_pgn_1.lef").is_file(), "run make layout first"
     netlist = CASES / "pgn_order.spice"
-    proc = kuriv_char(["cell", "kuriv_pgn_1", "--corner", "typ", "--netlist", str(netlist),
-                       "--out", str(tmp_path / "pgn.json"), "-j", "1"])
+    proc = kuriv_char(["cell", "kuriv_pgn_1", "--netlist", str(netlist), "--folder", str(tmp_path), "-j", "1"])
     line = one_line(proc)
     assert f"{netlist}: .subckt kuriv_pgn_1 pins differ" in line
     assert "in the order B A P G" in line
-    assert not (tmp_path / "pgn.json").exists()
+    assert not list(tmp_path.rglob("*.json"))
 
 
 def test_kuriv_char_kit_cell_without_a_liberty_pin_prints_one_line(tmp_path):
     netlist = CASES / "kit_inv_no_a.spice"
-    proc = kuriv_char(["cell", "sg13g2_inv_1", "--corner", "kit", "--netlist", str(netlist),
-                       "--out", str(tmp_path / "inv.json"), "-j", "1"])
+    proc = kuriv_char(["cell", "sg13g2_inv_1", "--kit", "--netlist", str(netlist), "--folder", str(tmp_path),
+                       "-j", "1"])
     assert f"{netlist}: .subckt sg13g2_inv_1 lacks the kit Liberty's pins A" in one_line(proc)
 
 

@@ -14,12 +14,11 @@ NET = ROOT / "build" / "extracted" / "kuriv_pgn_1.spice"
 RESULT = fragment.path("typ", "kuriv_pgn_1")
 
 
-def ngspice(tmp_path, body: list[str]) -> dict[str, float]:
+def ngspice(tmp_path, body: list[str], net=NET, instance="xdut a b p g gb n nb vdd vss kuriv_pgn_1") -> dict[str, float]:
+    """The k_ values that a deck of the cell's netlist and body prints."""
     deck = tmp_path / "second.sp"
     deck.write_text("\n".join(["* second simulation"] + sim.header(CORNER) + [
-        f'.include "{NET}"',
-        "xdut a b p g gb n nb vdd vss kuriv_pgn_1",
-        f"vvdd vdd 0 {VDD}", "vvss vss 0 0"] + body + [".end"]) + "\n")
+        f'.include "{net}"', instance, f"vvdd vdd 0 {VDD}", "vvss vss 0 0"] + body + [".end"]) + "\n")
     sim.spiceinit(tmp_path)
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                          env={**os.environ, "PDK": sim.KIT}, timeout=300)
@@ -75,4 +74,36 @@ def test_energy_of_g_rising_from_a(result, tmp_path):
         f".meas tran k_q integ i(vvdd) from=0.5n to={0.5 + ramp + window}n",
         f".meas tran k_i find i(vvdd) at={0.5 + ramp + window}n"])
     energy_pj = (-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12 - load * VDD * VDD
+    assert arc["energy_pj"][0][0] == pytest.approx(energy_pj, rel=0.05, abs=2e-5)
+
+
+
+def test_energy_of_a_carry_from_its_median_state(tmp_path):
+    # kuriv_cla1_4 at typ: the first part of C1 from NB1 that rises, at the first slew and load, from
+    # the state that the fragment names; every carry carries the load, and each that rises takes its
+    # C VDD^2 off
+    from kuriv.cells import cla1
+    from kuriv.char import logic
+    frag = fragment.load(fragment.path("typ", cla1.NAME), cla1.NAME, CORNER)
+    arc = [a for a in frag["arcs"] if (a["output"], a["related"]) == ("C1", "NB1") and "rise" in a][0]["rise"]
+    state = {k: int(v) for k, v in (kv.split("=") for kv in arc["energy_from"].split())}
+    moving = arc["energy_pins"].split()
+    after = {p: (1 - v if p in moving else v) for p, v in state.items()}
+    cell = logic.Cell(cla1.NAME, cla1.INPUTS, cla1.FUNCTIONS, cla1.LEGAL)
+    out0 = cell.output(tuple(state[p] for p in cla1.INPUTS))
+    out1 = cell.output(tuple(after[p] for p in cla1.INPUTS))
+    assert (out0["C1"], out1["C1"]) == (0, 1)
+    rising = [o for o in cla1.FUNCTIONS if (out0[o], out1[o]) == (0, 1)]
+    slew, load = arc["slews_ns"][0], arc["loads_pf"][0]
+    ramp, window = slew / 0.6, frag["step_ns"]
+    end = 0.5 + ramp + window
+    lines = [f"v{p.lower()} {p.lower()} 0 pwl(0 {VDD * state[p]} 0.5n {VDD * state[p]} "
+             f"{0.5 + ramp}n {VDD * after[p]})" for p in cla1.INPUTS]
+    lines += [f"c{o.lower()} {o.lower()} 0 {load}p" for o in cla1.FUNCTIONS]
+    lines += [f".tran 1p {end}n", f".meas tran k_q integ i(vvdd) from=0.5n to={end}n",
+              f".meas tran k_i find i(vvdd) at={end}n", f".meas tran k_c1 find v(c1) at={end}n"]
+    v = ngspice(tmp_path, lines, ROOT / "build" / "extracted" / f"{cla1.NAME}.spice",
+                "xdut " + " ".join(p.lower() for p in cla1.PORTS) + f" {cla1.NAME}")
+    assert v["k_c1"] > 0.9 * VDD
+    energy_pj = (-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12 - len(rising) * load * VDD * VDD
     assert arc["energy_pj"][0][0] == pytest.approx(energy_pj, rel=0.05, abs=2e-5)

@@ -23,7 +23,7 @@ def pgn_description(**changes):
 
 
 def inputs(netlist=NETLIST, description=None):
-    return key.inputs(description or pgn_description(), TYP, [netlist])
+    return key.inputs(description or pgn_description(), [TYP], [netlist])
 
 
 @pytest.fixture(scope="module")

@@ -171,7 +171,25 @@ def test_verilog_names_the_middle_point_of_the_tables(tmp_path):
     assert lines[1] == ("// Specify delays: cell_rise and cell_fall of tiny_typ_1p20V_27C at its middle table "
                         "point, slew 200 ps and load 4 fF.")
     rise, fall = 0.05 + 0.2 + 2 * 0.004, 0.06 + 0.2 + 2 * 0.004
-    assert f"    if (B) (A => G) = ({rise:.3f}, {fall:.3f});" in lines
+    assert f"    if (B == 1'b1) (A => G) = ({rise:.3f}, {fall:.3f});" in lines
+
+
+def test_verilog_conditions_are_the_liberty_s_sdf_cond(tmp_path):
+    cell = pgn_cell()
+    first = cell.pins[2].timings[0]
+    first.when = "(B&!A)|(!B&A)"
+    path = write(tmp_path, [cell])
+    group = liberty.read_cell(path, "kuriv_pgn_1").get_groups("pin")[2].get_groups("timing")[0]
+    assert str(group["sdf_cond"]).strip('"') == "(B == 1'b1 && A == 1'b0) || (B == 1'b0 && A == 1'b1)"
+    assert "    if ((B == 1'b1 && A == 1'b0) || (B == 1'b0 && A == 1'b1)) (A => G)" in verilog.text(
+        "kuriv_pgn_1", path)
+
+
+def test_verilog_of_a_when_without_sdf_cond_fails(tmp_path):
+    path = write(tmp_path, [pgn_cell()])
+    path.write_text("\n".join(ln for ln in path.read_text().splitlines() if "sdf_cond" not in ln) + "\n")
+    with pytest.raises(liberty.LibertyError, match="no sdf_cond"):
+        verilog.text("kuriv_pgn_1", path)
 
 
 def test_verilog_of_tables_with_other_middle_points_fails(tmp_path):

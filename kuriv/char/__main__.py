@@ -33,15 +33,17 @@ def _corners(kit: bool) -> dict[str, sim.Corner]:
     return {KIT: KIT_CORNER} if kit else CORNERS
 
 
-def _key(spec: run.CellSpec, corner: sim.Corner, kit: bool) -> dict:
-    return key.make(key.inputs(library.description(spec), corner, [spec.netlist], _files(kit)))
+def _key(spec: run.CellSpec, kit: bool) -> dict:
+    """The key of every fragment of a cell: the arcs of a split cell come from all its corners."""
+    return key.make(key.inputs(library.description(spec), list(_corners(kit).values()), [spec.netlist],
+                               _files(kit)))
 
 
 def _keys(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
     """Today's key of the cell at each of its corners. Only the characteriser and this cell's own
     modules are imported here, so that the module list is that of a characterisation run."""
-    spec = _spec(cell, kit, netlist)
-    return {name: _key(spec, corner, kit) for name, corner in _corners(kit).items()}
+    k = _key(_spec(cell, kit, netlist), kit)
+    return {name: k for name in _corners(kit)}
 
 
 def _today(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
@@ -75,24 +77,31 @@ def stale(cells: list[str], kit_cells: list[str], folder: Path, netlists: Path |
     return out
 
 
-def characterise(cell: str, kit: bool, corner_name: str, netlist: Path | None, out: Path, jobs: int) -> dict:
+def characterise(cell: str, kit: bool, netlist: Path | None, folder: Path, jobs: int) -> dict[str, dict]:
+    """The cell at every corner of its kind, into folder/CORNER/CELL.json."""
     spec = _spec(cell, kit, netlist)
-    corner = _corners(kit)[corner_name]
-    k = _key(spec, corner, kit)
+    corners = _corners(kit)
+    k = _key(spec, kit)
     modules = key.kuriv_modules()
-    work = ROOT / "build" / "char" / "work" / corner_name / cell
+    work = ROOT / "build" / "char" / "work" / cell
     t0 = time.monotonic()
-    result = run.Characteriser(spec, corner, work, jobs).characterise()
+    results = run.characterise_corners(spec, corners, work, jobs)
     if key.kuriv_modules() != modules:
         raise sim.SimError(f"kuriv modules were imported during the run, which its key misses: "
                            f"{sorted(set(key.kuriv_modules()) - set(modules))}")
-    result["log"]["wall_seconds"] = round(time.monotonic() - t0, 1)
-    result = {"cell": result.pop("cell"), "corner": result.pop("corner"), "key": k} | result
-    fragment.write(result, out)
-    lg = result["log"]
-    print(f"kuriv.char: {cell} {corner.name} {corner.temp:g} C: {lg['runs']} runs in {lg['decks']} decks, "
-          f"{lg['wall_seconds']} s on {lg['jobs']} workers; {out}")
-    return result
+    wall = round(time.monotonic() - t0, 1)
+    out = {}
+    for name, result in results.items():
+        result["log"]["wall_seconds"] = wall
+        result = {"cell": result.pop("cell"), "corner": result.pop("corner"), "key": k} | result
+        p = fragment.path(name, cell, folder)
+        fragment.write(result, p)
+        lg, c = result["log"], corners[name]
+        print(f"kuriv.char: {cell} {c.name} {c.temp:g} C: {lg['runs']} runs in {lg['decks']} decks, "
+              f"{lg['seconds']} s of simulation on {lg['jobs']} workers; {p}")
+        out[name] = result
+    print(f"kuriv.char: {cell}: {wall} s")
+    return out
 
 
 def _sub(cmd: list[str]) -> int:
@@ -113,11 +122,11 @@ def main(argv=None) -> int:
     ck.add_argument("cells", nargs="*")
     ck.add_argument("--kit", nargs="*", default=[])
     ck.add_argument("--folder", type=Path, default=fragment.FOLDER)
-    c = sub.add_parser("cell", help="characterise one cell at one corner into its fragment")
+    c = sub.add_parser("cell", help="characterise one cell at each of its corners into its fragments")
     c.add_argument("cell")
-    c.add_argument("--corner", required=True, choices=sorted(CORNERS) + [KIT])
+    c.add_argument("--kit", action="store_true", help="a kit cell, at the kit's typical corner")
     c.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
-    c.add_argument("--out", type=Path, help="default: lib/char/CORNER/CELL.json")
+    c.add_argument("--folder", type=Path, default=fragment.FOLDER, help="default: lib/char")
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     k = sub.add_parser("key", help="print today's key of one cell at each of its corners")
     k.add_argument("cell")
@@ -140,12 +149,10 @@ def main(argv=None) -> int:
             return 0
 
         if args.cmd == "cell":
-            kit = args.corner == KIT
-            out = args.out or fragment.path(args.corner, args.cell)
             try:
-                characterise(args.cell, kit, args.corner, args.netlist, out, args.jobs)
+                characterise(args.cell, args.kit, args.netlist, args.folder, args.jobs)
             except (sim.SimError, liberty.LibertyError) as err:
-                print(f"kuriv.char: {args.cell} at {args.corner} failed: {err}", file=sys.stderr)
+                print(f"kuriv.char: {args.cell} failed: {err}", file=sys.stderr)
                 return 1
             return 0
 
@@ -167,8 +174,8 @@ def main(argv=None) -> int:
                 return 1 if todo else 0
             if args.dry_run:
                 return 0
-            for cell, kit, corner, _ in todo:
-                cmd = ["cell", cell, "--corner", corner, "-j", str(args.jobs)]
+            for cell, kit in dict.fromkeys((cell, kit) for cell, kit, _, _ in todo):
+                cmd = ["cell", cell, "-j", str(args.jobs)] + (["--kit"] if kit else [])
                 if netlists:
                     cmd += ["--netlist", str(netlists / f"{cell}.spice")]
                 if _sub(cmd) != 0:
@@ -177,10 +184,10 @@ def main(argv=None) -> int:
 
         if args.cmd == "repro":
             fails = []
+            results = characterise(args.cell, False, None, ROOT / "build" / "char" / "repro", args.jobs)
             for name in CORNERS:
                 committed = fragment.load(fragment.path(name, args.cell), args.cell, CORNERS[name])
-                out = ROOT / "build" / "char" / "repro" / name / f"{args.cell}.json"
-                fresh = characterise(args.cell, False, name, None, out, args.jobs)
+                fresh = results[name]
                 changed = key.changes(committed["key"], fresh["key"])
                 if changed:
                     fails.append(f"{name}: the fragment is stale ({', '.join(changed)})")

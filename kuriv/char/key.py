@@ -119,8 +119,8 @@ def ngspice_version() -> str:
     return "; ".join(lines)
 
 
-def inputs(description: dict, corner: sim.Corner, netlists: list[Path], files: list[Path] = ()) -> dict[str, str]:
-    """Every input of one cell's characterisation at one corner, by the name that a stale key reports."""
+def inputs(description: dict, corners: list[sim.Corner], netlists: list[Path], files: list[Path] = ()) -> dict[str, str]:
+    """Every input of one cell's characterisation at its corners, by the name that a stale key reports."""
     out = {}
     for n in netlists:
         if not n.is_file():
@@ -138,8 +138,8 @@ def inputs(description: dict, corner: sim.Corner, netlists: list[Path], files: l
     out["python"] = sys.version.split()[0]
     for dist, version in packages().items():
         out[f"package {dist}"] = version
-    out["corner"] = json.dumps({"name": corner.name, "process": corner.process, "vdd": corner.vdd,
-                                "temp": corner.temp}, sort_keys=True)
+    out["corners"] = json.dumps([{"name": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp}
+                                 for c in corners], sort_keys=True)
     out["description"] = json.dumps(description, sort_keys=True)
     return out
 

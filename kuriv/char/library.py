@@ -64,7 +64,7 @@ def spec(name: str, netlist: Path) -> run.CellSpec:
         legal=mod.LEGAL, step_ns=float(mod.STEP_NS or DEFAULT_STEP_NS),
         slews_ns=list(getattr(mod, "SLEWS_NS", SLEWS_NS)), loads_pf=list(getattr(mod, "LOADS_PF", LOADS_PF)),
         netlist=netlist, area_um2=lef_area_um2(ROOT / "build" / "lef" / f"{name}.lef"),
-        bench_paths=bench_paths(mod))
+        bench_paths=bench_paths(mod), split=True)
 
 
 def description(s: run.CellSpec) -> dict:
@@ -72,7 +72,7 @@ def description(s: run.CellSpec) -> dict:
     key hashes as a file."""
     return {"ports": s.ports, "inputs": s.inputs, "functions": s.functions, "legal": s.legal,
             "step_ns": s.step_ns, "slews_ns": s.slews_ns, "loads_pf": s.loads_pf, "area_um2": s.area_um2,
-            "refine": s.refine, "bench_paths": s.bench_paths}
+            "refine": s.refine, "split": s.split, "bench_paths": s.bench_paths}
 
 
 def _table(r: dict, key: str) -> liberty.Table:

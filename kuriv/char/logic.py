@@ -209,3 +209,87 @@ def sop(names: list[str], on: set[tuple], dont_care: set[tuple]) -> str:
     if len(products) == 1:
         return products[0]
     return "|".join(f"({p})" if "&" in p else p for p in products)
+
+
+def _fits(cube: dict[int, int], key: tuple) -> bool:
+    return all(key[i] == v for i, v in cube.items())
+
+
+def cover(names: list[str], on: list[tuple], off: list[tuple]) -> str:
+    """A sum of products over names that is true of every key of on and of no key of off; every other
+    key is free. Each key of on not yet covered grows into a cube by dropping literals, in the names'
+    order and in reverse, while the cube meets no key of off; the cube that covers most is kept."""
+    if not on:
+        raise ValueError("no key to cover")
+    if set(on) & set(off):
+        raise ValueError(f"keys both on and off: {sorted(set(on) & set(off))[:3]}")
+    n, cubes, left = len(names), [], set(on)
+    for seed in sorted(on):
+        if seed not in left:
+            continue
+        best = None
+        for order in (list(range(n)), list(reversed(range(n)))):
+            cube = dict(enumerate(seed))
+            for i in order:
+                trial = {k: v for k, v in cube.items() if k != i}
+                if not any(_fits(trial, key) for key in off):
+                    cube = trial
+            score = (sum(_fits(cube, key) for key in left), -len(cube))
+            if best is None or score > best[0]:
+                best = (score, cube)
+        cubes.append(best[1])
+        left = {key for key in left if not _fits(best[1], key)}
+    for cube in list(cubes):
+        rest = [c for c in cubes if c is not cube]
+        if all(any(_fits(c, key) for c in rest) for key in on):
+            cubes = rest
+    products = ["&".join(names[i] if v else "!" + names[i] for i, v in sorted(c.items())) or "1" for c in cubes]
+    if len(products) == 1:
+        return products[0]
+    return "|".join(f"({p})" if "&" in p else p for p in products)
+
+
+def split(cell: Cell, arcs_: list[Arc], vector, lead, close) -> list[Arc]:
+    """Each output and related pin's arcs cut into parts by whens over the pins that stay still, so that
+    within a part every side state's vector lies close to every other's. vector(t, output) gives a
+    transition's measures by name (edge, point, quantity); a side state takes the greatest of its
+    transitions'; close(a, b) decides two values. Side states are taken in the order of lead(t, output),
+    greatest first, and each joins the first part that it fits, else starts one."""
+    pairs: dict[tuple[str, str], list[Arc]] = {}
+    for a in arcs_:
+        pairs.setdefault((a.output, a.related), []).append(a)
+    out = []
+    for (o, r), group in pairs.items():
+        items = [(a.sense, t) for a in group for t in a.transitions]
+        moving = set().union(*(t.move.pins for _, t in items))
+        side = [p for p in cell.inputs if p not in moving]
+        idx = [cell.inputs.index(p) for p in side]
+        keys: dict[tuple, dict] = {}
+        for sense, t in items:
+            k = keys.setdefault(tuple(t.move.before[i] for i in idx), {"sense": sense, "trans": [], "vec": {}})
+            if k["sense"] != sense:
+                raise ValueError(f"{cell.name}: {r} drives {o} both ways from one side state")
+            k["trans"].append(t)
+            for name, value in vector(t, o).items():
+                k["vec"][name] = max(value, k["vec"].get(name, value))
+            k["lead"] = max(lead(t, o), k.get("lead", lead(t, o)))
+        order = sorted(keys, key=lambda q: (keys[q]["sense"], -keys[q]["lead"], q))
+        parts: list[tuple[list, dict, dict]] = []
+        for q in order:
+            vec = keys[q]["vec"]
+            for members, lo, hi in parts:
+                if keys[members[0]]["sense"] != keys[q]["sense"] or set(lo) != set(vec):
+                    continue
+                if all(close(min(lo[x], vec[x]), max(hi[x], vec[x])) for x in vec):
+                    members.append(q)
+                    for x in vec:
+                        lo[x], hi[x] = min(lo[x], vec[x]), max(hi[x], vec[x])
+                    break
+            else:
+                parts.append(([q], dict(vec), dict(vec)))
+        for members, _, _ in parts:
+            off = [q for q in keys if q not in members]
+            when = cover(side, members, off) if off else None
+            trans = [t for q in members for t in keys[q]["trans"]]
+            out.append(Arc(o, r, keys[members[0]]["sense"], when, trans))
+    return out

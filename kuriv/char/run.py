@@ -1,4 +1,4 @@
-"""Characterisation of one cell at one corner: side-state search, entry paths, tables, leakage."""
+"""Characterisation of a cell at its corners: probe, split, entry paths, tables that hold every state, leakage."""
 from __future__ import annotations
 
 import json
@@ -20,6 +20,8 @@ RUNS_PER_DECK = 24
 DECK_TIMEOUT_S = 3600
 REFINE_ROUNDS = 2
 REFINE_PCT, REFINE_PS = 4.0, 1.6     # four fifths of the re-simulation's 5% and 2 ps
+SPLIT_PCT, SPLIT_PS = 4.0, 1.6       # the spread of delays and slews that one when may hold
+TWIN_PCT, TWIN_PS = 0.5, 0.5         # states this close at every probe point are simulated once
 
 
 @dataclass
@@ -36,6 +38,7 @@ class CellSpec:
     netlist: Path
     area_um2: float
     refine: bool = False             # probe the middle of every grid cell and add index points there
+    split: bool = False              # cut arcs by whens where the side state moves a delay (logic.split)
     bench_paths: dict = field(default_factory=dict)   # delay_vectors edges: name -> states, slew, load
 
 
@@ -129,6 +132,15 @@ def slowest(candidates: list, delay_ns) -> object:
         if delay_ns(c) > delay_ns(best):
             best = c
     return best
+
+
+def median(candidates: list, value) -> object:
+    """The candidate of the median value; of an even count, the lower of the two middle ones; of
+    equals, the first."""
+    if not candidates:
+        raise ValueError("no candidate")
+    ranked = sorted(range(len(candidates)), key=lambda i: (value(candidates[i]), i))
+    return candidates[ranked[(len(ranked) - 1) // 2]]
 
 
 def settled_hold(holds: list[float], delays: dict[str, list[float]], op: dict[str, float]) -> float | None:
@@ -225,25 +237,74 @@ class Characteriser:
         return " ".join(f"{p}={v}" for p, v in zip(self.cell.inputs, state))
 
     # steps
-    def characterise(self) -> dict:
-        spec = self.spec
-        s_mid = spec.slews_ns[len(spec.slews_ns) // 2]
-        l_mid = spec.loads_pf[len(spec.loads_pf) // 2]
-        arcs = logic.arcs(self.cell)
-        transitions = self.cell.transitions()
+    def points(self) -> list[tuple[float, float]]:
+        """The probe points: the middle of the grid first, then its four corners."""
+        s, l = self.spec.slews_ns, self.spec.loads_pf
+        pts = [(s[len(s) // 2], l[len(l) // 2]), (s[0], l[0]), (s[0], l[-1]), (s[-1], l[0]), (s[-1], l[-1])]
+        return list(dict.fromkeys(pts))
 
-        # slowest side state of every arc and edge at one grid point, from the operating point
-        found = self.simulate([([t.move], t.move.before, s_mid, l_mid) for t in transitions], "search")
+    def probe(self) -> dict[tuple[int, tuple[float, float]], Result]:
+        """Every transition from its operating point at every probe point."""
+        transitions, points = self.cell.transitions(), self.points()
+        jobs = [(k, pt) for k in range(len(transitions)) for pt in points]
+        got = self.simulate([([transitions[k].move], transitions[k].move.before, s, l) for k, (s, l) in jobs], "probe")
+        return dict(zip(jobs, got))
+
+    def twins(self, probed: dict) -> list[int]:
+        """Each transition's stand-in: the first transition of the same move whose delays and slews
+        agree with its own within TWIN_PCT or TWIN_PS at every probe point."""
+        transitions, points = self.cell.transitions(), self.points()
+        reps: dict[tuple, list[int]] = {}
+        out = []
+
+        def values(k):
+            return [getattr(m, q) for pt in points for o, m in sorted(probed[(k, pt)].outputs.items())
+                    for q in ("delay_ns", "slew_ns")]
+
+        for k, t in enumerate(transitions):
+            kind = (t.move.pins, tuple(t.move.after[self.cell.inputs.index(p)] for p in t.move.pins),
+                    tuple(sorted(t.outputs.items())))
+            mine = values(k)
+            for r in reps.setdefault(kind, []):
+                if all(abs(a - b) <= max(TWIN_PCT / 100 * abs(b), TWIN_PS * 1e-3) for a, b in zip(mine, values(r))):
+                    out.append(r)
+                    break
+            else:
+                reps[kind].append(k)
+                out.append(k)
+        return out
+
+    def characterise(self, arcs: list[logic.Arc] | None = None, probed: dict | None = None) -> dict:
+        """Tables of every arc: at each grid point the slowest delay and the greatest slew of the side
+        states that its when allows, and the energy of its median state. arcs default to one per output,
+        related pin and sense (logic.arcs); probed to a probe of this corner."""
+        spec = self.spec
+        points = self.points()
+        mid = points[0]
+        arcs = arcs if arcs is not None else logic.arcs(self.cell)
+        transitions = self.cell.transitions()
+        index = {id(t): k for k, t in enumerate(transitions)}
+        probed = probed if probed is not None else self.probe()
+        found = [probed[(k, mid)] for k in range(len(transitions))]
+        rep = self.twins(probed)
+
+        # per arc and edge: its states, their stand-ins, the slowest at the middle point and the median
+        # energy
+        members: dict[tuple[int, str], list[int]] = {}
         chosen: dict[tuple[int, str], int] = {}
+        energy_of: dict[tuple[int, str], int] = {}
         for a_k, arc in enumerate(arcs):
-            ids = {id(t) for t in arc.transitions}
             for e in ("rise", "fall"):
-                cands = [k for k, t in enumerate(transitions) if id(t) in ids and t.outputs[arc.output] == e]
-                if cands:
-                    chosen[(a_k, e)] = slowest(cands, lambda k: found[k].outputs[arc.output].delay_ns)
+                ks = [index[id(t)] for t in arc.transitions if t.outputs[arc.output] == e]
+                if not ks:
+                    continue
+                members[(a_k, e)] = ks
+                chosen[(a_k, e)] = rep[slowest(ks, lambda k: found[k].outputs[arc.output].delay_ns)]
+                energy_of[(a_k, e)] = median(ks, lambda k: found[k].outputs[arc.output].energy_pj)
 
         # slowest entry into each chosen side state: from its operating point, or by any legal move
         # held step_ns before the edge
+        s_mid, l_mid = mid
         picks = sorted(set(chosen.values()))
         entry_jobs, entry_keys = [], []
         for k in picks:
@@ -261,40 +322,63 @@ class Characteriser:
 
         settling = self._settling(arcs, transitions, chosen, path_of, found, entry_keys, entries, s_mid, l_mid)
 
-        # tables: every grid point of each distinct path, all outputs read from one run; where the
-        # middle of a grid cell lies off the bilinear table, its slew and load join that path's index
-        paths = sorted({tuple(p) for p in path_of.values()}, key=str)
+        # candidates of each arc and edge: the kept path of its slowest state, and every other stand-in
+        # from its operating point; the energy from its median state's operating point
+        cands: dict[tuple[int, str], list[tuple]] = {}
+        for key, ks in members.items():
+            others = sorted({rep[k] for k in ks} - {chosen[key]})
+            cands[key] = [tuple(path_of[key])] + [(transitions[k].move,) for k in others]
+        energy_path = {key: (transitions[k].move,) for key, k in energy_of.items()}
+        paths = sorted({p for c in cands.values() for p in c} | set(energy_path.values()), key=str)
         grids = {p: (list(spec.slews_ns), list(spec.loads_pf)) for p in paths}
-        at: dict = {}
+        at: dict = {((transitions[k].move,), pt): probed[(k, pt)] for k in range(len(transitions)) for pt in points}
         self._fill(paths, grids, at, "tables")
-        new = {p: None for p in paths}
-        for rnd in range(REFINE_ROUNDS if spec.refine else 0):
-            adds = self._bends(paths, grids, at, arcs, path_of, f"bends{rnd + 1}", new)
-            if not any(a or b for a, b in adds.values()):
-                break
-            for p, (add_s, add_l) in adds.items():
-                grids[p] = (sorted(set(grids[p][0]) | add_s), sorted(set(grids[p][1]) | add_l))
-                new[p] = add_s | add_l
-            self._fill(paths, grids, at, "tables")
+        if spec.refine:
+            outputs_of: dict = {}
+            for key, c in cands.items():
+                for p in c + [energy_path[key]]:
+                    outputs_of.setdefault(p, set()).add(arcs[key[0]].output)
+            new = {p: None for p in paths}
+            for rnd in range(REFINE_ROUNDS):
+                adds = self._bends(paths, grids, at, outputs_of, f"bends{rnd + 1}", new)
+                if not any(a or b for a, b in adds.values()):
+                    break
+                for p, (add_s, add_l) in adds.items():
+                    grids[p] = (sorted(set(grids[p][0]) | add_s), sorted(set(grids[p][1]) | add_l))
+                    new[p] = add_s | add_l
+                self._fill(paths, grids, at, "tables")
+        # each arc's table on the union of its candidates' grids
+        table_grid = {}
+        for key, c in cands.items():
+            ps = c + [energy_path[key]]
+            table_grid[key] = (sorted(set().union(*(grids[p][0] for p in ps))),
+                               sorted(set().union(*(grids[p][1] for p in ps))))
+        todo = sorted({(p, (s, l)) for key, c in cands.items() for p in c + [energy_path[key]]
+                       for s in table_grid[key][0] for l in table_grid[key][1]} - set(at), key=str)
+        if todo:
+            at.update(zip(todo, self.simulate([(list(p), p[0].before, s, l) for p, (s, l) in todo], "tables")))
 
         arc_out = []
         for a_k, arc in enumerate(arcs):
             item = {"output": arc.output, "related": arc.related, "sense": arc.sense, "when": arc.when}
             for e in ("rise", "fall"):
-                if (a_k, e) not in path_of:
+                if (a_k, e) not in members:
                     continue
-                p = tuple(path_of[(a_k, e)])
-                slews, loads = grids[p]
-                rows = [[at[(p, (s, l))].outputs[arc.output] for l in loads] for s in slews]
-                item[e] = {"slews_ns": slews, "loads_pf": loads,
-                           "delay_ns": [[m.delay_ns for m in r] for r in rows],
-                           "slew_ns": [[m.slew_ns for m in r] for r in rows],
-                           "energy_pj": [[m.energy_pj for m in r] for r in rows],
-                           "from": self._state_text(p[-1].before),
-                           "entry": "operating point" if len(p) == 1 else " ".join(p[0].pins)}
+                c, ep = cands[(a_k, e)], energy_path[(a_k, e)]
+                slews, loads = table_grid[(a_k, e)]
+                o = arc.output
+                delay = [[max(at[(p, (s, l))].outputs[o].delay_ns for p in c) for l in loads] for s in slews]
+                slew = [[max(at[(p, (s, l))].outputs[o].slew_ns for p in c) for l in loads] for s in slews]
+                energy = [[at[(ep, (s, l))].outputs[o].energy_pj for l in loads] for s in slews]
+                p = c[0]
+                item[e] = {"slews_ns": slews, "loads_pf": loads, "delay_ns": delay, "slew_ns": slew,
+                           "energy_pj": energy, "states": len(members[(a_k, e)]), "simulated": len(c),
+                           "from": self._state_text(p[-1].before), "pins": " ".join(p[-1].pins),
+                           "entry": "operating point" if len(p) == 1 else " ".join(p[0].pins),
+                           "energy_from": self._state_text(ep[-1].before), "energy_pins": " ".join(ep[-1].pins)}
             arc_out.append(item)
 
-        # pin capacitance from the search runs: charge over swing of each moving pin
+        # pin capacitance from the probe at the middle point: charge over swing of each moving pin
         caps = {}
         for p in spec.inputs:
             rise = [r.charge_pf[p] for t, r in zip(transitions, found) if p in t.move.pins
@@ -369,7 +453,7 @@ class Characteriser:
             got = self.simulate([(list(p), p[0].before, s, l) for p, (s, l) in todo], step)
             at.update(zip(todo, got))
 
-    def _bends(self, paths, grids, at, arcs, path_of, step, new) -> dict:
+    def _bends(self, paths, grids, at, outputs_of, step, new) -> dict:
         """Simulate the middle of every grid cell of each path (after the first round, of those next to
         a new index point); return, per path, the slews and loads to add where a delay or slew there
         lies off the bilinear table by more than REFINE_PCT and REFINE_PS."""
@@ -381,9 +465,6 @@ class Characteriser:
                     if new[p] is None or {slews[i], slews[i + 1], loads[j], loads[j + 1]} & new[p]:
                         probes.append((p, i, j, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
         got = self.simulate([(list(p), p[0].before, sm, lm) for p, _, _, sm, lm in probes], step) if probes else []
-        outputs_of: dict = {}
-        for (a_k, e), path in path_of.items():
-            outputs_of.setdefault(tuple(path), set()).add(arcs[a_k].output)
         adds = {p: (set(), set()) for p in paths}
         for (p, i, j, sm, lm), r in zip(probes, got):
             at[(p, (sm, lm))] = r
@@ -426,6 +507,36 @@ class Characteriser:
             out.append((when, values[k] * 1e12))
         self.log.runs += len(states)
         return out
+
+
+def close(a: float, b: float) -> bool:
+    """Two delays or slews within SPLIT_PCT or SPLIT_PS of each other (ns)."""
+    return abs(a - b) <= max(SPLIT_PCT / 100 * max(abs(a), abs(b)), SPLIT_PS * 1e-3)
+
+
+def characterise_corners(spec: CellSpec, corners: dict[str, sim.Corner], work: Path, jobs: int) -> dict[str, dict]:
+    """One cell at every corner: a probe of each, the arcs (split on every corner's probe where the spec
+    asks, so that every corner has the same whens), then the tables of each corner."""
+    chars = {name: Characteriser(spec, c, work / name, jobs) for name, c in corners.items()}
+    first = next(iter(chars.values()))
+    for ch in chars.values():
+        ch.cell = first.cell
+    probes = {name: ch.probe() for name, ch in chars.items()}
+    transitions = first.cell.transitions()
+    index = {id(t): k for k, t in enumerate(transitions)}
+    points = first.points()
+    arcs = logic.arcs(first.cell)
+    if spec.split:
+        def vector(t, o):
+            k, e = index[id(t)], t.outputs[o]
+            return {(name, pt, e, q): getattr(probes[name][(k, pt)].outputs[o], q)
+                    for name in probes for pt in points for q in ("delay_ns", "slew_ns")}
+
+        def lead(t, o):
+            return probes[next(iter(probes))][(index[id(t)], points[0])].outputs[o].delay_ns
+
+        arcs = logic.split(first.cell, arcs, vector, lead, close)
+    return {name: ch.characterise(arcs, probes[name]) for name, ch in chars.items()}
 
 
 def write(result: dict, path: Path) -> None:

@@ -58,15 +58,15 @@ Each was run on its own clean clone of commit 2beef10 with an empty HOME, two co
 `signoff run` took 1907 s of the two-core `make test` and 477 s of the eight-core one.
 
 `make` characterises nothing when the committed fragments under `lib/char/` are current. When every
-fragment is stale, `make lib JOBS=8` takes about 12 minutes on 8 cores (11.4 and 11.6 minutes in the
-two runs that made the fragments of commit 2beef10). Each part of `make test` prints its
+fragment is stale, `make lib JOBS=8` takes about 42 minutes on 8 cores (41.9 minutes in the run that
+made the fragments committed with the split of arcs; *Characterisation*, Results). Each part of `make test` prints its
 seconds.
 
 Other targets: `make layout` (generator, then Magic Tcl, then GDS and LEF under `build/`; a failure
 leaves `build/` as it was), `make verilog`, `make compare` (the kit's 4-bit adder mapped by Yosys onto
 sg13g2_stdcell, as a SPICE subcircuit), `make benches` (the decks delay_vectors, adder512 and static),
 `make views`, `make extract` (`signoff extract`: the netlists that characterisation simulates, kit
-cells' too), `make lib` (characterises every cell and corner whose fragment is stale, then joins the
+cells' too), `make lib` (characterises each cell with a stale fragment at both corners, then joins the
 Liberty files at typ and slow and the kit cells' reference library; `JOBS=N` sets its workers), `make
 lib-check` (fails in seconds on a missing or stale fragment and names what changed), `make lib-repro`
 (characterises kuriv_pgn_1 again and holds it to its fragments within 1 %), `make lib-release`
@@ -81,10 +81,9 @@ The project needs `signoff`, the machine's sign-off tool, and does not check wha
 line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed off. Each run writes
 `build/signoff/<name>/report.json` and each tool's log beside it. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, with its reason, and no release is cut while that file holds a
-row. Today kuriv's verdict is OPEN: its `arcs` items are tables of side states that signoff's sample
-leaves out or that the characteriser does not yet hold at every point, and its `spec` items are the
-delays of the CLA cells against the kit's adder and the benches and cells not yet built. kitref's
-verdict is PASS.
+row. Today kuriv's verdict is OPEN: its `spec` items are the delays of the CLA cells against the kit's
+adder and the benches and cells not yet built. Its `arcs` check passes, with the default draw of side
+states and with the review's seed 20261222. kitref's verdict is PASS.
 
 ## Reference manual
 
