@@ -58,8 +58,8 @@ output and related pin. In the CLA cells it moves a delay by up to a factor of t
 charges the chain node of its own bit waits longer the more of the bits above propagate, since the
 node then charges theirs through their pass devices, and in kuriv_cla2f_4 with C0 low and every other
 bit propagating the bypass still holds X4 low until the AND chain turns it off (C1 of kuriv_cla2f_4 rising
-from GB1, typical corner, 329.4 ps and 15 fF: 406 to 424 ps with bit 2 killed, 860 ps with bits 2
-to 4 propagating and C0 low). A table that holds the slowest of these states is slower than most of them
+from GB1, typical corner, 329.4 ps and 15 fF, in the fragments of the split: 405.9 and 424.2 ps with
+bit 2 killed, 859.5 ps with bits 2 to 4 propagating and C0 low). A table that holds the slowest of these states is slower than most of them
 by a third, and a re-simulation that draws a few states meets its state only by chance. So the arcs of
 kuriv cells are split:
 
@@ -86,7 +86,8 @@ their arcs stay those of the kit's own tables.
 
 Note that a ``when`` cannot name a pin that moves with the related pin, so a falling GB1 from both P
 and N falls under one part, and a part can still hold states far apart (C1 of kuriv_cla2f_4 rising
-from GB1 with bits 2 to 4 propagating and C0 low: 860 ps from P, 582 ps from N).
+from GB1 with bits 2 to 4 propagating and C0 low, from P and from N: 859.5 and 581.9 ps in a probe
+of every transition by ``kuriv.char`` on the same netlists, whose runs no fragment keeps).
 
 Each part and edge is characterised as follows:
 
@@ -104,7 +105,10 @@ Each part and edge is characterised as follows:
    all their tables from the same runs.
 4. The energy table is that of the part's median state: the state whose energy at the middle point,
    from its operating point, is the median of the part's (the lower of the two middle ones of an even
-   count). The fragment names that state (``energy_from``), as it names the slowest (``from``).
+   count). The fragment names that state (``energy_from``) and the start of the slowest path
+   (``from``). Note that ``from`` is the state whose runs were made, which can be the stand-in of the
+   part's slowest state from another part: C1 of kuriv_cla2f_4 rising from GB1 under ``C0&!P2``
+   names a state with C0 low, since with bit 1 killed C0 moves no delay (``project:char:from-stand-in``).
 
 Note that a state that agrees with another within 0.5 % at all five probe points and differs from it
 only between them is not seen (``tests/test_char_split.py`` holds such a case as a listed miss).
@@ -416,111 +420,110 @@ Cost
 ----
 
 The specification gives CI 60 minutes on two cores. CI characterises only kuriv_pgn_1; the rest of its
-time is signoff's. The parts of ``make test`` as ``.ci/run`` prints them, on clean clones at commit
-720f115 with an empty HOME, held to two cores (``taskset -c 0,1``) and on all eight:
+time is signoff's. The parts of ``make test`` as ``.ci/run`` prints them, on clean clones of commit
+d88e33a (the split of arcs) with an empty HOME, one held to two cores (``taskset -c 0,1``) and one to
+the other six, run side by side:
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - two cores, s
-     - eight cores, s
+     - six cores, s
    * - set-up (virtual environment)
-     - 30
-     - 30
+     - 23
+     - 25
    * - build (layout, compare, benches)
      - 6
-     - 6
-   * - extraction
-     - 8
-     - 6
-   * - key check
-     - 19
-     - 21
-   * - reproduced cell (kuriv_pgn_1, both corners)
-     - 57
-     - 32
-   * - join and Verilog
-     - 6
      - 5
+   * - extraction
+     - 7
+     - 5
+   * - key check
+     - 13
+     - 13
+   * - reproduced cell (kuriv_pgn_1, both corners)
+     - 43
+     - 26
+   * - join and Verilog
+     - 5
+     - 6
    * - block
-     - 62
-     - 69
+     - 54
+     - 57
    * - pytest
-     - 55
-     - 62
+     - 64
+     - 61
    * - signoff (both configurations)
-     - 1650
-     - 560
+     - 1339
+     - 613
    * - total
-     - 1893
-     - 791
+     - 1554
+     - 811
 
-A second two-core run, on a clean clone at commit 3d2d8cf (the same code and fragments, with these
-documents), took 2089 s: set-up 26, build 6, extraction 7, key check 20, reproduced cell 60, join 6,
-block 85, pytest 74 and signoff 1805 s. The spread between the two runs is about a tenth. Both runs,
-and the eight-core ones, ended in an error after signoff had finished, because ``make test`` then
-called a module that does not exist. The call is gone at commit c8f2b84, whose two-core clean-clone
-run passed (exit 0) in 1858 s: set-up 23, build 5, extraction 5, key check 14, reproduced cell 43,
-join 4, block 69, pytest 70 and signoff 1625 s.
+The split of arcs costs CI nothing: ``arcs`` took 1179 s on two cores with 3456 items, where the
+two-core clean-clone run at commit 2beef10, before the split, took 1739 s for its ``arcs`` with 1140
+items, 1907 s for signoff and 2191 s in all (the figures that ``project:ci:ten-cells`` records; that
+run's log is not kept). Why the check took less time with four times as many timing groups was not
+studied; its transient runs per cell are in the table below. The split's cost is the developer's: ``make lib`` takes 41.9 minutes on eight workers against about 11.5 before (*Results*),
+and each Liberty file grew from 0.40 to 1.3 MB.
 
-signoff runs its checks side by side, so their seconds overlap. In the two-core run the checks of
-``signoff/kuriv.toml`` took: ``arcs`` 1438 s, ``spec`` 460 s, ``faults`` 205 s, ``logic`` 182 s,
-``routed`` 58 s, ``abutment`` 51 s and ``drc`` 44 s, and every other check 4 s or less; the four
-faults together take 205 s, because the bypass fault simulates its own row (``delay_vectors`` at both
-corners) and the stale-characteriser fault is a key comparison. ``signoff/kitref.toml`` took 13 s. On
-eight cores the same checks took 471, 370, 84, 211, 87, 163 and 10 s: ``arcs`` gains most from the
-cores, while ``logic`` and ``abutment`` wait on the other checks' runs.
-
-The share of each cell and corner in ``arcs`` and ``logic``, from the seconds of the ngspice runs in
-signoff's logs of the same two-core run (runs overlap, so these are shares, not core-seconds), and the
-seconds of the check that they give:
+signoff runs its checks side by side, so their seconds overlap. In the two-core run at commit d88e33a
+the checks of ``signoff/kuriv.toml`` took: ``arcs`` 1179 s, ``spec`` 568 s, ``logic`` 215 s,
+``faults`` 153 s, ``routed`` 135 s, ``abutment`` 126 s and ``drc`` 41 s, and every other check 8 s
+or less; ``signoff/kitref.toml`` took about 11 s. The share of each cell and corner in ``arcs``, from
+the times between each deck's writing and its log's last line in that run (decks overlap, so these
+are shares, not core-seconds), with the seconds of the check that they give and signoff's transient
+runs:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
+     - timing groups
      - ``arcs`` share
      - ``arcs``, s
-     - ``logic`` share
-     - ``logic``, s
+     - runs
    * - kuriv_pgn_1
      - typ
-     - 1.9 %
-     - 27
-     - 1.5 %
-     - 3
+     - 12
+     - 5.7 %
+     - 67
+     - 47
    * - kuriv_pgn_1
      - slow
-     - 5.0 %
-     - 72
-     - 8.8 %
-     - 16
+     - 12
+     - 7.3 %
+     - 86
+     - 48
    * - kuriv_cla1_4
      - typ
-     - 11.9 %
-     - 171
-     - 10.6 %
-     - 19
+     - 169
+     - 11.6 %
+     - 137
+     - 1008
    * - kuriv_cla1_4
      - slow
-     - 10.9 %
-     - 157
-     - 17.3 %
-     - 31
+     - 169
+     - 24.2 %
+     - 286
+     - 1041
    * - kuriv_cla2f_4
      - typ
-     - 38.1 %
-     - 548
-     - 27.1 %
-     - 49
+     - 183
+     - 22.2 %
+     - 262
+     - 1046
    * - kuriv_cla2f_4
      - slow
-     - 32.2 %
-     - 463
-     - 34.8 %
-     - 63
+     - 183
+     - 28.9 %
+     - 341
+     - 1202
+
+The tables of commit 720f115, before the step of kuriv_cla2f_4 was halved and before the split, gave
+CI 1893 s on two cores (``arcs`` 1438 s, 70 % of it kuriv_cla2f_4) and 791 s on eight.
 
 Each bench, run alone by ``signoff sim`` as one ngspice process at commit 720f115 (one core, beside
 the two-core run), and the same decks at commit 88af388:
@@ -561,13 +564,13 @@ walks cannot be given transients of their own without a bench per cell, and the 
 Projection
 ^^^^^^^^^^
 
-signoff's ``arcs`` sets CI's time, and kuriv_cla2f_4 takes 70 % of it. Ten cells at 27 C, with
-kuriv_cla1f_4 and kuriv_cla2_4 costed as kuriv_cla2f_4 and kuriv_sum4_1, kuriv_maj3_1, kuriv_maj3_2
-and kuriv_tfilt_1 each as kuriv_pgn_1, and kuriv_tmrdfrtp_1 as three times kuriv_pgn_1 for its
-constraints: ``arcs`` about 4100 s and ``logic`` about 540 s on two cores; the benches, which hold
-every CLA cell, double to about 900 s, and ``cold_margin``, ``seu``, ``ring`` and the filter's bench
-add perhaps 300 s. With the checks overlapping as they do today, signoff would take about 71 minutes
-and CI about 75 on two cores: over the 60. The temperature files add one configuration per temperature
+signoff's ``arcs`` sets CI's time. Ten cells at 27 C, from the two-core run at commit d88e33a, with
+kuriv_cla1f_4 and kuriv_cla2_4 costed as kuriv_cla2f_4 (603 s), kuriv_sum4_1, kuriv_maj3_1,
+kuriv_maj3_2 and kuriv_tfilt_1 each as kuriv_pgn_1 (153 s), and kuriv_tmrdfrtp_1 as three times
+kuriv_pgn_1 for its constraints: ``arcs`` about 3460 s and ``logic`` about 540 s on two cores; the
+benches, which hold every CLA cell, double to about 1100 s, and ``cold_margin``, ``seu``, ``ring`` and
+the filter's bench add perhaps 300 s. With the checks overlapping as they do today, signoff would take
+about 62 minutes and CI about 66 on two cores: over the 60. The temperature files add one configuration per temperature
 whose ``arcs`` re-simulates every table at each of its corners: nine more corners at about 2000 s
 each, some five hours on two cores. Neither fits; both are on ``signoff/pending``
 (``project:ci:ten-cells`` and ``project:view:lib-temps``) with these figures.
