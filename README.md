@@ -52,11 +52,11 @@ Makefile sets. Python 3.11 or later builds the virtual environment `.venv` from 
 | command | 2 cores | 6 cores | 8 cores |
 |---|---|---|---|
 | `make` | 1.1 min (64 s) | | 0.9 min (55 s) |
-| `.ci/run` (`make venv`, then `make test`) | 25.9 min (1554 s) | 13.5 min (811 s) | EIGHT_CORE |
+| `.ci/run` (`make venv`, then `make test`) | 25.9 min (1554 s) | 13.5 min (811 s) | |
 
-Each was run on its own clean clone with an empty HOME: `make` at commit 2beef10, `.ci/run` on two
-and six cores at commit d88e33a (`taskset -c 0,1` and `taskset -c 2-7`, side by side) and on eight at
-FINAL_COMMIT. `signoff run` took 1339 s of the two-core `make test` and 613 s of the six-core one.
+Each was run on its own clean clone with an empty HOME: `make` at commit 2beef10, and `.ci/run` at
+commit d88e33a on two and on six cores (`taskset -c 0,1` and `taskset -c 2-7`, side by side). `signoff
+run` took 1339 s of the two-core `make test` and 613 s of the six-core one.
 
 `make` characterises nothing when the committed fragments under `lib/char/` are current. When every
 fragment is stale, `make lib JOBS=8` takes about 42 minutes on 8 cores (41.9 minutes in the run that
