@@ -44,6 +44,7 @@ compare: venv
 benches: compare
 	$(PY) -m kuriv.decks adder512 static --out build/benches
 	$(PY) -m kuriv.delays deck --out build/benches
+	$(PY) -m kuriv.cold deck --out build/benches
 
 # Committed views are copies of build/; nothing writes them in place, so signoff's rebuilt check
 # compares a fresh build with what is committed.
@@ -55,7 +56,8 @@ views: layout lib verilog compare benches
 	done
 	mkdir -p lib && cp $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib) lib/
 	cp build/compare/kit_adder4.spice compare/kit_adder4.spice
-	cp build/benches/delay_vectors.sp build/benches/adder512.sp build/benches/static.sp benches/
+	cp build/benches/delay_vectors.sp build/benches/adder512.sp build/benches/static.sp \
+	  build/benches/cold_margin.sp benches/
 
 # the netlists that characterisation and signoff simulate, kit cells' too
 extract: layout

@@ -40,8 +40,9 @@ or a check would be wrong, and low where only run time or the order of work suff
      - high
      - Each stage of kuriv_cla1_4 ends in a restoring inverter (PMOS 0.30 um, NMOS 0.66 um) with a
        PMOS level restorer, chosen by the study in *Restoring stage of kuriv_cla1_4*.
-     - Signoff ``logic`` of kuriv_cla1_4 at typ and slow. ``make study-restoring``. Cold margin
-       pending ``project:bench:cold_margin`` and ``kuriv:spec:cla1_4_cold_margin``.
+     - Signoff ``logic`` of kuriv_cla1_4 at typ and slow. ``make study-restoring``. The
+       ``cold_margin`` bench reports both cells (*Cold margin*); pending
+       ``kuriv:spec:cla1_4_cold_margin``.
    * - O4
      - Pins on x = 0.48k meet the block flow's 0.42 um Metal2 tracks only every 3.36 um.
      - medium
@@ -201,7 +202,8 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - The crossing window is taken from ss -40 C settling, a node that has not crossed prints
        ``crossed = 0`` and its level, and margin lines never depend on the crossing measure.
-     - Not built. Pending ``project:bench:cold_margin``.
+     - ``tests/test_cold.py`` (a node that never crosses); the ``cold_margin`` bench at -40, 27 and
+       125 C (*Cold margin*).
    * - S1
      - The shuttle block is not timed at ss 1.08 V -40 C, where the carry is slowest, so wrong sums
        can pass every timing check.
@@ -216,8 +218,9 @@ or a check would be wrong, and low where only run time or the order of work suff
      - The cold margin is taken at a fixed 3 ns (``cold_margin.<cell>_margin_3ns_mv``).
        Maximum-delay arcs and their re-simulation start from the settled state.
      - ``make study-creep``, reported in *Weak high creep of the kuriv_cla1_4 carry chain*. ``make lib``
-       starts every arc from the operating point or from an entry held ``step_ns``. Cold margin
-       pending ``kuriv:spec:cla1_4_cold_margin``.
+       starts every arc from the operating point or from an entry held ``step_ns``. The
+       ``cold_margin`` bench reads each node 3 ns after the edge; pending
+       ``kuriv:spec:cla1_4_cold_margin``.
    * - S3
      - A setup time found by capture alone sits at the edge of metastability, where clock-to-Q is
        late.
@@ -231,8 +234,9 @@ or a check would be wrong, and low where only run time or the order of work suff
      - high
      - The cold margin covers every chain node and every legal state and transition that drives it
        high, bypass on and off. The row holds the smallest.
-     - Not built. Pending ``kuriv:spec:cla1_4_cold_margin``, ``kuriv:spec:cla2f_4_*`` and
-       ``project:bench:cold_margin``.
+     - The ``cold_margin`` bench: 284 cases per cell. The least of kuriv_cla2f_4 at -40 C is bit 1
+       moving from propagate into generate with the bypass on before it (-42.0 mV). Pending
+       ``kuriv:spec:cla1_4_cold_margin`` and ``kuriv:spec:cla2f_4_cold_margin``.
    * - S5
      - A kuriv_tfilt_1 that passes a 200 ps glitch still passes logic, arcs and LVS.
      - high

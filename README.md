@@ -65,7 +65,7 @@ seconds.
 
 Other targets: `make layout` (generator, then Magic Tcl, then GDS and LEF under `build/`; a failure
 leaves `build/` as it was), `make verilog`, `make compare` (the kit's 4-bit adder mapped by Yosys onto
-sg13g2_stdcell, as a SPICE subcircuit), `make benches` (the decks delay_vectors, adder512 and static),
+sg13g2_stdcell, as a SPICE subcircuit), `make benches` (the decks delay_vectors, adder512, static and cold_margin),
 `make views`, `make extract` (`signoff extract`: the netlists that characterisation simulates, kit
 cells' too), `make lib` (characterises each cell with a stale fragment at both corners, then joins the
 Liberty files at typ and slow and the kit cells' reference library; `JOBS=N` sets its workers), `make
@@ -95,6 +95,7 @@ The chapters in `doc/`:
 | *Views*: LEF, Liberty and Verilog forms, pin access | `doc/views.rst` |
 | *Characterisation*: method, keys, settling, results and cost | `doc/characterisation.rst` |
 | *kuriv_cla2f_4*: design and its attempts | `doc/cla2f.rst` |
+| *Cold margin*: the chain nodes' high against the restoring inverter, -40 to 125 C | `doc/cold_margin.rst` |
 | *Restoring stage of kuriv_cla1_4* | `doc/restoring_stage.rst` |
 | *Weak high creep of the kuriv_cla1_4 carry chain* | `doc/weak_high_creep.rst` |
 | *Test block* | `doc/block.rst` |
