@@ -525,6 +525,14 @@ runs:
 The tables of commit 720f115, before the step of kuriv_cla2f_4 was halved and before the split, gave
 CI 1893 s on two cores (``arcs`` 1438 s, 70 % of it kuriv_cla2f_4) and 791 s on eight.
 
+The ``cold_margin`` bench (*Cold margin*) came at commit 354da68. It runs at the slow corner only, at
+-40, 27 and 125 C, each run one ngspice process of 216 transients (427 s of CPU for the three in
+``signoff sim``). In the two-core clean-clone run of that commit, CI took 1793 s (exit 0): signoff
+1539 s, its ``spec`` 1340 s against 568 s at d88e33a, and ``arcs`` 1257 s, the two now side by side
+for most of the run. pytest took 100 s against 64 s, most of the growth in the bench's tests, which
+now keep their case list between calls (8 s for ``tests/test_cold.py`` alone on eight cores). On six
+cores the same commit took 880 s.
+
 Each bench, run alone by ``signoff sim`` as one ngspice process at commit 720f115 (one core, beside
 the two-core run), and the same decks at commit 88af388:
 
@@ -568,9 +576,10 @@ signoff's ``arcs`` sets CI's time. Ten cells at 27 C, from the two-core run at c
 kuriv_cla1f_4 and kuriv_cla2_4 costed as kuriv_cla2f_4 (603 s), kuriv_sum4_1, kuriv_maj3_1,
 kuriv_maj3_2 and kuriv_tfilt_1 each as kuriv_pgn_1 (153 s), and kuriv_tmrdfrtp_1 as three times
 kuriv_pgn_1 for its constraints: ``arcs`` about 3460 s and ``logic`` about 540 s on two cores; the
-benches, which hold every CLA cell, double to about 1100 s, and ``cold_margin``, ``seu``, ``ring`` and
-the filter's bench add perhaps 300 s. With the checks overlapping as they do today, signoff would take
-about 62 minutes and CI about 66 on two cores: over the 60. The temperature files add one configuration per temperature
+benches, which hold every CLA cell, double to about 1100 s, ``cold_margin`` (about 470 s of CPU for
+two cells) doubles too, and ``seu``, ``ring`` and the filter's bench add perhaps 300 s. With the
+checks overlapping as they do today, signoff would take about 66 minutes and CI about 70 on two
+cores: over the 60. The temperature files add one configuration per temperature
 whose ``arcs`` re-simulates every table at each of its corners: nine more corners at about 2000 s
 each, some five hours on two cores. Neither fits; both are on ``signoff/pending``
 (``project:ci:ten-cells`` and ``project:view:lib-temps``) with these figures.

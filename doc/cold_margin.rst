@@ -133,4 +133,6 @@ Cost
 
 At one temperature the bench is one ngspice process of 216 transients. The first ``signoff sim``,
 at -40 C alone, took 154 s in all. The three temperatures ran side by side in 149 s (427 s of CPU).
-In ``signoff run`` it runs at -40, 27 and 125 C at the slow corner only.
+In ``signoff run`` it runs at -40, 27 and 125 C at the slow corner only. In the two-core clean-clone
+run of commit 354da68, signoff's ``spec`` took 1340 s against 568 s at commit d88e33a, before the bench,
+and CI 1793 s against 1554 s (*Characterisation*, Cost).

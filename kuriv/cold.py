@@ -10,6 +10,7 @@ import argparse
 import os
 import sys
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -69,7 +70,8 @@ def through_pass(cell: logic.Cell, chain: Chain, state, k: int) -> bool:
     return node_high(cell, chain, state, k) and cell.values(state)[f"P{k}"] == 1
 
 
-def cases(name: str) -> list[Case]:
+@lru_cache(maxsize=None)
+def cases(name: str) -> tuple[Case, ...]:
     """Every legal move that raises a chain node which ends high through pass devices."""
     mod, chain = cells.get(name), chains()[name]
     cell = logic.Cell(mod.NAME, mod.INPUTS, mod.FUNCTIONS, mod.LEGAL)
@@ -85,7 +87,7 @@ def cases(name: str) -> list[Case]:
                 kind = "into propagate" if into else "carry edge"
                 bypass = all(after[f"P{j}"] for j in range(1, n + 1))
                 out.append(Case(name, k, m.before, state, m.pins, kind, bypass))
-    return out
+    return tuple(out)
 
 
 def runs(names: list[str]) -> list[dict[str, tuple[tuple, tuple]]]:

@@ -62,7 +62,7 @@ def _write_run(folder, level_of, vm=0.5, drop=None, columns=None):
     plan = cold.runs(NAMES)
     lines = ["vdd 1.08"] + [f"{cold.tag(n)} vm {vm}" for n in NAMES] + [f"run {i}" for i in range(len(plan))]
     (folder / cold.RESULT_FILE).write_text("\n".join(lines) + "\n")
-    t = np.linspace(0, (cold.EDGE_AT_NS + cold.WINDOW_NS) * 1e-9, 400)
+    t = np.linspace(0, (cold.EDGE_AT_NS + cold.WINDOW_NS) * 1e-9, 121)
     for i in range(len(plan)):
         cols = []
         for name in NAMES:
