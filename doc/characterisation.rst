@@ -111,7 +111,8 @@ Each part and edge is characterised as follows:
    names a state with C0 low, since with bit 1 killed C0 moves no delay (``project:char:from-stand-in``).
 
 Note that a state that agrees with another within 0.5 % at all five probe points and differs from it
-only between them is not seen (``tests/test_char_split.py`` holds such a case as a listed miss).
+only between them is not seen (``tests/test_char_split.py`` holds such a case as a listed miss;
+``project:char:twin-between-probes``).
 
 A measure that does not cross its threshold within the window, or an output that has not settled
 within 10 % of its rail at the end of the window, fails the cell; a table entry is never clipped.

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kuriv import ROOT, cells, decks
+from kuriv import ROOT, cells, decks, delays, post
 from kuriv.char import logic
 
 RESULT_FILE = "cold_margin.txt"
@@ -192,11 +192,8 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float) -> float 
         raise ColdError("no sample after the edge")
     if v[-1] < level:
         return None
-    below = np.nonzero(v < level)[0]
-    if len(below) == 0:
-        return float(after)
-    i = below[-1]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    ups = [x for x, sense in delays.crossings(t, v, level) if sense > 0]
+    return ups[-1] if ups else float(after)
 
 
 def read_wave(path: Path, count: int) -> tuple[np.ndarray, np.ndarray]:
@@ -221,14 +218,14 @@ def read_result(path: Path, names: list[str], count: int) -> tuple[float, dict[s
         w = ln.split()
         try:
             if len(w) == 2 and w[0] == "vdd":
-                vdd = float(w[1])
+                vdd = post.number(w[1], path, n)
             elif len(w) == 3 and w[1] == "vm" and w[0] in [tag(x) for x in names]:
-                vm[w[0]] = float(w[2])
+                vm[w[0]] = post.number(w[2], path, n)
             elif len(w) == 2 and w[0] == "run" and w[1].isdigit():
                 done.add(int(w[1]))
             else:
-                raise ValueError
-        except ValueError:
+                raise post.PostError(ln)
+        except post.PostError:
             raise ColdError(f"{path}:{n}: not `vdd V`, `CELL vm V` or `run I`: {ln!r}") from None
     if vdd is None or set(vm) != {tag(x) for x in names}:
         raise ColdError(f"{path}: no vdd or no switching point of every cell")
