@@ -22,6 +22,8 @@ TMAX_NS = 1.0                               # transient step limit of the static
 READ_BEFORE_PS = 1000                       # the walk's current is read this long before the next move
 VECTORS = 512                               # A[3:0], B[3:0], C0
 ADDER_FILE = "adder512.txt"
+KIT = "kit"
+KIT_NETLIST = ROOT / "build" / "compare" / "kit_adder4.spice"
 STATIC_FILE = "static.txt"
 
 
@@ -187,31 +189,57 @@ def pwl(points: list[tuple[int, str]], per_line: int = 6) -> list[str]:
     return [f"+ {line}" for line in lines]
 
 
-def adder(mod, a_net, b_net) -> list[str]:
-    """One CLA adder: kuriv_pgn_1 per bit on nets a_net(k), b_net(k), the CLA cell, and the sum block;
-    its nets are TAG_s1.. and TAG_cN, carry in c0."""
+def adder(mod, a_net, b_net, c0="c0", vdd="vdd", cla_vdd=None) -> list[str]:
+    """One CLA adder: kuriv_pgn_1 per bit on nets a_net(k), b_net(k), the CLA cell (on cla_vdd, else
+    vdd), and the sum block; its nets are TAG_s1.. and TAG_cN."""
     tag, n = short(mod.NAME), bits(mod)
     lines = ["", f"* {tag} adder"]
     for k in range(1, n + 1):
-        nets = {"A": a_net(k), "B": b_net(k), "VDD": "vdd", "VSS": "vss"}
+        nets = {"A": a_net(k), "B": b_net(k), "VDD": vdd, "VSS": "vss"}
         nets |= {out: f"{tag}_{out.lower()}{k}" for out in pgn.FUNCTIONS}
         lines.append(instance(f"{tag}_pgn{k}", PGN, pgn.PORTS, nets))
-    nets = {"C0": "c0", "VDD": "vdd", "VSS": "vss"}
+    nets = {"C0": c0, "VDD": cla_vdd or vdd, "VSS": "vss"}
     nets |= {pin: f"{tag}_{signal.lower()}{k}" for pin, (signal, k) in bit_inputs(mod).items()}
     nets |= {f"C{k}": f"{tag}_c{k}" for k in range(1, n + 1)}
     lines.append(instance(tag, mod.NAME, mod.PORTS, nets))
     for k in range(1, n + 1):
-        carry_in = "c0" if k == 1 else f"{tag}_c{k - 1}"
-        nets = {"X": f"{tag}_s{k}", "A": f"{tag}_p{k}", "B": carry_in, "VDD": "vdd", "VSS": "vss"}
+        carry_in = c0 if k == 1 else f"{tag}_c{k - 1}"
+        nets = {"X": f"{tag}_s{k}", "A": f"{tag}_p{k}", "B": carry_in, "VDD": vdd, "VSS": "vss"}
         lines.append(instance(f"{tag}_sum{k}", SUM_CELL, SUM_PORTS, nets))
     return lines
 
 
+def kit_subckt() -> list[str]:
+    try:
+        lines = KIT_NETLIST.read_text().splitlines()
+    except OSError as err:
+        raise ValueError(f"cannot read the kit adder {KIT_NETLIST}: {err.strerror}") from None
+    body = [ln for ln in lines if ln and not ln.startswith("*")]
+    if not body or not body[0].lower().startswith(".subckt kit_adder4") or body[-1].lower() != ".ends":
+        raise ValueError(f"{KIT_NETLIST}: no .subckt kit_adder4 ... .ends")
+    return body
+
+
+def kit_adder(a_net, b_net, c0="c0", vdd="vdd", n: int = 4) -> list[str]:
+    """The kit adder on nets a_net(k), b_net(k); its S0..S3 are the sums kit_s1..kit_s4."""
+    ports = ([a_net(k) for k in range(1, n + 1)] + [b_net(k) for k in range(1, n + 1)] + [c0]
+             + [f"{KIT}_s{k}" for k in range(1, n + 1)] + [f"{KIT}_c{n}", vdd, "vss"])
+    return ["", "* kit adder: its S0..S3 are the sums S1..S4", f"x{KIT} {' '.join(ports)} kit_adder4"]
+
+
+def supplies(tag: str) -> list[str]:
+    """An adder's own supply TAG_vdd, and its carry in TAG_c0 through a 0 V source from c0."""
+    return [f"vdd_{tag} {tag}_vdd 0 {{vdd}}", f"vin_{tag} c0 {tag}_c0 0"]
+
+
 def adder512(cell_names: list[str]) -> str:
-    lines = title("adder512", f"all {VECTORS} A[3:0], B[3:0], C0 through {PGN}, each CLA cell and the sum")
+    lines = title("adder512", f"all {VECTORS} A[3:0], B[3:0], C0 through {PGN}, each CLA cell and the sum, "
+                  "and through the kit adder")
     lines += [f"* the kit's {SUM_CELL} is the sum block (S = P xor carry in) until kuriv_sum4_1 is drawn",
-              "* vector n: A = n mod 16, B = (n / 16) mod 16, C0 = n / 256; bit 1 is the least",
-              "", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+              "* vector n: A = n mod 16, B = (n / 16) mod 16, C0 = n / 256; bit 1 is the least;",
+              "* each adder on its own supply, so that each point gives its leakage in that state", ""]
+    lines += kit_subckt()
+    lines += ["", "vss vss 0 0"]
     mods = [cells.get(c) for c in cell_names]
     n = bits(mods[0])
     if any(bits(m) != n for m in mods) or 2 ** (2 * n + 1) != VECTORS:
@@ -224,17 +252,22 @@ def adder512(cell_names: list[str]) -> str:
         bit = f"floor((v(vector) + 0.5)/{2 ** i}) - 2*floor((v(vector) + 0.5)/{2 ** (i + 1)})"
         lines.append(f"b{s} {s} 0 v = {{vdd}}*({bit})")
 
-    for mod in mods:
-        lines += adder(mod, lambda k: f"a{k}", lambda k: f"b{k}")
-
-    lines += ["", *control(), f"dc vvector 0 {VECTORS - 1} 1", "let vdd_v = v(vdd)[0]",
-              f'echo "vdd $&vdd_v" > {ADDER_FILE}', "set k = 0", f"while $k < {VECTORS}",
-              "  let number = floor(v(vector)[$k] + 0.5)"]
+    tags = [KIT] + [short(m.NAME) for m in mods]
+    for tag in tags:
+        lines += supplies(tag)
     for mod in mods:
         tag = short(mod.NAME)
-        outs = adder_outputs(mod)
-        lines += [f"  let {o.lower()} = v({tag}_{o.lower()})[$k]" for o in outs]
-        lines.append(f'  echo "{tag} $&number {" ".join(f"$&{o.lower()}" for o in outs)}" >> {ADDER_FILE}')
+        lines += adder(mod, lambda k: f"a{k}", lambda k: f"b{k}", c0=f"{tag}_c0", vdd=f"{tag}_vdd")
+    lines += kit_adder(lambda k: f"a{k}", lambda k: f"b{k}", c0=f"{KIT}_c0", vdd=f"{KIT}_vdd", n=n)
+
+    outs = [f"s{k}" for k in range(1, n + 1)] + [f"c{n}"]
+    lines += ["", *control(), f"dc vvector 0 {VECTORS - 1} 1", f"let vdd_v = v({KIT}_vdd)[0]",
+              f'echo "vdd $&vdd_v" > {ADDER_FILE}', "set k = 0", f"while $k < {VECTORS}",
+              "  let number = floor(v(vector)[$k] + 0.5)"]
+    for tag in tags:
+        lines += [f"  let i_vdd = -i(vdd_{tag})[$k]", f"  let i_in = i(vin_{tag})[$k]"]
+        lines += [f"  let {o} = v({tag}_{o})[$k]" for o in outs]
+        lines.append(f'  echo "{tag} $&number $&i_vdd $&i_in {" ".join(f"$&{o}" for o in outs)}" >> {ADDER_FILE}')
     lines += ["  let next = $k + 1", '  set k = "$&next"', "end", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -60,28 +60,46 @@ def wrong(volts: float, expected: int, vdd: float) -> bool:
     return abs(above) < BAND * vdd or (above > 0) != bool(expected)
 
 
+def arithmetic(vector: int, n: int = 4) -> dict[str, int]:
+    """Sums and carry out of one vector by addition, for the kit adder."""
+    mask = (1 << n) - 1
+    total = (vector & mask) + ((vector >> n) & mask) + ((vector >> (2 * n)) & 1)
+    return {f"S{k}": (total >> (k - 1)) & 1 for k in range(1, n + 1)} | {f"C{n}": (total >> n) & 1}
+
+
 def adder512(run_dir: Path, cell_names: list[str]) -> dict[str, float]:
+    """Mismatches of each adder over the 512 vectors, and its supply current at their operating points:
+    the largest and the mean, and the largest from its carry in."""
     path = run_dir / decks.ADDER_FILE
     vdd, rows = read_rows(path)
     mods = {decks.short(c): cells.get(c) for c in cell_names}
-    outputs = {tag: decks.adder_outputs(mod) for tag, mod in mods.items()}
-    seen = {tag: {} for tag in mods}
+    n = decks.bits(next(iter(mods.values())))
+    outputs = [f"S{k}" for k in range(1, n + 1)] + [f"C{n}"]
+    expect = {decks.KIT: lambda v: arithmetic(v, n)}
+    expect |= {tag: (lambda v, mod=mod: decks.adder_expected(mod, v)) for tag, mod in mods.items()}
+    seen = {tag: {} for tag in expect}
     for line, words in rows:
-        if not words or words[0] not in mods or len(words) != 2 + len(outputs[words[0]]):
-            raise PostError(f"{path}:{line}: not `CELL VECTOR {' '.join(next(iter(outputs.values())))}`")
+        if not words or words[0] not in seen or len(words) != 4 + len(outputs):
+            raise PostError(f"{path}:{line}: not `ADDER VECTOR I_VDD I_IN {' '.join(outputs)}`")
         tag = words[0]
-        n = index(words[1], decks.VECTORS, path, line)
-        if n in seen[tag]:
-            raise PostError(f"{path}:{line}: vector {n} of {tag} a second time")
-        seen[tag][n] = [number(w, path, line) for w in words[2:]]
+        k = index(words[1], decks.VECTORS, path, line)
+        if k in seen[tag]:
+            raise PostError(f"{path}:{line}: vector {k} of {tag} a second time")
+        seen[tag][k] = [number(w, path, line) for w in words[2:]]
     figures = {}
-    for tag, mod in mods.items():
+    for tag in seen:
         complete(seen[tag], decks.VECTORS, tag, path)
         bad = 0
-        for n, volts in seen[tag].items():
-            expected = decks.adder_expected(mod, n)
-            bad += any(wrong(v, expected[o], vdd) for o, v in zip(outputs[tag], volts))
+        for k, row in seen[tag].items():
+            expected = expect[tag](k)
+            bad += any(wrong(v, expected[o], vdd) for o, v in zip(outputs, row[2:]))
+        supply = [seen[tag][k][0] for k in range(decks.VECTORS)]
+        worst = max(range(decks.VECTORS), key=lambda k: supply[k])
         figures[f"{tag}_mismatches"] = bad
+        figures[f"{tag}_leak_max_na"] = supply[worst] * 1e9
+        figures[f"{tag}_leak_max_vector"] = worst
+        figures[f"{tag}_leak_mean_na"] = sum(supply) / len(supply) * 1e9
+        figures[f"{tag}_in_leak_max_na"] = max(abs(seen[tag][k][1]) for k in seen[tag]) * 1e9
     return figures
 
 

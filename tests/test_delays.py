@@ -20,7 +20,7 @@ def ramp(t, t0_ns, rising, ramp_ps=50):
 
 def waves(out_edges: dict[str, list[tuple[float, bool]]]):
     """a rises at 20 ns; c0 falls at 40 ns and rises at 60 ns; each output moves at the given times."""
-    t = np.arange(0, 80e-9, 1e-12)
+    t = np.linspace(0, 80e-9, 80001)
     w = {"time": t, "v(a)": ramp(t, 20, True),
          "v(c0)": np.where(t < 50e-9, ramp(t, 40, False), ramp(t, 60, True))}
     for name, moves in out_edges.items():
@@ -74,14 +74,29 @@ def test_input_that_never_moves_fails():
         delays.delay(w, EDGE, "x", 20, VDD)
 
 
-def test_figures_take_ratio_over_the_kit_and_the_right_edges():
+def pulse(t, t0_ns, amps, width_ns=1.0):
+    return np.where((t >= t0_ns * 1e-9) & (t < (t0_ns + width_ns) * 1e-9), amps, 0.0)
+
+
+def figure_waves():
     # kit: 0.5 ns to each edge; cla1_4: tp_wc 0.25 ns, tp_c0 (c0 falling) 1.0 ns, tp_c1 (rising) 0.2 ns
-    # cla1_4's C3: 0.8 ns after c0 falls, 0.15 ns after it rises
+    # cla1_4's C3: 0.8 ns after c0 falls, 0.15 ns after it rises; cla1_4's S2 rises 0.6 ns after c0 rises
     moves = {"kit": [(20.5, True), (40.5, False), (60.5, True)],
              "cla1_4": [(20.25, True), (41.0, False), (60.2, True)]}
     w = waves({f"{who}_{out}": ms if out == "c4" else [] for who, ms in moves.items()
-               for out in ("s1", "s2", "s3", "s4", "c4")} | {"cla1_4_c3": [(40.8, False), (60.15, True)]})
-    f = delays.figures(w, ["kuriv_cla1_4"])
+               for out in ("s1", "s3", "s4", "c4")} | {"cla1_4_c3": [(40.8, False), (60.15, True)]}
+              | {"kit_s2": [], "cla1_4_s2": [(40.9, False), (60.6, True)]})
+    # supplies: 1 uA for 1 ns after c0 falls, 2 uA for 1 ns after it rises (kit), 3 and 5 uA (cla1_4);
+    # the carry in gives 0.5 uA for 1 ns after each edge, at 0 V after the fall and 1.2 V after the rise
+    t = w["time"]
+    for who, fall_a, rise_a in (("kit", 1e-6, 2e-6), ("cla1_4", 3e-6, 5e-6)):
+        w[f"i(vdd_{who})"] = -(pulse(t, 40.1, fall_a) + pulse(t, 60.1, rise_a))
+        w[f"i(vin_{who})"] = pulse(t, 40.1, 0.5e-6) + pulse(t, 60.1, 0.5e-6)
+    return w
+
+
+def test_figures_take_ratio_over_the_kit_and_the_right_edges():
+    f = delays.figures(figure_waves(), ["kuriv_cla1_4"])
     assert f["cla1_4_tp_c0_c3_ps"] == pytest.approx(800, abs=2)
     assert f["cla1_4_tp_c1_c3_ps"] == pytest.approx(150, abs=2)
     assert f["cla1_4_c4_over_c3_rise"] == pytest.approx(200 / 150, abs=0.02)    # not 150/200, not 1000/800
@@ -89,6 +104,40 @@ def test_figures_take_ratio_over_the_kit_and_the_right_edges():
     assert f["cla1_4_tp_wc_vs_kit"] == pytest.approx(0.5, abs=0.01)
     assert f["cla1_4_tp_c0_vs_kit"] == pytest.approx(2.0, abs=0.01)
     assert f["cla1_4_tp_c1_vs_kit"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_tp_wc_of_the_c0_edge_is_the_last_output_after_c0_rises():
+    f = delays.figures(figure_waves(), ["kuriv_cla1_4"])
+    assert f["kit_tp_wc_c0_ps"] == pytest.approx(500, abs=2)
+    assert f["cla1_4_tp_wc_c0_ps"] == pytest.approx(600, abs=2)       # S2, after C4 at 200 ps
+    assert f["cla1_4_tp_wc_c0_vs_kit"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_energy_of_each_edge_from_the_supply_and_the_carry_in():
+    f = delays.figures(figure_waves(), ["kuriv_cla1_4"])
+    # 1.2 V x 1 uA x 1 ns = 1.2 fJ
+    assert f["kit_e_c0_fall_fj"] == pytest.approx(1.2, rel=0.01)
+    assert f["kit_e_c0_rise_fj"] == pytest.approx(2.4, rel=0.01)
+    assert f["cla1_4_e_c0_fall_fj"] == pytest.approx(3.6, rel=0.01)
+    assert f["cla1_4_e_c0_rise_fj"] == pytest.approx(6.0, rel=0.01)
+    assert f["cla1_4_e_in_fall_fj"] == pytest.approx(0.0, abs=0.01)
+    assert f["cla1_4_e_in_rise_fj"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_energy_window_interpolates_its_ends_and_must_lie_in_the_run():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    p = np.array([0.0, 1.0, 1.0, 0.0])
+    assert delays.energy(t, p, 0.5, 2.5) == pytest.approx(1.75e-9)
+    assert delays.energy(t, p, 0.0, 3.0 + 0.0009) == pytest.approx(2e-9)   # within 1 ps of the end
+    with pytest.raises(delays.DelayError, match="not within the run"):
+        delays.energy(t, p, 0.0, 3.0 + 0.0011)
+
+
+def test_a_missing_supply_current_fails():
+    w = figure_waves()
+    del w["i(vin_kit)"]
+    with pytest.raises(delays.DelayError, match=r"no waveform i\(vin_kit\)"):
+        delays.figures(w, ["kuriv_cla1_4"])
 
 
 def test_missing_wave_file_fails(tmp_path):
@@ -121,6 +170,7 @@ def test_deck_holds_each_vector_for_step_ns_and_loads_every_output():
     for who in ("cla1_4", "kit"):
         for out in ("s1", "s2", "s3", "s4", "c4"):
             assert f"cl_{who}_{out} {who}_{out} 0 10f" in text
+        assert f"vdd_{who} {who}_vdd 0 {{vdd}}" in text and f"vin_{who} c0 {who}_c0 0" in text
 
 
 # tp_C1 of kuriv_cla1_4 once more: ngspice's own measure on the same waveform, and a hand estimate
@@ -188,3 +238,44 @@ def elmore_tp_c1_s() -> float:
         tau += r_n / s["pass_n"] * (4 - k) * node
     out = r_p / s["o_p"] * (10e-15 + c_d * (s["o_n"] + s["o_p"]) + c_g * s["r_p"])
     return ln2 * tau + 0.5 * 2.2 * tau + ln2 * out
+
+
+# the energy figures against a second simulation: one kuriv_cla1_4 adder on its own, its supply's
+# charge measured by ngspice's meas, at typ
+
+def _netlists() -> list[str]:
+    from kuriv.kitnet import kit_spice
+    nets = [ROOT / "build" / "extracted" / f"{c}.spice" for c in ("kuriv_pgn_1", "kuriv_cla1_4")]
+    for net in nets:
+        assert net.is_file(), "run make extract first"
+    return [f'.include "{n}"' for n in nets + [kit_spice()]]
+
+
+def _with_models(deck: str) -> str:
+    from kuriv.char import sim
+    lines = deck.splitlines()
+    typ = sim.Corner("typ", "tt", VDD, 27)
+    return "\n".join(lines[:1] + sim.header(typ) + _netlists() + lines[1:]) + "\n"
+
+
+def test_energy_of_the_cla1_adder_against_ngspice_meas(tmp_path):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    _spice_run(bench, _with_models(delays.deck(["kuriv_cla1_4"])))
+    ours = delays.figures(delays.read_waves(bench / delays.WAVE_FILE), ["kuriv_cla1_4"])
+
+    pgn = [f"xp{k} a 0 p{k} g{k} gb{k} n{k} nb{k} vdd 0 kuriv_pgn_1" for k in range(1, 5)]
+    cla = "xc c0 " + " ".join(f"p{k} g{k} nb{k}" for k in range(1, 5)) + " c1 c2 c3 c4 vdd 0 kuriv_cla1_4"
+    sums = [f"xs{k} s{k} p{k} {'c0' if k == 1 else f'c{k - 1}'} vdd 0 sg13g2_xor2_1" for k in range(1, 5)]
+    loads = [f"cl{o} {o} 0 10f" for o in ("s1", "s2", "s3", "s4", "c4")]
+    body = "\n".join(["* one kuriv_cla1_4 adder, A = 0xF, B = 0, C0 falling at 40 ns and rising at 60 ns",
+                      *pgn, cla, *sums, *loads, "vdd vdd 0 1.2", "va a 0 pwl(0 0 20n 0 20.05n 1.2)",
+                      "vc0 c0 0 pwl(0 1.2 40n 1.2 40.05n 0 60n 0 60.05n 1.2)",
+                      ".control", "set num_threads=1", "tran 1p 80n 0 10p",
+                      "meas tran q_fall integ i(vdd) from=40n to=60n",
+                      "meas tran q_rise integ i(vdd) from=60n to=80n",
+                      'echo "k_fall = $&q_fall"', 'echo "k_rise = $&q_rise"', ".endc", ".end"])
+    out = _spice_run(tmp_path, _with_models(body))
+    q = {k: float(out.split(f"{k} = ")[1].split()[0]) for k in ("k_fall", "k_rise")}
+    assert ours["cla1_4_e_c0_fall_fj"] == pytest.approx(-VDD * q["k_fall"] * 1e15, rel=0.05)
+    assert ours["cla1_4_e_c0_rise_fj"] == pytest.approx(-VDD * q["k_rise"] * 1e15, rel=0.05)

@@ -7,15 +7,18 @@ CLA = "kuriv_cla1_4"
 VDD = 1.2
 
 
-def adder_rows(wrong_vector=None):
+def adder_rows(wrong_vector=None, kit_wrong=None, currents=None):
+    """Rows of the kit adder and kuriv_cla1_4's adder; cla1_4 draws 1 nA, or currents[n] amperes."""
     mod = cells.get(CLA)
     rows = [f"vdd {VDD}"]
     for n in range(decks.VECTORS):
-        expected = decks.adder_expected(mod, n)
-        levels = [expected[o] for o in decks.adder_outputs(mod)]
-        if n == wrong_vector:
-            levels[-1] ^= 1
-        rows.append("cla1_4 %d %s" % (n, " ".join("%.5g" % (VDD * b) for b in levels)))
+        for tag in ("kit", "cla1_4"):
+            expected = decks.adder_expected(mod, n) if tag == "cla1_4" else post.arithmetic(n)
+            levels = [expected[o] for o in decks.adder_outputs(mod)]
+            if (tag, n) in (("cla1_4", wrong_vector), ("kit", kit_wrong)):
+                levels[-1] ^= 1
+            amps = (currents or {}).get(n, 1e-9) if tag == "cla1_4" else 2e-9
+            rows.append("%s %d %.6g 1e-11 %s" % (tag, n, amps, " ".join("%.5g" % (VDD * b) for b in levels)))
     return rows
 
 
@@ -24,14 +27,39 @@ def write(tmp_path, name, rows):
     return tmp_path
 
 
+def mismatches(figures):
+    return {k: v for k, v in figures.items() if k.endswith("_mismatches")}
+
+
 def test_correct_adder_table_has_no_mismatch(tmp_path):
     write(tmp_path, decks.ADDER_FILE, adder_rows())
-    assert post.adder512(tmp_path, [CLA]) == {"cla1_4_mismatches": 0}
+    assert mismatches(post.adder512(tmp_path, [CLA])) == {"kit_mismatches": 0, "cla1_4_mismatches": 0}
 
 
 def test_one_wrong_carry_is_one_mismatch(tmp_path):
     write(tmp_path, decks.ADDER_FILE, adder_rows(wrong_vector=300))
-    assert post.adder512(tmp_path, [CLA]) == {"cla1_4_mismatches": 1}
+    assert mismatches(post.adder512(tmp_path, [CLA])) == {"kit_mismatches": 0, "cla1_4_mismatches": 1}
+
+
+def test_a_wrong_kit_carry_is_the_kit_adders_mismatch(tmp_path):
+    write(tmp_path, decks.ADDER_FILE, adder_rows(kit_wrong=511))
+    assert mismatches(post.adder512(tmp_path, [CLA])) == {"kit_mismatches": 1, "cla1_4_mismatches": 0}
+
+
+def test_the_kit_adder_is_judged_by_addition():
+    assert post.arithmetic(0x1FF) == {"S1": 1, "S2": 1, "S3": 1, "S4": 1, "C4": 1}     # 15 + 15 + 1
+    assert post.arithmetic(0x10F) == {"S1": 0, "S2": 0, "S3": 0, "S4": 0, "C4": 1}     # 15 + 0 + 1
+    assert post.arithmetic(0x021) == {"S1": 1, "S2": 1, "S3": 0, "S4": 0, "C4": 0}     # 1 + 2
+
+
+@pytest.mark.parametrize("first,second", [(3e-9, 5e-9), (5e-9, 3e-9)])
+def test_leakage_takes_the_largest_and_the_mean_in_both_orders(tmp_path, first, second):
+    write(tmp_path, decks.ADDER_FILE, adder_rows(currents={10: first, 400: second}))
+    f = post.adder512(tmp_path, [CLA])
+    assert f["cla1_4_leak_max_na"] == pytest.approx(5.0)
+    assert f["cla1_4_leak_max_vector"] == (10 if first > second else 400)
+    assert f["cla1_4_leak_mean_na"] == pytest.approx((510 * 1 + 3 + 5) / 512)
+    assert f["kit_leak_max_na"] == pytest.approx(2.0) and f["kit_in_leak_max_na"] == pytest.approx(0.01)
 
 
 # level band: 10% of vdd either side of vdd/2, just past each edge
@@ -46,21 +74,24 @@ def test_level_band(volts, expected, is_wrong):
 
 def test_a_level_in_the_band_is_a_mismatch(tmp_path):
     rows = adder_rows()
-    words = rows[1 + 7].split()
-    words[2] = "0.6"
-    rows[1 + 7] = " ".join(words)
+    words = rows[2 + 2 * 7].split()
+    assert words[:2] == ["cla1_4", "7"]
+    words[4] = "0.6"
+    rows[2 + 2 * 7] = " ".join(words)
     write(tmp_path, decks.ADDER_FILE, rows)
-    assert post.adder512(tmp_path, [CLA]) == {"cla1_4_mismatches": 1}
+    assert mismatches(post.adder512(tmp_path, [CLA]))["cla1_4_mismatches"] == 1
 
 
 @pytest.mark.parametrize("edit,message", [
-    (lambda r: r[:1] + r[1:100] + r[101:], "1 of 512 cla1_4 rows missing"),
+    (lambda r: r[:2] + r[3:], "1 of 512 cla1_4 rows missing"),
+    (lambda r: r[:1] + r[2:], "1 of 512 kit rows missing"),
     (lambda r: r[:-1], "rows missing"),
     (lambda r: r + [r[5]], "a second time"),
-    (lambda r: r[:9] + ["cla1_4 8 1.2 0 x 0 0"] + r[10:], "'x' is no number"),
-    (lambda r: r[:9] + ["cla1_4 8 1.2 0 0 0"] + r[10:], "not `CELL VECTOR"),
-    (lambda r: r[:9] + ["cla9_4 8 1.2 0 0 0 0"] + r[10:], "not `CELL VECTOR"),
-    (lambda r: r[:9] + ["cla1_4 512 1.2 0 0 0 0"] + r[10:], "not below 512"),
+    (lambda r: r[:18] + ["cla1_4 8 1e-9 0 1.2 0 x 0 0"] + r[19:], "'x' is no number"),
+    (lambda r: r[:18] + ["cla1_4 8 nan 0 1.2 0 0 0 0"] + r[19:], "'nan' is no number"),
+    (lambda r: r[:18] + ["cla1_4 8 1e-9 0 1.2 0 0 0"] + r[19:], "not `ADDER VECTOR"),
+    (lambda r: r[:18] + ["cla9_4 8 1e-9 0 1.2 0 0 0 0"] + r[19:], "not `ADDER VECTOR"),
+    (lambda r: r[:18] + ["cla1_4 512 1e-9 0 1.2 0 0 0 0"] + r[19:], "not below 512"),
     (lambda r: r[1:], "no `vdd VALUE` line"),
     (lambda r: [], "no `vdd VALUE` line"),
 ])
