@@ -404,7 +404,9 @@ or a check would be wrong, and low where only run time or the order of work suff
      - Every walk holds for the longest step of the cells on the deck, 20 ns, and the transient runs at
        ``reltol`` 1e-4. Hold 195 then reads 3.92 nA at typ and 3.43 nA at slow (``.ci/run`` at commit
        2beef10), and 1.67 nA after 40 ns at slow (a scratch run of the deck): the current after that move still creeps down (*Weak high creep*), and the bench
-       does not check that a reading has settled. Pending ``project:bench:static-settled``.
+       does not check that a reading has settled. Pending ``project:bench:static-settled``. The
+       locked static rows bind the greater of that reading and the cell's operating points, 3.920
+       against 0.551 nA at typ for kuriv_cla2f_4 (*Kit comparison*, Static current and leakage).
      - ``tests/test_decks.py::test_static_walks_share_the_longest_step_in_either_order``; signoff
        ``spec`` (``static``).
    * - A1

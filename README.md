@@ -96,6 +96,7 @@ The chapters in `doc/`:
 | *Characterisation*: method, keys, settling, results and cost | `doc/characterisation.rst` |
 | *kuriv_cla2f_4*: design and its attempts | `doc/cla2f.rst` |
 | *Cold margin*: the chain nodes' high against the restoring inverter, -40 to 125 C | `doc/cold_margin.rst` |
+| *Kit comparison*: each CLA adder beside the kit's Yosys adder, and which current the static rows bind | `doc/kit_comparison.rst` |
 | *Restoring stage of kuriv_cla1_4* | `doc/restoring_stage.rst` |
 | *Weak high creep of the kuriv_cla1_4 carry chain* | `doc/weak_high_creep.rst` |
 | *Test block* | `doc/block.rst` |
