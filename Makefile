@@ -71,7 +71,10 @@ lib: extract
 	$(PY) -m kuriv.char update $(CELLS) --kit $(KIT_CELLS) -j $(JOBS)
 	$(MAKE) --no-print-directory join
 
-join: venv
+# the joined files are made once a run, and again only when a fragment or the joining code is newer
+LIB_FILES := $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib) build/lib/kitref_typ_1p20V_25C.lib
+join: $(LIB_FILES)
+$(LIB_FILES) &: $(wildcard lib/char/*/*.json) kuriv/char/join.py kuriv/liberty.py | venv
 	for c in $(CORNERS); do $(PY) -m kuriv.char lib --corner $$c $(CELLS) || exit 1; done
 	$(PY) -m kuriv.char kitlib $(KIT_CELLS)
 

@@ -87,4 +87,10 @@ propagated clocks. At the slow corner the kit's file is at 125 C and kuriv's at 
      - 0.153 ns
 
 In ``signoff run signoff/kuriv.toml`` on that commit, ``routed`` passes its five items: the block uses
-the three kuriv cells as drawn, and its GDS passes the kit's KLayout DRC and LVS.
+the three kuriv cells as drawn, and its GDS passes the kit's KLayout DRC and LVS. That DRC leaves out
+the kit's density rules. The kit's deck run for density alone (``run_drc.py --density_only`` under
+``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc``, on the block GDS of a clean-clone ``.ci/run`` of
+commit 9460df3) exits 1: Metal1 to Metal5 cover 25.9, 18.4, 19.5, 24.3 and 25.2 % of the block against
+the 35 % minimum (M1.j to M5.j), and AFil.g fails. ORFS's metal fill ran (``USE_FILL``, with the
+platform's ``fill.json``) and leaves them there. The block is not ready for a shuttle until its fill
+meets the deck; pending ``project:block:density``.

@@ -103,12 +103,16 @@ Each part and edge is characterised as follows:
    slowest of them, and the slew table the greatest slew, so that a state that is slowest only at
    another point than the middle one sets that point. A transition that drives several outputs gives
    all their tables from the same runs.
-4. The energy table is that of the part's median state: the state whose energy at the middle point,
-   from its operating point, is the median of the part's (the lower of the two middle ones of an even
-   count). The fragment names that state (``energy_from``) and the start of the slowest path
-   (``from``). Note that ``from`` is the state whose runs were made, which can be the stand-in of the
-   part's slowest state from another part: C1 of kuriv_cla2f_4 rising from GB1 under ``C0&!P2``
-   names a state with C0 low, since with bit 1 killed C0 moves no delay (``project:char:from-stand-in``).
+4. Energy has groups of its own (``power`` under each arc). Each part is cut again where the
+   energies of its states, one output's share of each event at the middle point at both corners,
+   lie more than 5 % or 1 fJ apart, by the same first-fit rule; each power group's ``when`` is true
+   of its states and false of every other state of its output and related pin, so that a power tool
+   reads exactly one group for each event. A power group's table is that of its median state: the
+   state whose energy at the middle point, from its operating point, is the median of the group's
+   (the lower of the two middle ones of an even count), simulated at every slew and load of its
+   part. The fragment names that state (``from`` and ``pins`` of the group).
+5. The fragment names the part's slowest state in ``from`` and ``pins``. Where a twin of another
+   part's state (step 1) stood in for it, ``stand_in`` names the state whose runs were made.
 
 Note that a state that agrees with another within 0.5 % at all five probe points and differs from it
 only between them is not seen (``tests/test_char_split.py`` holds such a case as a listed miss;
@@ -189,7 +193,9 @@ Other figures
        transition at the middle probe point in which the pin rises (``rise_capacitance``) or falls
    * - internal energy
      - energy from VDD over the window of a table run of the arc's median state (see *Arcs*), less
-       the leakage over that window and the load's C VDD\ :sup:`2` for each output that rises
+       the leakage over that window and the load's C VDD\ :sup:`2` for each output that rises,
+       divided equally among the outputs that switch in that run, so that a power tool, which adds
+       the ``internal_power`` of every output that toggles, counts the event once (*Views*, Liberty)
    * - leakage
      - power from every source at the operating point of each legal state (162 for kuriv_cla1_4),
        each with its state as ``when``; ``cell_leakage_power`` is their mean
@@ -220,8 +226,12 @@ first 16 hexadecimal digits of SHA-256) or its value:
    * - ``spiceinit ...``, ``osdi ...``
      - the kit's ``.spiceinit`` and each ``.osdi`` that it loads
    * - ``module ...``
-     - every kuriv module that the characterisation imports, the cell's description and
-       ``kuriv.draw`` among them
+     - each module of the characteriser (``kuriv/char/``, and ``kuriv/__init__.py``) that the
+       cell's characterisation imports. Cell modules, ``kuriv.draw``, ``kuriv.template`` and
+       ``kuriv.liberty`` are not keyed: they reach a fragment only through the netlist and the
+       description, which are. The join of the Liberty (``kuriv.char.join``) is imported by no
+       characterisation, and a cell whose description names a module of its own (``ENGINE``) has
+       that module in its key, and no other cell has
    * - ``ngspice``, ``python``, ``package ...``
      - the version line of ``ngspice -v``, Python's version, and the version of each package that the
        characteriser imports
@@ -232,10 +242,18 @@ first 16 hexadecimal digits of SHA-256) or its value:
    * - ``file ...``
      - the kit's typical Liberty, for a kit cell (its functions and index are read from it)
 
-Paths in the kit are named from ``$PDK_ROOT`` and the project's from its root, so a key does not
-depend on where the checkout lies. Today's key of a cell is computed in a process of its own that
-imports the characteriser and that cell's description only, so that its module list is that of a
-characterisation run; a characterisation fails if a kuriv module is imported after its key was taken.
+Paths in the kit are named from ``$PDK_ROOT`` and the project's from its root, without following
+links, so a key depends neither on where the checkout lies nor on a kit laid out through a link (a
+versions folder). Today's key of a cell is computed in a process of its own that imports the
+characteriser and that cell's description only, so that its module list is that of a
+characterisation run; a characterisation fails if a characteriser module is imported after its key
+was taken, or a kuriv module that neither the key nor the netlist and description cover.
+
+Each fragment also carries a ``digest`` of its body. Loading a fragment checks the digest and that the
+fragment is whole: every table the shape of its indices with finite values, a rising and a falling
+arc from every input that each output's function reads, a capacitance for every input and a leakage
+figure for each legal state. A damaged fragment fails ``make lib-check`` and the join, naming its
+file and the cause.
 The package versions are pinned in ``constraints.txt``, which the virtual environment is made from, so
 that a new release of a package changes no key until that file changes.
 
@@ -280,8 +298,7 @@ Results
 
 ``make lib JOBS=8`` characterised every cell afresh after the split of arcs, in 41.9 minutes on eight
 workers (kuriv_pgn_1 33 s, kuriv_cla1_4 570 s and kuriv_cla2f_4 1772 s for both corners, the kit
-cells 89 s), and made the fragments committed with it. They give, per corner, the timing groups
-(arcs), the runs and the seconds of simulation:
+cells 89 s). They gave, per corner, the timing groups (arcs), the runs and the seconds of simulation:
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +399,14 @@ cells 89 s), and made the fragments committed with it. They give, per corner, th
      - 2
      - 5.13
      - 6
+
+The fragments committed now were made by ``make lib JOBS=8`` with the power groups (*Arcs*), in 64
+minutes on eight workers on the same machine (kuriv_pgn_1 42 s, kuriv_cla1_4 865 s, kuriv_cla2f_4
+2675 s, the kit cells 86 s), with the same runs and arcs as above but for kuriv_cla2f_4: 223 power
+groups beside its 183 timing groups, and 15591 and 16136 runs at typ and slow against 14691 and
+15276, the 900 more for the power groups' median states. kuriv_pgn_1 and kuriv_cla1_4 have one power group for each timing group. The same
+runs took about half as long again as at d88e33a (kuriv_cla1_4 428.9 s against 287.3 s of simulation
+at typ), which no change to the runs explains.
 
 Before the split kuriv_pgn_1 had 12 arcs, and kuriv_cla1_4 and kuriv_cla2f_4 had 44 each; the split
 leaves kuriv_pgn_1 as it was and gives kuriv_cla1_4 169 and kuriv_cla2f_4 183. A CLA cell's runs grew

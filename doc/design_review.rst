@@ -7,7 +7,8 @@ simulated (rows S1 to S5, all of which held for the plan as written), by a rando
 the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7), in drawing
 kuriv_cla2f_4 (rows D1 to D3), and in a trial of the library as a new user takes it at commit 88af388
 (rows V1 to V8), and in a second draw of signoff's sample of side states at that commit (rows A1 to
-A3, ``signoff run signoff/kuriv.toml --only arcs --seed 20261222``). Each row names the test or
+A3, ``signoff run signoff/kuriv.toml --only arcs --seed 20261222``), and in a fourth review at commit
+17d1c97 (rows U1 to U10). Each row names the test or
 sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
 that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
 or a check would be wrong, and low where only run time or the order of work suffers.
@@ -306,8 +307,9 @@ or a check would be wrong, and low where only run time or the order of work suff
        from P2 to C2, that path's contention gives 113.3 fJ against 20.8 to 77.3 fJ over signoff's
        sampled states (``signoff run`` at 31d0d5d).
      - medium
-     - The energy table of each part is that of its median state at the middle point, from its
-       operating point; the fragment names the state (``energy_from``).
+     - Each part's energies are cut into power groups whose states lie within 5 % or 1 fJ; each
+       group's table is that of its median state at the middle point, from its operating point, and
+       the fragment names the state (``from`` of the group).
      - ``tests/test_char_split.py::test_energy_is_the_median_states_not_the_slowest_ones``;
        ``tests/test_char_figures.py::test_energy_of_a_carry_from_its_median_state`` (a second
        simulation within 5 %); signoff ``arcs``.
@@ -432,3 +434,90 @@ or a check would be wrong, and low where only run time or the order of work suff
      - medium
      - As C7.
      - As C7.
+   * - U1
+     - A ring of four kuriv_cla1_4 in propagate mode through the kit's NAND2, C1 to C3 open, ran at
+       6.323 ns at typ and 23.17 ns at slow against 6.725 and 26.49 ns from the Liberty arcs (-6.0 and
+       -12.5 %); loaded as characterised, -1.2 and -1.6 %; kuriv_cla2f_4's ring -0.15 and -0.07 %
+       (fourth review, its own decks on the extracted netlists). Each restoring inverter of
+       kuriv_cla1_4 drives its pin and its level restorer, so a pin's load holds the chain.
+     - high
+     - None yet: the stages of kuriv_cla1_4 are to be measured in two forms and redrawn.
+     - Pending ``project:cell:kuriv_cla1_4-side-loads``.
+   * - U2
+     - In the slow Liberty, 283 of 728 transition tables, all kuriv_cla1_4's, slew past their last
+       index (1.263 ns), up to 8.70 ns at 60 fF, and its falling carries 2.02 ns at 1 fF.
+     - high
+     - None yet: with U1's redraw, or the index taken to the kit's 2.5074 ns.
+     - Pending ``project:lib:slews-past-index``.
+   * - U3
+     - A power tool adds the ``internal_power`` of every output that toggles, and each switching
+       output carried the whole event's energy: OpenSTA's ``report_power`` on one kuriv_pgn_1, A
+       toggling once per 10 ns with B high, gave 3.00 uW internal against 1.02 uW from the events
+       (fourth review, commit 17d1c97). signoff's ``arcs`` energy items passed either way.
+     - medium
+     - Each event's supply energy is divided equally among the outputs that switch in it, and
+       energy has power groups of its own whose states lie within 5 % or 1 fJ, so that the group
+       a tool reads holds the event's own share (*Characterisation*, Arcs and Other figures;
+       *Views*, Liberty). With the division alone, kuriv_cla2f_4 read 14.7 % high in the test
+       below: C1 and C2 took the median energy of seven states, most of them with fewer outputs
+       switching.
+     - ``tests/test_power.py``: OpenSTA's ``report_power`` on one instance of each cell against an
+       ngspice ``meas`` of the supply over the same events, within 10 %.
+   * - U4
+     - A damaged fragment carried today's key: every arc of P removed from kuriv_pgn_1's and one of
+       four leakage states kept passed ``make lib-check``, and the joined Liberty lost four timing
+       groups; a 1 x 1 NaN table, an empty ``capacitance``, an empty ``leakage_pw`` and ``check``
+       with no cells passed too.
+     - high
+     - Each fragment carries a digest of its body, and loading checks it and the fragment's
+       wholeness: each table the shape of its indices and finite, a rising and a falling arc from
+       every pin that an output reads, a capacitance for every input, a leakage figure for each
+       legal state. ``check`` with no cells fails.
+     - ``tests/test_char_keys.py::test_a_damaged_fragment_fails_naming_its_file_and_cause`` on the
+       damaged copies in ``tests/cases/fragments`` (written by its ``damage.py``),
+       ``test_check_names_a_damaged_fragment``, ``test_check_with_no_cells_fails``.
+   * - U5
+     - The key named kit files by their resolved paths: the same kit reached through a versions
+       folder marked all 11 fragments stale, every model, ``.spiceinit`` and ``.osdi`` "no longer
+       read" and "new".
+     - medium
+     - Kit files are named under ``$PDK_ROOT`` without following links.
+     - ``tests/test_char_keys.py::test_a_kit_reached_through_a_link_keeps_every_fragment_current``:
+       every fragment current through the link, and stale with a changed byte in the linked copy.
+   * - U6
+     - kuriv_pgn_1's outputs hang on each other: P from A at ss, B low, 15 fF, rose in 0.348, 0.497
+       and 0.952 ns with the other four outputs at 1, 15 and 60 fF; every adder leaves two open.
+     - medium
+     - None yet: a redraw with the second cells.
+     - Pending ``project:cell:kuriv_pgn_1-side-loads``.
+   * - U7
+     - The restoring-stage study's driver pair costs measured figures: 31.68 um against 16.32 um,
+       tp_C1 ratio 1.30 against 1.21, cold margin -30.9 against -25.1 mV at ss -40 C.
+     - medium
+     - None yet: measured against a minimum inverter of its own on each chain node with U1's redraw.
+     - Pending ``project:cell:kuriv_cla1_4-side-loads``.
+   * - U8
+     - A slew rule over every table would fail the kit's own cells: kuriv.char's sg13g2_nor2_1
+       fragment slews 2.50961 ns against its 2.5074 ns index.
+     - low
+     - The slew rule is to read kuriv's Liberty files only.
+     - Pending ``project:lib:slews-past-index``.
+   * - U9
+     - Every key hashed ``kuriv/cells/__init__.py`` and ``kuriv/draw.py``, so registering
+       kuriv_maj3_1 and then kuriv_tmrdfrtp_1 would each make every fragment stale (42 minutes on
+       eight cores each).
+     - low
+     - The key holds the netlist, the models, the cell's description and the characteriser's
+       modules that its characterisation imports; the join of the Liberty is a module of its own,
+       which no characterisation imports, and a cell may name the module that characterises it
+       (*Characterisation*, Fragments and keys).
+     - ``tests/test_char_keys.py::test_a_new_cell_and_a_drawing_change_leave_every_fragment_current``
+       and ``test_a_characteriser_change_stales_every_fragment``.
+   * - U10
+     - The temperature signal was quoted at ss alone: the 27 to -40 C period ratio at tt 1.20 V is
+       1.22 (kuriv_cla2f_4 ring), 1.30 (kuriv_cla1_4) and 0.98 (a ring of kit gates), against 1.93,
+       2.07 and 1.00 at ss (fourth review).
+     - medium
+     - None yet: the ring bench is not built. Every ratio is to carry its corner and supply, and the
+       dividers are to be sized for the widest.
+     - Pending ``project:bench:ring``.

@@ -133,6 +133,52 @@ timing groups with a ``when`` each and an ``sdf_cond`` beside it, the same condi
 and related pin cover every legal state, and there is no group without a ``when`` beside them; both
 corners have the same groups. *Characterisation*, Arcs gives the rule.
 
+Each ``internal_power`` group holds the energy of an output's edge from its related pin, less the
+load's charge (*Characterisation*, Other figures). Where one input edge switches several outputs, as C0
+does in the CLA cells with every P high, the supply's energy of that event is divided equally among
+the outputs that switch, because a power tool adds the ``internal_power`` of every output that
+toggles. The ``internal_power`` groups have ``when`` conditions of their own, finer than the timing
+groups' where the energies of one timing group's states lie more than 5 % or 1 fJ apart, and the
+groups of one output and related pin never hold one state twice (*Characterisation*, Arcs).
+
+The figures below are, for one instance with the input toggling every 20 ns with an 18.6 ps slew and
+1 fF on every output, at typ: OpenSTA 3.1.0's ``report_power``; the same sum by hand from the Liberty
+(the rise and fall energies of the one group whose ``when`` holds, for each output that toggles, with
+C VDD\ :sup:`2` of its load and the state's leakage); and the supply power of the same edges in
+ngspice on the extracted cell, read by its own ``meas`` (``tests/test_power.py``, which holds each
+within 10 % of ngspice), with the fragments of the commit that brought the power groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - toggling, with
+     - ``report_power``, uW
+     - by hand, uW
+     - ngspice, uW
+   * - kuriv_pgn_1
+     - A, with B high (P, G and GB switch)
+     - 0.6084
+     - 0.6162
+     - 0.6165
+   * - kuriv_cla1_4
+     - C0, with every P high (C1 to C4 switch)
+     - 1.834
+     - 1.841
+     - 1.844
+   * - kuriv_cla2f_4
+     - C0, with every P high (C1 to C4 switch)
+     - 4.535
+     - 4.000
+     - 4.003
+
+OpenSTA reads kuriv_cla2f_4 13 % high although the groups that hold add to the supply's power within
+0.1 %; the cause is not found, and the test holds it as a listed miss (pending
+``project:view:sta-power-cla2f``).
+
+Before the division the fragments gave each output the whole event, and ``report_power`` read
+kuriv_pgn_1's internal power about three times too high (design review U3).
+
 Verilog
 -------
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kuriv.cells import cla1, pgn
-from kuriv.char import fragment, library, logic, run, sim
+from kuriv.char import fragment, join, library, logic, run, sim
 
 TYP = sim.Corner("typ", "tt", 1.20, 27)
 
@@ -180,7 +180,7 @@ def test_liberty_reads_back_with_its_tables():
     from liberty.parser import parse_liberty
     for corner in ("typ", "slow"):
         result = fragment.load(fragment.path(corner, "kuriv_pgn_1"), "kuriv_pgn_1", library.CORNERS[corner])
-        text = library.text(library.CORNERS[corner], [result])
+        text = join.text(library.CORNERS[corner], [result])
         lib = parse_liberty(text)
         cell = lib.get_groups("cell")[0]
         pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "G"][0]

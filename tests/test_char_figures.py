@@ -61,8 +61,10 @@ def test_leakage_with_both_inputs_high(result, tmp_path):
 
 def test_energy_of_g_rising_from_a(result, tmp_path):
     # A rises with B high: G rises, P and GB fall. Every output carries the table's load; the supply
-    # also charges G's load, so C VDD^2 of one output comes off.
-    arc = [a for a in result["arcs"] if (a["output"], a["related"]) == ("G", "A")][0]["rise"]
+    # also charges G's load, so C VDD^2 of one output comes off, and the three outputs that switch
+    # share the rest.
+    (group,) = [a for a in result["arcs"] if (a["output"], a["related"]) == ("G", "A")][0]["power"]
+    arc = group["rise"]
     assert arc["from"] == "A=0 B=1"
     slew, load = arc["slews_ns"][0], arc["loads_pf"][0]
     ramp = slew / 0.6
@@ -73,27 +75,30 @@ def test_energy_of_g_rising_from_a(result, tmp_path):
         f".tran 1p {0.5 + ramp + window}n",
         f".meas tran k_q integ i(vvdd) from=0.5n to={0.5 + ramp + window}n",
         f".meas tran k_i find i(vvdd) at={0.5 + ramp + window}n"])
-    energy_pj = (-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12 - load * VDD * VDD
+    energy_pj = ((-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12 - load * VDD * VDD) / 3
     assert arc["energy_pj"][0][0] == pytest.approx(energy_pj, rel=0.05, abs=2e-5)
 
 
 
 def test_energy_of_a_carry_from_its_median_state(tmp_path):
     # kuriv_cla1_4 at typ: the first part of C1 from NB1 that rises, at the first slew and load, from
-    # the state that the fragment names; every carry carries the load, and each that rises takes its
-    # C VDD^2 off
+    # the state that the fragment names; every carry carries the load, each that rises takes its
+    # C VDD^2 off, and the carries that switch share the rest
     from kuriv.cells import cla1
     from kuriv.char import logic
     frag = fragment.load(fragment.path("typ", cla1.NAME), cla1.NAME, CORNER)
-    arc = [a for a in frag["arcs"] if (a["output"], a["related"]) == ("C1", "NB1") and "rise" in a][0]["rise"]
-    state = {k: int(v) for k, v in (kv.split("=") for kv in arc["energy_from"].split())}
-    moving = arc["energy_pins"].split()
+    group = [g for a in frag["arcs"] if (a["output"], a["related"]) == ("C1", "NB1") and "rise" in a
+             for g in a["power"] if "rise" in g][0]
+    arc = group["rise"]
+    state = {k: int(v) for k, v in (kv.split("=") for kv in arc["from"].split())}
+    moving = arc["pins"].split()
     after = {p: (1 - v if p in moving else v) for p, v in state.items()}
     cell = logic.Cell(cla1.NAME, cla1.INPUTS, cla1.FUNCTIONS, cla1.LEGAL)
     out0 = cell.output(tuple(state[p] for p in cla1.INPUTS))
     out1 = cell.output(tuple(after[p] for p in cla1.INPUTS))
     assert (out0["C1"], out1["C1"]) == (0, 1)
     rising = [o for o in cla1.FUNCTIONS if (out0[o], out1[o]) == (0, 1)]
+    switching = [o for o in cla1.FUNCTIONS if out0[o] != out1[o]]
     slew, load = arc["slews_ns"][0], arc["loads_pf"][0]
     ramp, window = slew / 0.6, frag["step_ns"]
     end = 0.5 + ramp + window
@@ -105,5 +110,6 @@ def test_energy_of_a_carry_from_its_median_state(tmp_path):
     v = ngspice(tmp_path, lines, ROOT / "build" / "extracted" / f"{cla1.NAME}.spice",
                 "xdut " + " ".join(p.lower() for p in cla1.PORTS) + f" {cla1.NAME}")
     assert v["k_c1"] > 0.9 * VDD
-    energy_pj = (-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12 - len(rising) * load * VDD * VDD
+    energy_pj = ((-v["k_q"] + v["k_i"] * (ramp + window) * 1e-9) * VDD * 1e12
+                 - len(rising) * load * VDD * VDD) / len(switching)
     assert arc["energy_pj"][0][0] == pytest.approx(energy_pj, rel=0.05, abs=2e-5)

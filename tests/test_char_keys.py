@@ -123,9 +123,16 @@ def test_an_input_read_by_only_one_side_is_named():
 # fragments that are missing, garbled or foreign fail with their path
 
 def good_fragment(cell="kuriv_pgn_1", corner=TYP):
+    """A whole fragment of a made-up inverter that carries a cell's name."""
+    table = {"slews_ns": [0.1], "loads_pf": [0.01], "delay_ns": [[0.05]], "slew_ns": [[0.04]],
+             "energy_pj": [[0.001]]}
     return {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
                                      "temp": corner.temp},
-            "key": key.make({"x": "1"}), "arcs": [], "capacitance": {}, "leakage_pw": []}
+            "key": key.make({"x": "1", "description": json.dumps({"legal": None})}),
+            "inputs": ["A"], "functions": {"Y": "!A"}, "slews_ns": [0.1], "loads_pf": [0.01],
+            "arcs": [{"output": "Y", "related": "A", "sense": "negative_unate", "when": None,
+                      "rise": table, "fall": table, "power": [{"when": None, "rise": table, "fall": table}]}],
+            "capacitance": {"A": {"rise_pf": 0.002, "fall_pf": 0.002}}, "leakage_pw": [["!A", 1.0], ["A", 2.0]]}
 
 
 def test_a_good_fragment_loads(tmp_path):
@@ -137,7 +144,8 @@ def test_a_good_fragment_loads(tmp_path):
 @pytest.mark.parametrize("damage,match", [
     (None, "no characterisation fragment"),
     (lambda t: t[: len(t) // 2], "garbled"),
-    (lambda t: t.replace('"key"', '"kee"'), "no key"),
+    (lambda t: t.replace('"key"', '"kee"'), "does not match its digest"),
+    (lambda t: t.replace('"digest"', '"digset"'), "no digest"),
     (lambda t: t.replace('"generated"', '"made"'), "not a fragment"),
     (lambda t: t.replace('"kuriv_pgn_1"', '"kuriv_cla1_4"'), "foreign fragment, of cell kuriv_cla1_4"),
     (lambda t: t.replace('"tt"', '"ss"'), "foreign fragment, characterised at"),
@@ -147,6 +155,10 @@ def test_a_bad_fragment_fails_with_its_path(tmp_path, damage, match):
     if damage:
         fragment.write(good_fragment(), p)
         p.write_text(damage(p.read_text()))
+        if "digest" not in match and "garbled" not in match:    # digest made again, so that the
+            data = json.loads(p.read_text())                       # check after it acts
+            data["digest"] = fragment.body_digest(data)
+            p.write_text(json.dumps(data))
     with pytest.raises(fragment.FragmentError, match=match) as err:
         fragment.load(p, "kuriv_pgn_1", TYP)
     assert str(p) in str(err.value)
@@ -190,7 +202,8 @@ def test_touching_one_netlist_makes_that_cell_alone_stale(tmp_path):
 def arc_fragment(delay_ns, cap_pf=0.002, leak_pw=100.0):
     table = {"slews_ns": [0.1], "loads_pf": [0.01], "delay_ns": [[delay_ns]], "slew_ns": [[0.05]],
              "energy_pj": [[0.001]]}
-    return {"arcs": [{"output": "Y", "related": "A", "sense": "negative_unate", "when": None, "rise": table}],
+    return {"arcs": [{"output": "Y", "related": "A", "sense": "negative_unate", "when": None, "rise": table,
+                      "power": [{"when": None, "rise": table}]}],
             "capacitance": {"A": {"rise_pf": cap_pf, "fall_pf": cap_pf}}, "leakage_pw": [["!A", leak_pw]]}
 
 
@@ -220,3 +233,107 @@ def test_the_fragment_writer_keeps_six_digits_and_reads_back(tmp_path):
     f = good_fragment() | {"arcs": [{"x": [[1.23456789, 2.0], [3.0, 4.0]]}]}
     fragment.write(f, p)
     assert json.loads(p.read_text())["arcs"][0]["x"][0] == [1.23457, 2.0]
+
+
+# a kit laid out through links, as kit installers lay out versions
+
+CELLS = ["kuriv_pgn_1", "kuriv_cla1_4", "kuriv_cla2f_4"]
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xor2_1", "sg13g2_a21oi_1"]
+
+
+def check(cells, kit_cells, cwd=ROOT, env=None):
+    return subprocess.run([sys.executable, "-m", "kuriv.char", "check", *cells, "--kit", *kit_cells],
+                          cwd=cwd, capture_output=True, text=True, timeout=600, env={**os.environ, **(env or {})})
+
+
+def test_a_kit_reached_through_a_link_keeps_every_fragment_current(tmp_path):
+    real = sim.kit_root()
+    version = tmp_path / "versions" / "v1" / sim.KIT
+    shutil.copytree(real / "libs.tech" / "ngspice", version / "libs.tech" / "ngspice",
+                    ignore=shutil.ignore_patterns("*.va", "*.pdf", "*.html", "__pycache__"))
+    (version / "libs.ref").symlink_to(real / "libs.ref")
+    (tmp_path / sim.KIT).symlink_to(version)
+    out = check(CELLS, ["sg13g2_inv_1"], env={"PDK_ROOT": str(tmp_path)})
+    assert out.returncode == 0 and "7 of 7 fragments carry today's key" in out.stdout, out.stdout + out.stderr
+
+    deep = version / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib"
+    deep.write_bytes(deep.read_bytes() + b"*")
+    out = check(CELLS, ["sg13g2_inv_1"], env={"PDK_ROOT": str(tmp_path)})
+    assert out.returncode == 1 and "0 of 7 fragments" in out.stdout, out.stdout + out.stderr
+    assert out.stdout.count("model $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib") == 7
+
+
+# the key holds what reaches the numbers: a new cell and the drawing do not, the characteriser does
+
+@pytest.fixture
+def project_copy(tmp_path):
+    proj = tmp_path / "proj"
+    shutil.copytree(ROOT / "kuriv", proj / "kuriv", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("build", "lib"):
+        (proj / folder).symlink_to(ROOT / folder)
+    return proj
+
+
+def test_a_new_cell_and_a_drawing_change_leave_every_fragment_current(project_copy):
+    cells_py = project_copy / "kuriv" / "cells" / "__init__.py"
+    cells_py.write_text(cells_py.read_text().replace(
+        '"kuriv_cla2f_4": "kuriv.cells.cla2f",', '"kuriv_cla2f_4": "kuriv.cells.cla2f",\n    "kuriv_madeup_1": "kuriv.cells.madeup",'))
+    (project_copy / "kuriv" / "cells" / "madeup.py").write_text(
+        'NAME = "kuriv_madeup_1"\nPORTS = ["A", "Y", "VDD", "VSS"]\nINPUTS = ["A"]\nFUNCTIONS = {"Y": "!A"}\n'
+        'LEGAL = None\nSTEP_NS = None\n')
+    draw = project_copy / "kuriv" / "draw.py"
+    draw.write_text(draw.read_text() + "\n# a drawing primitive changed\n")
+    out = check(CELLS, KIT_CELLS, cwd=project_copy, env={"PYTHONPATH": str(project_copy)})
+    assert "kuriv_madeup_1" in cells_py.read_text()
+    assert out.returncode == 0 and "11 of 11 fragments carry today's key" in out.stdout, out.stdout + out.stderr
+
+
+def test_a_characteriser_change_stales_every_fragment(project_copy):
+    run_py = project_copy / "kuriv" / "char" / "run.py"
+    run_py.write_text(run_py.read_text() + "\n")
+    out = check(CELLS, KIT_CELLS, cwd=project_copy, env={"PYTHONPATH": str(project_copy)})
+    assert out.returncode == 1 and "0 of 11 fragments" in out.stdout, out.stdout + out.stderr
+    assert out.stdout.count("module kuriv/char/run.py") == 11
+
+
+# fragments checked whole: damaged copies of kuriv_pgn_1's typical fragment (tests/cases/fragments,
+# written by its damage.py); each names its file and cause
+
+DAMAGED = ROOT / "tests" / "cases" / "fragments"
+
+
+@pytest.mark.parametrize("case,match", [
+    ("no_p_arcs_old_digest", "its body does not match its digest"),
+    ("no_p_arcs", "no rise arc from A to P, which P reads"),
+    ("one_leakage_state", "1 leakage figures for 4 legal states"),
+    ("no_leakage", "0 leakage figures for 4 legal states"),
+    ("one_by_one_table", r"arc 0 \(A to P when B\) rise delay_ns is not 5 x 5, the shape of its indices"),
+    ("nan_in_a_table", r"arc 0 \(A to P when B\) fall slew_ns holds a value that is not a finite number"),
+    ("no_power_groups", r"arc 0 \(A to P when B\) has no power groups"),
+    ("no_capacitance", "input A has no capacitance"),
+    ("no_capacitance_of_b", "input B has no capacitance"),
+])
+def test_a_damaged_fragment_fails_naming_its_file_and_cause(case, match):
+    p = DAMAGED / f"{case}.json"
+    with pytest.raises(fragment.FragmentError, match=match) as err:
+        fragment.load(p, "kuriv_pgn_1", TYP)
+    assert str(err.value).startswith(f"{p}: ")
+
+
+def test_check_names_a_damaged_fragment(tmp_path):
+    folder = tmp_path / "char"
+    for corner in library.CORNERS:
+        fragment.path(corner, "kuriv_pgn_1", folder).parent.mkdir(parents=True)
+        shutil.copy(fragment.path(corner, "kuriv_pgn_1"), fragment.path(corner, "kuriv_pgn_1", folder))
+    shutil.copy(DAMAGED / "no_p_arcs.json", fragment.path("typ", "kuriv_pgn_1", folder))
+    out = subprocess.run([sys.executable, "-m", "kuriv.char", "check", "kuriv_pgn_1", "--folder", str(folder)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert out.returncode == 1, out.stdout
+    assert f"{fragment.path('typ', 'kuriv_pgn_1', folder)}: no rise arc from A to P" in out.stdout
+    assert "1 of 2 fragments carry today's key" in out.stdout
+
+
+def test_check_with_no_cells_fails():
+    out = subprocess.run([sys.executable, "-m", "kuriv.char", "check"], cwd=ROOT, capture_output=True,
+                         text=True, timeout=300)
+    assert out.returncode == 1 and "check names no cell" in out.stderr

@@ -186,7 +186,60 @@ def test_energy_is_the_median_states_not_the_slowest_ones():
 
     energy = {(1, 0): 0.005, (0, 1): 0.001, (1, 1): 0.009, (0, 0): 0.0}
     (arc,) = _tables(Fake(formula, lambda bc: energy[bc]))
+    (group,) = arc["power"]
     for e in ("rise", "fall"):
-        assert arc[e]["energy_pj"][0][0] == pytest.approx(0.005)
-        assert arc[e]["energy_from"] == "A=%d B=1 C=0" % (0 if e == "rise" else 1)
+        assert group[e]["energy_pj"][0][0] == pytest.approx(0.005)
+        assert group[e]["from"] == "A=%d B=1 C=0" % (0 if e == "rise" else 1)
         assert arc[e]["from"].endswith("B=1 C=1")
+
+
+# every table names a state of its own part as its slowest
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", ["kuriv_cla1_4", "kuriv_cla2f_4"])
+def test_each_tables_from_state_lies_in_its_when(cell, corner):
+    from kuriv.char import fragment, library
+    frag = fragment.load(fragment.path(corner, cell), cell, library.CORNERS[corner])
+    for arc in frag["arcs"]:
+        when = logic.parse(arc["when"]) if arc["when"] else None
+        for e in ("rise", "fall"):
+            if e not in arc:
+                continue
+            state = {k: int(v) for k, v in (kv.split("=") for kv in arc[e]["from"].split())}
+            assert when is None or logic.evaluate(when, state), (arc["output"], arc["related"], arc["when"], e)
+            assert arc[e].get("stand_in", None) != arc[e]["from"]
+
+
+# power parts: energies that differ within one timing part get power groups of their own
+
+def test_energies_apart_within_one_timing_part_get_their_own_power_groups():
+    def formula(bc, slew, load):
+        return 0.1 + load                         # every side state as fast as the others
+
+    energy = {(1, 0): 0.010, (0, 1): 0.0102, (1, 1): 0.020, (0, 0): 0.0}
+    ch = Fake(formula, lambda bc: energy[bc])
+    probed = ch.probe()
+    arcs = logic.arcs(ch.cell)
+    transitions = ch.cell.transitions()
+    index = {id(t): k for k, t in enumerate(transitions)}
+    mid = ch.points()[0]
+
+    def energies(t, o):
+        return {("typ", t.outputs[o]): probed[(index[id(t)], mid)].outputs[o].energy_pj}
+
+    power = logic.power_parts(ch.cell, arcs, energies, lambda t, o: 0.0, run.close_energy)
+    result = ch.characterise(arcs, probed, power)
+    (arc,) = [a for a in result["arcs"] if a["related"] == "A"]
+    assert arc["when"] is None
+    groups = {g["when"]: g for g in arc["power"]}
+    assert len(groups) == 2
+    both = [g for w, g in groups.items() if w == "B&C"]
+    assert both and both[0]["rise"]["energy_pj"][0][0] == pytest.approx(0.020)
+    other = [g for w, g in groups.items() if w != "B&C"][0]
+    assert other["rise"]["energy_pj"][0][0] == pytest.approx(0.010, abs=0.0003)
+
+
+@pytest.mark.parametrize("a,b,near", [(0.0200, 0.0210, True), (0.0200, 0.0211, False), (0.0211, 0.0200, False),
+                                      (0.0001, 0.0010, True), (0.0001, 0.00111, False)])
+def test_energies_within_five_percent_or_one_femtojoule_share_a_group(a, b, near):
+    assert run.close_energy(a, b) is near

@@ -2,6 +2,7 @@
 import pytest
 
 from kuriv import draw, template
+from kuriv.cells import cla1
 
 
 @pytest.mark.parametrize("w_um,cuts", [(0.30, 1), (0.63, 1), (0.64, 2), (0.98, 3)])
@@ -75,3 +76,43 @@ def test_outer_cuts_leave_one_cut_at_the_row_edge(outer, n_cuts):
     if outer:
         assert rc.n_cuts[2][0] == pytest.approx(draw.N_LO_UM + 0.15)
         assert rc.p_cuts[2][-1] == pytest.approx(draw.P_HI_UM - 0.15)
+
+
+# pin labels on their own metal (a random fault draw moved NB1 of kuriv_cla1_4 one column, and Magic
+# trimmed the label to a sliver off any metal)
+
+def _cla1_canvas():
+    rc = cla1.layout(template.load(), cla1.OPTIONS[cla1.STAGE])
+    return rc, rc.x(1) - rc.x(0)
+
+
+@pytest.mark.parametrize("columns", [1, -1])
+def test_a_label_moved_one_column_off_its_metal_fails(columns):
+    rc, pitch = _cla1_canvas()
+    p = next(p for p in rc.canvas.pins if p.name == "NB1")
+    p.shape = draw.Shape(p.shape.layer, p.shape.x1 + columns * pitch, p.shape.y1,
+                         p.shape.x2 + columns * pitch, p.shape.y2)
+    with pytest.raises(ValueError, match="kuriv_cla1_4: the label of pin NB1 does not lie inside its m1"):
+        draw.to_tcl(rc.canvas, "test", cla1.PORTS)
+
+
+def test_a_label_on_another_pins_metal_fails():
+    rc, _ = _cla1_canvas()
+    c1 = next(p for p in rc.canvas.pins if p.name == "C1")
+    nb1 = next(p for p in rc.canvas.pins if p.name == "NB1")
+    nb1.shape = draw.Shape(c1.shape.layer, c1.shape.x1, c1.shape.y1, c1.shape.x2, c1.shape.y2)
+    with pytest.raises(ValueError, match="kuriv_cla1_4: the label of pin (NB1|C1) lies on the m1 of pin (C1|NB1)"):
+        draw.check_pins(rc.canvas)
+
+
+def test_a_label_just_inside_its_metal_passes_and_just_past_fails():
+    rc, _ = _cla1_canvas()
+    p = next(p for p in rc.canvas.pins if p.name == "NB1")
+    metal = [s for s in rc.canvas.shapes if s.layer == "m1" and s.x1 <= p.shape.x1 and p.shape.x2 <= s.x2
+             and s.y1 <= p.shape.y1 <= s.y2]
+    top = max(s.y2 for s in metal)
+    p.shape = draw.Shape("m1", p.shape.x1, p.shape.y1, p.shape.x2, top)
+    draw.check_pins(rc.canvas)
+    p.shape = draw.Shape("m1", p.shape.x1, p.shape.y1, p.shape.x2, top + 0.005)
+    with pytest.raises(ValueError, match="NB1 does not lie inside"):
+        draw.check_pins(rc.canvas)

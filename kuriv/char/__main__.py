@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import importlib
 import json
 import os
 import subprocess
@@ -34,14 +35,15 @@ def _corners(kit: bool) -> dict[str, sim.Corner]:
 
 
 def _key(spec: run.CellSpec, kit: bool) -> dict:
-    """The key of every fragment of a cell: the arcs of a split cell come from all its corners."""
+    """The key of every fragment of a cell: the arcs of a split cell come from all its corners. The
+    module that characterises the cell is imported first, so that the key holds it."""
+    importlib.import_module(spec.engine)
     return key.make(key.inputs(library.description(spec), list(_corners(kit).values()), [spec.netlist],
                                _files(kit)))
 
 
 def _keys(cell: str, kit: bool, netlist: Path | None) -> dict[str, dict]:
-    """Today's key of the cell at each of its corners. Only the characteriser and this cell's own
-    modules are imported here, so that the module list is that of a characterisation run."""
+    """Today's key of the cell at each of its corners."""
     k = _key(_spec(cell, kit, netlist), kit)
     return {name: k for name in _corners(kit)}
 
@@ -85,10 +87,10 @@ def characterise(cell: str, kit: bool, netlist: Path | None, folder: Path, jobs:
     modules = key.kuriv_modules()
     work = ROOT / "build" / "char" / "work" / cell
     t0 = time.monotonic()
-    results = run.characterise_corners(spec, corners, work, jobs)
-    if key.kuriv_modules() != modules:
-        raise sim.SimError(f"kuriv modules were imported during the run, which its key misses: "
-                           f"{sorted(set(key.kuriv_modules()) - set(modules))}")
+    results = importlib.import_module(spec.engine).characterise_corners(spec, corners, work, jobs)
+    missed = sorted(set(key.kuriv_modules()) - set(modules)) + key.unkeyed_imports()
+    if missed:
+        raise sim.SimError(f"kuriv modules that the key misses were imported: {missed}")
     wall = round(time.monotonic() - t0, 1)
     out = {}
     for name, result in results.items():
@@ -157,6 +159,9 @@ def main(argv=None) -> int:
             return 0
 
         if args.cmd in ("update", "check"):
+            if not args.cells and not args.kit:
+                print(f"kuriv.char: {args.cmd} names no cell", file=sys.stderr)
+                return 1
             t0 = time.monotonic()
             folder = fragment.FOLDER if args.cmd == "update" else args.folder
             netlists = args.netlists if args.cmd == "update" else None
@@ -204,7 +209,8 @@ def main(argv=None) -> int:
         name = library.library_name(corner, "kuriv" if args.cmd == "lib" else "kitref")
         out = (args.out if args.cmd == "lib" and args.out else ROOT / "build" / "lib" / f"{name}.lib")
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(library.text(corner, results, name))
+        from kuriv.char import join      # the Liberty text is not a fragment's input
+        out.write_text(join.text(corner, results, name))
         print(f"kuriv.char: {out}")
         return 0
     except (sim.SimError, liberty.LibertyError) as err:

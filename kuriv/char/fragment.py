@@ -1,12 +1,13 @@
 """Characterisation fragments under lib/char/: one cell at one corner, with the key of its inputs."""
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 from pathlib import Path
 
 from kuriv import ROOT
-from kuriv.char import sim
+from kuriv.char import logic, sim
 
 FOLDER = ROOT / "lib" / "char"
 GENERATED = "by kuriv.char (make lib); key.inputs names every input that it read"
@@ -44,13 +45,21 @@ def _text(obj, indent: int = 0) -> str:
     return json.dumps(_round(obj))
 
 
+def body_digest(data: dict) -> str:
+    """A hash of everything in a fragment but its digest, as JSON with sorted keys."""
+    body = {k: v for k, v in data.items() if k != "digest"}
+    return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()[:16]
+
+
 def write(result: dict, out: Path) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(_text({"generated": GENERATED} | result) + "\n")
+    body = json.loads(_text({"generated": GENERATED} | result))
+    out.write_text(_text({"generated": GENERATED, "digest": body_digest(body)} | result) + "\n")
 
 
 def load(p: Path, cell: str, corner: sim.Corner | None = None) -> dict:
-    """A fragment that exists, parses, has a key and is the one of its cell and corner."""
+    """A fragment that exists, parses, matches its digest, is whole and is the one of its cell and
+    corner."""
     if not p.is_file():
         raise FragmentError(f"{p}: no characterisation fragment; run make lib")
     try:
@@ -59,9 +68,14 @@ def load(p: Path, cell: str, corner: sim.Corner | None = None) -> dict:
         raise FragmentError(f"{p}: garbled fragment: {err}") from None
     if not isinstance(data, dict) or data.get("generated") != GENERATED:
         raise FragmentError(f"{p}: not a fragment that kuriv.char wrote")
+    if "digest" not in data:
+        raise FragmentError(f"{p}: garbled fragment: no digest")
+    if data["digest"] != body_digest(data):
+        raise FragmentError(f"{p}: its body does not match its digest; it was edited or damaged")
     if not isinstance(data.get("key"), dict) or "inputs" not in data["key"]:
         raise FragmentError(f"{p}: garbled fragment: no key")
-    for field in ("cell", "corner", "arcs", "capacitance", "leakage_pw"):
+    for field in ("cell", "corner", "inputs", "functions", "slews_ns", "loads_pf", "arcs", "capacitance",
+                  "leakage_pw"):
         if field not in data:
             raise FragmentError(f"{p}: garbled fragment: no {field}")
     if data["cell"] != cell:
@@ -71,7 +85,89 @@ def load(p: Path, cell: str, corner: sim.Corner | None = None) -> dict:
         if (c.get("name"), c.get("process"), c.get("vdd"), c.get("temp")) != (
                 corner.name, corner.process, corner.vdd, corner.temp):
             raise FragmentError(f"{p}: a foreign fragment, characterised at {c}, not at {corner}")
+    whole(data, p)
     return data
+
+
+def _number(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def _index(values, what: str, p: Path) -> list:
+    if not isinstance(values, list) or not values or not all(_number(v) and v > 0 for v in values):
+        raise FragmentError(f"{p}: {what} is not a list of positive numbers")
+    return values
+
+
+def _tables(t, kinds, name: str, p: Path) -> None:
+    if not isinstance(t, dict):
+        raise FragmentError(f"{p}: {name} is no table")
+    slews = _index(t.get("slews_ns"), f"{name} slews_ns", p)
+    loads = _index(t.get("loads_pf"), f"{name} loads_pf", p)
+    for kind in kinds:
+        v = t.get(kind)
+        if (not isinstance(v, list) or len(v) != len(slews)
+                or any(not isinstance(r, list) or len(r) != len(loads) for r in v)):
+            raise FragmentError(f"{p}: {name} {kind} is not {len(slews)} x {len(loads)}, the shape of its indices")
+        if not all(_number(x) for r in v for x in r):
+            raise FragmentError(f"{p}: {name} {kind} holds a value that is not a finite number")
+
+
+def whole(data: dict, p: Path) -> None:
+    """Every table the shape of its indices and finite, every input with a capacitance, a leakage
+    figure for each legal state, and a rising and a falling arc from every pin that each output reads."""
+    try:
+        legal = json.loads(data["key"]["inputs"]["description"])["legal"]
+    except (KeyError, TypeError, json.JSONDecodeError):
+        raise FragmentError(f"{p}: garbled fragment: its key holds no description") from None
+    inputs, functions = data["inputs"], data["functions"]
+    try:
+        cell = logic.Cell(data["cell"], inputs, functions, legal)
+        states = cell.states()
+        reads = {o: logic.pins_of(logic.parse(f)) for o, f in functions.items()}
+    except (ValueError, TypeError, AttributeError) as err:
+        raise FragmentError(f"{p}: garbled fragment: its inputs, functions or legal do not parse: {err}") from None
+    _index(data["slews_ns"], "slews_ns", p)
+    _index(data["loads_pf"], "loads_pf", p)
+    if not isinstance(data["arcs"], list) or not data["arcs"]:
+        raise FragmentError(f"{p}: no arcs")
+    edges = set()
+    for n, arc in enumerate(data["arcs"]):
+        name = f"arc {n} ({arc.get('related')} to {arc.get('output')} when {arc.get('when')})"
+        if arc.get("output") not in functions or arc.get("related") not in inputs:
+            raise FragmentError(f"{p}: {name} is not from an input to an output of the cell")
+        tables = [e for e in ("rise", "fall") if e in arc]
+        if not tables:
+            raise FragmentError(f"{p}: {name} has neither a rise nor a fall table")
+        for e in tables:
+            _tables(arc[e], ("delay_ns", "slew_ns"), f"{name} {e}", p)
+            edges.add((arc["output"], arc["related"], e))
+        groups = arc.get("power")
+        if not isinstance(groups, list) or not groups:
+            raise FragmentError(f"{p}: {name} has no power groups")
+        for g, group in enumerate(groups):
+            got = [e for e in ("rise", "fall") if e in group]
+            if not isinstance(group, dict) or not got or not set(got) <= set(tables):
+                raise FragmentError(f"{p}: {name} power group {g} has an edge that its arc has not, or none")
+            for e in got:
+                _tables(group[e], ("energy_pj",), f"{name} power group {g} {e}", p)
+    for o, pins in reads.items():
+        for pin in sorted(pins & set(inputs)):
+            for e in ("rise", "fall"):
+                if (o, pin, e) not in edges:
+                    raise FragmentError(f"{p}: no {e} arc from {pin} to {o}, which {o} reads")
+    caps = data["capacitance"]
+    for pin in inputs:
+        c = caps.get(pin) if isinstance(caps, dict) else None
+        if not isinstance(c, dict) or not all(_number(c.get(k)) and c[k] > 0 for k in ("rise_pf", "fall_pf")):
+            raise FragmentError(f"{p}: input {pin} has no capacitance")
+    leak = data["leakage_pw"]
+    if not isinstance(leak, list) or len(leak) != len(states):
+        raise FragmentError(f"{p}: {len(leak) if isinstance(leak, list) else 'no'} leakage figures for "
+                            f"{len(states)} legal states")
+    for item in leak:
+        if not (isinstance(item, list) and len(item) == 2 and isinstance(item[0], str) and _number(item[1])):
+            raise FragmentError(f"{p}: a leakage figure that is not [when, finite number]: {item!r}")
 
 
 def settling_ns(data: dict) -> float:
@@ -114,11 +210,31 @@ def differences(fresh: dict, committed: dict) -> list[str]:
             if ta["slews_ns"] != tb["slews_ns"] or ta["loads_pf"] != tb["loads_pf"]:
                 out.append(f"arc {name} {edge}: other indices")
                 continue
-            for key in ("delay_ns", "slew_ns", "energy_pj"):
+            for key in ("delay_ns", "slew_ns"):
                 for i, (ra, rb) in enumerate(zip(ta[key], tb[key])):
                     for j, (x, y) in enumerate(zip(ra, rb)):
                         if not _close(x, y, REPRO_FLOOR[key]):
                             out.append(f"arc {name} {edge} {key}[{i}][{j}]: {x:.6g} against {y:.6g}")
+        pa = {g["when"]: g for g in arcs_a[name].get("power", [])}
+        pb = {g["when"]: g for g in arcs_b[name].get("power", [])}
+        for when in sorted(set(pa) ^ set(pb), key=str):
+            out.append(f"arc {name} power group when {when} is in only one of them")
+        for when in sorted(set(pa) & set(pb), key=str):
+            for edge in ("rise", "fall"):
+                ga, gb = pa[when].get(edge), pb[when].get(edge)
+                if (ga is None) != (gb is None):
+                    out.append(f"arc {name} power when {when} {edge}: in only one of them")
+                    continue
+                if ga is None:
+                    continue
+                if ga["slews_ns"] != gb["slews_ns"] or ga["loads_pf"] != gb["loads_pf"]:
+                    out.append(f"arc {name} power when {when} {edge}: other indices")
+                    continue
+                for i, (ra, rb) in enumerate(zip(ga["energy_pj"], gb["energy_pj"])):
+                    for j, (x, y) in enumerate(zip(ra, rb)):
+                        if not _close(x, y, REPRO_FLOOR["energy_pj"]):
+                            out.append(f"arc {name} power when {when} {edge} energy_pj[{i}][{j}]: "
+                                       f"{x:.6g} against {y:.6g}")
     for pin in sorted(set(fresh["capacitance"]) | set(committed["capacitance"])):
         ca, cb = fresh["capacitance"].get(pin), committed["capacitance"].get(pin)
         if ca is None or cb is None:

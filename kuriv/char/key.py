@@ -30,11 +30,16 @@ def file_hash(path: Path) -> str:
         raise sim.SimError(f"cannot read {path}: {err.strerror}") from None
 
 
+def plain(path: Path) -> Path:
+    """An absolute path with . and .. taken out by their names, its links not followed: a kit laid out
+    through a link is named as $PDK_ROOT names it."""
+    return Path(os.path.normpath(os.path.abspath(path)))
+
+
 def label(path: Path) -> str:
     """A path as the key names it: under the kit, from $PDK_ROOT; in the project, from its root."""
-    path = path.resolve()
-    kit_parent = sim.kit_root().parent.resolve()
-    for base, prefix in ((kit_parent, KIT_PREFIX + "/"), (ROOT, "")):
+    path = plain(path)
+    for base, prefix in ((plain(sim.kit_root().parent), KIT_PREFIX + "/"), (plain(ROOT), "")):
         if path.is_relative_to(base):
             return prefix + str(path.relative_to(base))
     return str(path)
@@ -50,7 +55,7 @@ def include_chain(path: Path) -> list[Path]:
     """The file and every file that it reaches by .include, .inc or .lib FILE SECTION, in any section,
     resolved from the including file's folder; a file named but missing fails."""
     seen: list[Path] = []
-    todo = [path.resolve()]
+    todo = [plain(path)]
     while todo:
         f = todo.pop(0)
         if f in seen:
@@ -66,7 +71,7 @@ def include_chain(path: Path) -> list[Path]:
             if kind == "lib" and section is None:
                 continue                                  # a section's start, not a file
             target = Path(_expand(word))
-            todo.append((target if target.is_absolute() else f.parent / target).resolve())
+            todo.append(plain(target if target.is_absolute() else f.parent / target))
     return seen
 
 
@@ -74,24 +79,51 @@ def spiceinit_files(path: Path) -> list[Path]:
     """The .spiceinit and each .osdi that it loads."""
     if not path.is_file():
         raise sim.SimError(f"no {path}")
-    out = [path.resolve()]
+    out = [plain(path)]
     for line in path.read_text(errors="replace").splitlines():
         m = _OSDI.match(line)
         if m:
             f = Path(_expand(m.group(1)))
             if not f.is_file():
                 raise sim.SimError(f"{path} loads {f}, which does not exist")
-            out.append(f.resolve())
+            out.append(plain(f))
     return out
 
 
+# what reaches a fragment's numbers besides its netlist and description: the characteriser's modules
+# that a cell's characterisation imports. Cell modules, the drawing, the template and the reader of
+# the kit's Liberty reach it only through the extracted netlist and the description, which the key
+# holds.
+CHARACTERISER = ["kuriv/__init__.py", "kuriv/char/*.py"]
+THROUGH_NETLIST = ["kuriv/cells/*.py", "kuriv/draw.py", "kuriv/template.py", "kuriv/liberty.py"]
+
+
+def _matches(path: Path, patterns: list[str]) -> bool:
+    rel = plain(path).relative_to(plain(ROOT))
+    return any(rel.match(p) and len(rel.parts) == len(Path(p).parts) for p in patterns)
+
+
 def kuriv_modules() -> list[Path]:
-    """Files of the kuriv modules imported in this process."""
+    """Files of the characteriser's modules imported in this process: a module that a cell's
+    characterisation does not import, such as another kind of cell's, is not in its key."""
     out = set()
     for mod in list(sys.modules.values()):
         f = getattr(mod, "__file__", None)
-        if f and Path(f).resolve().is_relative_to(ROOT / "kuriv"):
-            out.add(Path(f).resolve())
+        if f and plain(Path(f)).is_relative_to(plain(ROOT / "kuriv")) and _matches(Path(f), CHARACTERISER):
+            out.add(plain(Path(f)))
+    return sorted(out)
+
+
+def unkeyed_imports() -> list[Path]:
+    """kuriv modules imported in this process that the key neither holds nor reaches through the
+    netlist and description."""
+    out = []
+    for mod in list(sys.modules.values()):
+        f = getattr(mod, "__file__", None)
+        if not f or not plain(Path(f)).is_relative_to(plain(ROOT / "kuriv")):
+            continue
+        if not _matches(Path(f), CHARACTERISER + THROUGH_NETLIST):
+            out.append(plain(Path(f)))
     return sorted(out)
 
 

@@ -1,4 +1,4 @@
-"""Cell specs for the characteriser, and Liberty from its results."""
+"""Cell specs for the characteriser."""
 from __future__ import annotations
 
 import re
@@ -64,7 +64,8 @@ def spec(name: str, netlist: Path) -> run.CellSpec:
         legal=mod.LEGAL, step_ns=float(mod.STEP_NS or DEFAULT_STEP_NS),
         slews_ns=list(getattr(mod, "SLEWS_NS", SLEWS_NS)), loads_pf=list(getattr(mod, "LOADS_PF", LOADS_PF)),
         netlist=netlist, area_um2=lef_area_um2(ROOT / "build" / "lef" / f"{name}.lef"),
-        bench_paths=bench_paths(mod), split=True)
+        bench_paths=bench_paths(mod), split=True, engine=getattr(mod, "ENGINE", "kuriv.char.run"),
+        char=dict(getattr(mod, "CHAR", {})))
 
 
 def description(s: run.CellSpec) -> dict:
@@ -72,50 +73,8 @@ def description(s: run.CellSpec) -> dict:
     key hashes as a file."""
     return {"ports": s.ports, "inputs": s.inputs, "functions": s.functions, "legal": s.legal,
             "step_ns": s.step_ns, "slews_ns": s.slews_ns, "loads_pf": s.loads_pf, "area_um2": s.area_um2,
-            "refine": s.refine, "split": s.split, "bench_paths": s.bench_paths}
-
-
-def _table(r: dict, key: str) -> liberty.Table:
-    return liberty.Table(r["slews_ns"], r["loads_pf"], r[key])
-
-
-def cell(result: dict) -> liberty.Cell:
-    slews, loads = result["slews_ns"], result["loads_pf"]
-    pins = []
-    for p in result["inputs"]:
-        c = result["capacitance"][p]
-        pins.append(liberty.Pin(p, "input", capacitance_pf=(c["rise_pf"] + c["fall_pf"]) / 2,
-                                rise_capacitance_pf=c["rise_pf"], fall_capacitance_pf=c["fall_pf"],
-                                max_transition_ns=max(slews)))
-    for o, f in result["functions"].items():
-        timings, energies = [], []
-        for a in result["arcs"]:
-            if a["output"] != o:
-                continue
-            t = liberty.Timing(a["related"], a["sense"], a["when"])
-            e = liberty.Energy(a["related"], a["when"])
-            if "rise" in a:
-                t.cell_rise = _table(a["rise"], "delay_ns")
-                t.rise_transition = _table(a["rise"], "slew_ns")
-                e.rise = _table(a["rise"], "energy_pj")
-            if "fall" in a:
-                t.cell_fall = _table(a["fall"], "delay_ns")
-                t.fall_transition = _table(a["fall"], "slew_ns")
-                e.fall = _table(a["fall"], "energy_pj")
-            timings.append(t)
-            energies.append(e)
-        pins.append(liberty.Pin(o, "output", function=f, max_capacitance_pf=max(loads),
-                                timings=timings, energies=energies))
-    return liberty.Cell(result["cell"], result["area_um2"], [tuple(x) for x in result["leakage_pw"]], pins)
-
-
-def text(corner: sim.Corner, results: list[dict], name: str | None = None) -> str:
-    for r in results:
-        c = r["corner"]
-        if (c["process"], c["vdd"], c["temp"]) != (corner.process, corner.vdd, corner.temp):
-            raise sim.SimError(f"{r['cell']} was characterised at {c}, not at {corner}")
-    lc = liberty.Corner(name or library_name(corner), corner.process, corner.vdd, corner.temp)
-    return liberty.text(lc, [cell(r) for r in results], "kuriv.char")
+            "refine": s.refine, "split": s.split, "bench_paths": s.bench_paths, "engine": s.engine,
+            "char": s.char}
 
 
 # kit cells, characterised on their own index grid so that the reference check compares point by point

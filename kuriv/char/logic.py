@@ -293,3 +293,34 @@ def split(cell: Cell, arcs_: list[Arc], vector, lead, close) -> list[Arc]:
             trans = [t for q in members for t in keys[q]["trans"]]
             out.append(Arc(o, r, keys[members[0]]["sense"], when, trans))
     return out
+
+
+def power_parts(cell: Cell, arcs_: list[Arc], vector, lead, close) -> dict[int, list[Arc]]:
+    """Each arc cut again into power parts, so that within a part every side state's energies lie
+    close (split's rule on vector). A part's when is true of its side states and false of every other
+    side state of its output and related pin, so that a power tool reads one group for each event."""
+    pairs: dict[tuple[str, str], list[int]] = {}
+    for i, a in enumerate(arcs_):
+        pairs.setdefault((a.output, a.related), []).append(i)
+    out: dict[int, list[Arc]] = {}
+    for (o, r), idxs in pairs.items():
+        moving = set().union(*(t.move.pins for i in idxs for t in arcs_[i].transitions))
+        side = [p for p in cell.inputs if p not in moving]
+        ix = [cell.inputs.index(p) for p in side]
+
+        def key(t):
+            return tuple(t.move.before[j] for j in ix)
+
+        every = {key(t) for i in idxs for t in arcs_[i].transitions}
+        for i in idxs:
+            a = arcs_[i]
+            subs = split(cell, [Arc(a.output, a.related, a.sense, None, a.transitions)], vector, lead, close)
+            if len(subs) == 1:
+                out[i] = [a]
+                continue
+            out[i] = []
+            for sub in subs:
+                on = sorted({key(t) for t in sub.transitions})
+                out[i].append(Arc(o, r, a.sense, cover(side, on, sorted(every - set(on))), sub.transitions))
+    return out
+

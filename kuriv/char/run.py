@@ -22,6 +22,7 @@ REFINE_ROUNDS = 2
 REFINE_PCT, REFINE_PS = 4.0, 1.6     # four fifths of the re-simulation's 5% and 2 ps
 SPLIT_PCT, SPLIT_PS = 4.0, 1.6       # the spread of delays and slews that one when may hold
 TWIN_PCT, TWIN_PS = 0.5, 0.5         # states this close at every probe point are simulated once
+ENERGY_PCT, ENERGY_FJ = 5.0, 1.0     # the spread of energies that one power group's when may hold
 
 
 @dataclass
@@ -40,6 +41,8 @@ class CellSpec:
     refine: bool = False             # probe the middle of every grid cell and add index points there
     split: bool = False              # cut arcs by whens where the side state moves a delay (logic.split)
     bench_paths: dict = field(default_factory=dict)   # delay_vectors edges: name -> states, slew, load
+    engine: str = "kuriv.char.run"   # the module whose characterise_corners makes its fragments
+    char: dict = field(default_factory=dict)          # the cell's own settings for that module
 
 
 @dataclass
@@ -117,8 +120,8 @@ def measure(cell: logic.Cell, vdd: float, w: sim.Wave, t_edge: float, slew_ns: f
     e_supply = vdd * sim.integral(w.time, idd, t0, t_end)
     e_leak = vdd * idd[-1] * (t_end - t0)
     energy_pj = (e_supply - e_leak) * 1e12 - rising_loads * vdd * vdd
-    for m in outs.values():
-        m.energy_pj = energy_pj
+    for m in outs.values():     # a power tool adds the energy of every output that switches
+        m.energy_pj = energy_pj / len(outs)
     charges = {p: abs(sim.integral(w.time, w.i[p.upper()], t0, t_end)) / vdd * 1e12 for p in move.pins}
     return Result(outs, charges)
 
@@ -274,10 +277,12 @@ class Characteriser:
                 out.append(k)
         return out
 
-    def characterise(self, arcs: list[logic.Arc] | None = None, probed: dict | None = None) -> dict:
+    def characterise(self, arcs: list[logic.Arc] | None = None, probed: dict | None = None,
+                     power: dict[int, list[logic.Arc]] | None = None) -> dict:
         """Tables of every arc: at each grid point the slowest delay and the greatest slew of the side
-        states that its when allows, and the energy of its median state. arcs default to one per output,
-        related pin and sense (logic.arcs); probed to a probe of this corner."""
+        states that its when allows, and for each of its power parts the energy of that part's median
+        state. arcs default to one per output, related pin and sense (logic.arcs); probed to a probe of
+        this corner; power to each arc as its own one part."""
         spec = self.spec
         points = self.points()
         mid = points[0]
@@ -287,20 +292,27 @@ class Characteriser:
         probed = probed if probed is not None else self.probe()
         found = [probed[(k, mid)] for k in range(len(transitions))]
         rep = self.twins(probed)
+        power = power if power is not None else {a_k: [arc] for a_k, arc in enumerate(arcs)}
 
-        # per arc and edge: its states, their stand-ins, the slowest at the middle point and the median
-        # energy
+        # per arc and edge: its states, their stand-ins and the slowest at the middle point; per power
+        # part and edge, its median energy
         members: dict[tuple[int, str], list[int]] = {}
+        slow_of: dict[tuple[int, str], int] = {}
         chosen: dict[tuple[int, str], int] = {}
-        energy_of: dict[tuple[int, str], int] = {}
+        energy_of: dict[tuple[int, int, str], int] = {}
         for a_k, arc in enumerate(arcs):
             for e in ("rise", "fall"):
                 ks = [index[id(t)] for t in arc.transitions if t.outputs[arc.output] == e]
                 if not ks:
                     continue
                 members[(a_k, e)] = ks
-                chosen[(a_k, e)] = rep[slowest(ks, lambda k: found[k].outputs[arc.output].delay_ns)]
-                energy_of[(a_k, e)] = median(ks, lambda k: found[k].outputs[arc.output].energy_pj)
+                slow_of[(a_k, e)] = slowest(ks, lambda k: found[k].outputs[arc.output].delay_ns)
+                chosen[(a_k, e)] = rep[slow_of[(a_k, e)]]
+            for p_k, part in enumerate(power[a_k]):
+                for e in ("rise", "fall"):
+                    ks = [index[id(t)] for t in part.transitions if t.outputs[part.output] == e]
+                    if ks:
+                        energy_of[(a_k, p_k, e)] = median(ks, lambda k: found[k].outputs[part.output].energy_pj)
 
         # slowest entry into each chosen side state: from its operating point, or by any legal move
         # held step_ns before the edge
@@ -329,6 +341,8 @@ class Characteriser:
             others = sorted({rep[k] for k in ks} - {chosen[key]})
             cands[key] = [tuple(path_of[key])] + [(transitions[k].move,) for k in others]
         energy_path = {key: (transitions[k].move,) for key, k in energy_of.items()}
+        energy_paths = {key: [energy_path[(key[0], p_k, key[1])] for p_k in range(len(power[key[0]]))
+                              if (key[0], p_k, key[1]) in energy_path] for key in members}
         paths = sorted({p for c in cands.values() for p in c} | set(energy_path.values()), key=str)
         grids = {p: (list(spec.slews_ns), list(spec.loads_pf)) for p in paths}
         at: dict = {((transitions[k].move,), pt): probed[(k, pt)] for k in range(len(transitions)) for pt in points}
@@ -336,7 +350,7 @@ class Characteriser:
         if spec.refine:
             outputs_of: dict = {}
             for key, c in cands.items():
-                for p in c + [energy_path[key]]:
+                for p in c + energy_paths[key]:
                     outputs_of.setdefault(p, set()).add(arcs[key[0]].output)
             new = {p: None for p in paths}
             for rnd in range(REFINE_ROUNDS):
@@ -350,10 +364,10 @@ class Characteriser:
         # each arc's table on the union of its candidates' grids
         table_grid = {}
         for key, c in cands.items():
-            ps = c + [energy_path[key]]
+            ps = c + energy_paths[key]
             table_grid[key] = (sorted(set().union(*(grids[p][0] for p in ps))),
                                sorted(set().union(*(grids[p][1] for p in ps))))
-        todo = sorted({(p, (s, l)) for key, c in cands.items() for p in c + [energy_path[key]]
+        todo = sorted({(p, (s, l)) for key, c in cands.items() for p in c + energy_paths[key]
                        for s in table_grid[key][0] for l in table_grid[key][1]} - set(at), key=str)
         if todo:
             at.update(zip(todo, self.simulate([(list(p), p[0].before, s, l) for p, (s, l) in todo], "tables")))
@@ -364,18 +378,32 @@ class Characteriser:
             for e in ("rise", "fall"):
                 if (a_k, e) not in members:
                     continue
-                c, ep = cands[(a_k, e)], energy_path[(a_k, e)]
+                c = cands[(a_k, e)]
                 slews, loads = table_grid[(a_k, e)]
                 o = arc.output
                 delay = [[max(at[(p, (s, l))].outputs[o].delay_ns for p in c) for l in loads] for s in slews]
                 slew = [[max(at[(p, (s, l))].outputs[o].slew_ns for p in c) for l in loads] for s in slews]
-                energy = [[at[(ep, (s, l))].outputs[o].energy_pj for l in loads] for s in slews]
-                p = c[0]
+                p, own = c[0], transitions[slow_of[(a_k, e)]].move
                 item[e] = {"slews_ns": slews, "loads_pf": loads, "delay_ns": delay, "slew_ns": slew,
-                           "energy_pj": energy, "states": len(members[(a_k, e)]), "simulated": len(c),
-                           "from": self._state_text(p[-1].before), "pins": " ".join(p[-1].pins),
-                           "entry": "operating point" if len(p) == 1 else " ".join(p[0].pins),
-                           "energy_from": self._state_text(ep[-1].before), "energy_pins": " ".join(ep[-1].pins)}
+                           "states": len(members[(a_k, e)]), "simulated": len(c),
+                           "from": self._state_text(own.before), "pins": " ".join(own.pins),
+                           "entry": "operating point" if len(p) == 1 else " ".join(p[0].pins)}
+                if p[-1] != own:        # a twin of another part stood in for the slowest state
+                    item[e]["stand_in"] = self._state_text(p[-1].before)
+            item["power"] = []
+            for p_k, part in enumerate(power[a_k]):
+                group = {"when": part.when}
+                for e in ("rise", "fall"):
+                    if (a_k, p_k, e) not in energy_path:
+                        continue
+                    ep = energy_path[(a_k, p_k, e)]
+                    slews, loads = table_grid[(a_k, e)]
+                    group[e] = {"slews_ns": slews, "loads_pf": loads,
+                                "energy_pj": [[at[(ep, (s, l))].outputs[arc.output].energy_pj for l in loads]
+                                              for s in slews],
+                                "states": sum(1 for t in part.transitions if t.outputs[part.output] == e),
+                                "from": self._state_text(ep[-1].before), "pins": " ".join(ep[-1].pins)}
+                item["power"].append(group)
             arc_out.append(item)
 
         # pin capacitance from the probe at the middle point: charge over swing of each moving pin
@@ -509,6 +537,11 @@ class Characteriser:
         return out
 
 
+def close_energy(a: float, b: float) -> bool:
+    """Two energies of one output's share of an event within ENERGY_PCT or ENERGY_FJ of each other (pJ)."""
+    return abs(a - b) <= max(ENERGY_PCT / 100 * max(abs(a), abs(b)), ENERGY_FJ * 1e-3)
+
+
 def close(a: float, b: float) -> bool:
     """Two delays or slews within SPLIT_PCT or SPLIT_PS of each other (ns)."""
     return abs(a - b) <= max(SPLIT_PCT / 100 * max(abs(a), abs(b)), SPLIT_PS * 1e-3)
@@ -536,6 +569,13 @@ def characterise_corners(spec: CellSpec, corners: dict[str, sim.Corner], work: P
             return probes[next(iter(probes))][(index[id(t)], points[0])].outputs[o].delay_ns
 
         arcs = logic.split(first.cell, arcs, vector, lead, close)
+
+        def energies(t, o):
+            k, e = index[id(t)], t.outputs[o]
+            return {(name, e): probes[name][(k, points[0])].outputs[o].energy_pj for name in probes}
+
+        power = logic.power_parts(first.cell, arcs, energies, lead, close_energy)
+        return {name: ch.characterise(arcs, probes[name], power) for name, ch in chars.items()}
     return {name: ch.characterise(arcs, probes[name]) for name, ch in chars.items()}
 
 

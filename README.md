@@ -40,8 +40,10 @@ kit's slow file: the library is characterised at 27 C only, and the other temper
 The machine must have the kit under `$PDK_ROOT`, and on the `PATH`: Magic, ngspice, KLayout (with its
 Python module), Yosys, Icarus Verilog, OpenROAD, `signoff` and GNU make and patch; OpenROAD-flow-scripts
 must be at `$FLOW_HOME`. This machine has Magic 8.3.629, ngspice 45, KLayout 0.30.8, Yosys 0.69,
-Icarus Verilog 13.0 and OpenROAD 26Q2. ngspice must read the kit as `PDK=ihp-sg13g2`, which the
-Makefile sets. Python 3.11 or later builds the virtual environment `.venv` from `constraints.txt`.
+Icarus Verilog 13.0 and OpenROAD 26Q2 with OpenSTA 3.1.0 (`sta`). ngspice must read the kit as
+`PDK=ihp-sg13g2`, which the Makefile sets. Python 3.11 or later builds the virtual environment `.venv`
+from `constraints.txt`; it installs the KLayout Python module 0.30.12, which the generator and the
+tests import, beside the KLayout 0.30.8 program on the `PATH`.
 
 ## Commands
 
@@ -59,8 +61,9 @@ commit d88e33a on two and on six cores (`taskset -c 0,1` and `taskset -c 2-7`, s
 run` took 1339 s of the two-core `make test` and 613 s of the six-core one.
 
 `make` characterises nothing when the committed fragments under `lib/char/` are current. When every
-fragment is stale, `make lib JOBS=8` takes about 42 minutes on 8 cores (41.9 minutes in the run that
-made the fragments committed with the split of arcs; *Characterisation*, Results). Each part of `make test` prints its
+fragment is stale, `make lib JOBS=8` takes 42 to 64 minutes on 8 cores (41.9 minutes in the run of
+the split of arcs, 64 in the run that made the fragments committed with the power groups;
+*Characterisation*, Results). Each part of `make test` prints its
 seconds.
 
 Other targets: `make layout` (generator, then Magic Tcl, then GDS and LEF under `build/`; a failure
@@ -74,6 +77,49 @@ lib-check` (fails in seconds on a missing or stale fragment and names what chang
 (characterises every cell from an empty `lib/char/`), `make block`, `make block-pins` and `make
 block-timing` (the routed test block, its pin access and its timing at typ and slow), and `make
 study-restoring` (the restoring-stage study of kuriv_cla1_4, about 20 minutes on 8 cores).
+
+## Using kuriv in your own design
+
+The files a flow needs, from a checkout after `make` (which runs `make layout`; the GDS is built, never
+committed):
+
+| view | file |
+|---|---|
+| LEF abstracts | `lef/<cell>.lef` |
+| Liberty, typical and slow | `lib/kuriv_typ_1p20V_27C.lib`, `lib/kuriv_slow_1p08V_27C.lib` |
+| GDS | `build/gds/<cell>.gds`, made by `make layout` |
+| Verilog models | `verilog/<cell>.v` |
+
+With OpenROAD-flow-scripts, a design's `config.mk` adds them beside the kit's as `block/config.mk`
+does, with `KURIV_ROOT` set to the checkout (the project's Makefile sets it only for its own block):
+
+    export ADDITIONAL_LEFS = $(KURIV_ROOT)/lef/kuriv_pgn_1.lef ...
+    export ADDITIONAL_LIBS = $(KURIV_ROOT)/lib/kuriv_typ_1p20V_27C.lib
+    export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+    export ADDITIONAL_GDS  = $(KURIV_ROOT)/build/gds/kuriv_pgn_1.gds ...
+    export MAKE_TRACKS = $(KURIV_ROOT)/block/make_tracks.tcl
+
+Run `make layout` in the checkout first: without the GDS, ORFS stops only at its last step with "No rule
+to make target .../build/gds/kuriv_pgn_1.gds". `block/make_tracks.tcl` lays every routing layer's
+tracks on the technology LEF's grid (0.48 um across, 0.42 um up) rather than the platform's, so that
+kuriv's pins, on x = 0.48 k, sit on tracks (*Design review*, row O4). A review at commit
+17d1c97 routed a 16-bit adder of four kuriv slices without this file in 270 s, starting detailed
+routing with 82 violations, against 50 s and 22 with it. Outputs that a design leaves open, as every
+adder leaves two of kuriv_pgn_1's five, each give one RSZ-0104 warning ("only has one pin") in global
+routing: 16 in the test block's flow log, two for each of its eight kuriv_pgn_1.
+
+The CLA cells are slower than the kit's own logic for the same adder: with four kuriv_pgn_1 and four
+of the kit's `sg13g2_xor2_1` around them, a kuriv_cla1_4 adder takes 1.39 times the kit adder's tp_wc
+and 1.23 times its tp_C1 at typ, and a kuriv_cla2f_4 adder 2.54 and 1.96 times (*Kit comparison*,
+from `signoff sim` at commit 64c6206). Their worth is the carry chain that they isolate, not speed.
+
+Every Liberty table was measured with each input held still for the cell's `step_ns` before its edge
+(7 ns for kuriv_pgn_1, 20 ns for kuriv_cla1_4, 10 ns for kuriv_cla2f_4). An input that moves sooner
+meets a chain node that has not settled, and the delay is not the table's: at slow, kuriv_cla1_4's
+C4 rose 0.905 ns after C0 rose from a settled state with every P high, 0.844 ns when C0 had fallen
+only 8 ns before, and no C4 edge to measure when C0 came back after 6 ns or less (the settling cases of
+the slow fragment made by `make lib` at commit d88e33a; *Characterisation*, Settling and step time). A timing tool
+does not see this window; a design keeps its inputs still for `step_ns` or times the cell itself.
 
 ## Sign-off
 
