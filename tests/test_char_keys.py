@@ -337,3 +337,32 @@ def test_check_with_no_cells_fails():
     out = subprocess.run([sys.executable, "-m", "kuriv.char", "check"], cwd=ROOT, capture_output=True,
                          text=True, timeout=300)
     assert out.returncode == 1 and "check names no cell" in out.stderr
+
+
+def test_a_cell_that_names_its_own_characteriser_has_it_in_its_key_and_no_other_cell_has(tmp_path):
+    proj = tmp_path / "proj"
+    shutil.copytree(ROOT / "kuriv", proj / "kuriv", ignore=shutil.ignore_patterns("__pycache__"))
+    (proj / "lib").symlink_to(ROOT / "lib")
+    (proj / "build" / "lef").mkdir(parents=True)
+    (proj / "build" / "extracted").symlink_to(ROOT / "build" / "extracted")
+    for lef in (ROOT / "build" / "lef").glob("*.lef"):
+        (proj / "build" / "lef" / lef.name).symlink_to(lef)
+    pgn_lef = (ROOT / "build" / "lef" / "kuriv_pgn_1.lef").read_text()
+    (proj / "build" / "lef" / "kuriv_madeup_1.lef").write_text(pgn_lef.replace("kuriv_pgn_1", "kuriv_madeup_1"))
+    cells_py = proj / "kuriv" / "cells" / "__init__.py"
+    cells_py.write_text(cells_py.read_text().replace(
+        '"kuriv_cla2f_4": "kuriv.cells.cla2f",', '"kuriv_cla2f_4": "kuriv.cells.cla2f",\n    "kuriv_madeup_1": "kuriv.cells.madeup",'))
+    (proj / "kuriv" / "cells" / "madeup.py").write_text(
+        'NAME = "kuriv_madeup_1"\nPORTS = ["A", "Y", "VDD", "VSS"]\nINPUTS = ["A"]\nFUNCTIONS = {"Y": "!A"}\n'
+        'LEGAL = None\nSTEP_NS = None\nENGINE = "kuriv.char.madeup_engine"\n')
+    (proj / "kuriv" / "char" / "madeup_engine.py").write_text("def characterise_corners(*args):\n    raise NotImplementedError\n")
+
+    def modules(cell):
+        out = subprocess.run([sys.executable, "-m", "kuriv.char", "key", cell, "--netlist", str(NETLIST)],
+                             cwd=proj, capture_output=True, text=True, timeout=300,
+                             env={**os.environ, "PYTHONPATH": str(proj)})
+        assert out.returncode == 0, out.stderr
+        return [k for k in json.loads(out.stdout)["typ"]["inputs"] if k.startswith("module ")]
+
+    assert "module kuriv/char/madeup_engine.py" in modules("kuriv_madeup_1")
+    assert "module kuriv/char/madeup_engine.py" not in modules("kuriv_pgn_1")
