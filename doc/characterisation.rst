@@ -425,7 +425,9 @@ extracted netlist carries the coupling of three tracks that run the cell's lengt
 ``signoff run signoff/kuriv.toml`` on the working tree that became the commit of the split (eight
 cores) passes ``liberty`` for the three cells at both corners, and ``arcs`` passes all its 3456 items
 with the default draw of side states; with the review's draw, ``--only arcs --seed 20261222``, it
-passes all 3455. ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against
+passes all 3455. With the power groups (commit ddf88a4), ``--only arcs --seed 20261222`` and
+``--seed 20261230`` each pass all 3455 items (1022 and 1037 s, side by side on four cores each, on
+clean clones). ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against
 the kit's tables (``kit_median_error_typ_extracted_pct``) and passes ``liberty``, ``reference``,
 ``logic`` and ``arcs``.
 
@@ -585,6 +587,14 @@ the two-core run), and the same decks at commit 88af388:
      - 61
      - 65
      - 69
+
+At commit 64c6206 ``adder512`` holds the kit adder too and gives each adder its own supply
+(*Kit comparison*), and ``delay_vectors`` gives each its own supply and carry-in source. Four ``signoff
+sim`` runs side by side on eight cores, with the test suite running beside them, took: ``adder512``
+195 s at typ and 266 s at slow, ``delay_vectors`` 102 s at typ and 104 s at slow; ``static``, run next
+as two side by side, 218 s at typ and 206 s at slow. Adding the kit adder to the sweep costs more
+than the kit adder alone: scratch runs of the typical deck took 33 s with the kit adder alone and
+94 s with the two kuriv adders alone, against 195 s for all three.
 
 ``adder512`` was the slowest bench. It now runs its 512 vectors as one dc sweep of the vector number,
 in which each point starts from the last one's solution: 91 Newton iterations a point against 265 for
