@@ -274,17 +274,22 @@ def project_copy(tmp_path):
     return proj
 
 
-def test_a_new_cell_and_a_drawing_change_leave_every_fragment_current(project_copy):
-    cells_py = project_copy / "kuriv" / "cells" / "__init__.py"
+def register_madeup(proj, extra=""):
+    """Registers a made-up inverter kuriv_madeup_1 in a copy of the project; extra adds to its module."""
+    cells_py = proj / "kuriv" / "cells" / "__init__.py"
     cells_py.write_text(cells_py.read_text().replace(
         '"kuriv_cla2f_4": "kuriv.cells.cla2f",', '"kuriv_cla2f_4": "kuriv.cells.cla2f",\n    "kuriv_madeup_1": "kuriv.cells.madeup",'))
-    (project_copy / "kuriv" / "cells" / "madeup.py").write_text(
+    (proj / "kuriv" / "cells" / "madeup.py").write_text(
         'NAME = "kuriv_madeup_1"\nPORTS = ["A", "Y", "VDD", "VSS"]\nINPUTS = ["A"]\nFUNCTIONS = {"Y": "!A"}\n'
-        'LEGAL = None\nSTEP_NS = None\n')
+        'LEGAL = None\nSTEP_NS = None\n' + extra)
+    assert "kuriv_madeup_1" in cells_py.read_text()
+
+
+def test_a_new_cell_and_a_drawing_change_leave_every_fragment_current(project_copy):
+    register_madeup(project_copy)
     draw = project_copy / "kuriv" / "draw.py"
     draw.write_text(draw.read_text() + "\n# a drawing primitive changed\n")
     out = check(CELLS, KIT_CELLS, cwd=project_copy, env={"PYTHONPATH": str(project_copy)})
-    assert "kuriv_madeup_1" in cells_py.read_text()
     assert out.returncode == 0 and "11 of 11 fragments carry today's key" in out.stdout, out.stdout + out.stderr
 
 
@@ -349,12 +354,7 @@ def test_a_cell_that_names_its_own_characteriser_has_it_in_its_key_and_no_other_
         (proj / "build" / "lef" / lef.name).symlink_to(lef)
     pgn_lef = (ROOT / "build" / "lef" / "kuriv_pgn_1.lef").read_text()
     (proj / "build" / "lef" / "kuriv_madeup_1.lef").write_text(pgn_lef.replace("kuriv_pgn_1", "kuriv_madeup_1"))
-    cells_py = proj / "kuriv" / "cells" / "__init__.py"
-    cells_py.write_text(cells_py.read_text().replace(
-        '"kuriv_cla2f_4": "kuriv.cells.cla2f",', '"kuriv_cla2f_4": "kuriv.cells.cla2f",\n    "kuriv_madeup_1": "kuriv.cells.madeup",'))
-    (proj / "kuriv" / "cells" / "madeup.py").write_text(
-        'NAME = "kuriv_madeup_1"\nPORTS = ["A", "Y", "VDD", "VSS"]\nINPUTS = ["A"]\nFUNCTIONS = {"Y": "!A"}\n'
-        'LEGAL = None\nSTEP_NS = None\nENGINE = "kuriv.char.madeup_engine"\n')
+    register_madeup(proj, 'ENGINE = "kuriv.char.madeup_engine"\n')
     (proj / "kuriv" / "char" / "madeup_engine.py").write_text("def characterise_corners(*args):\n    raise NotImplementedError\n")
 
     def modules(cell):
