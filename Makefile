@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
-CELLS  := kuriv_pgn_1 kuriv_cla1_4 kuriv_cla2f_4
+CELLS  := kuriv_pgn_1 kuriv_cla1_4 kuriv_cla2f_4 kuriv_maj3_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_xor2_1 sg13g2_a21oi_1
 CORNERS := typ slow
 LIB_typ  := kuriv_typ_1p20V_27C
@@ -32,19 +32,23 @@ layout: venv
 verilog: venv join
 	$(PY) -m kuriv verilog $(CELLS)
 
-# The kit's 4-bit adder as Yosys maps it onto sg13g2_stdcell (typical Liberty); Yosys does not expand
-# $$PDK_ROOT inside a script, so the Liberty path comes in the environment
+# The kit's 4-bit adder and majority as Yosys maps them onto sg13g2_stdcell (typical Liberty); Yosys does
+# not expand $$PDK_ROOT inside a script, so the Liberty path comes in the environment
+KIT_MAPPED := kit_adder4 kit_maj3
 compare: venv
 	mkdir -p build/compare
-	LIBERTY=$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
-	  JSON=build/compare/kit_adder4.json yosys -q -l build/compare/yosys.log -c compare/synth.tcl
-	$(PY) -m kuriv.kitnet build/compare/kit_adder4.json build/compare/kit_adder4.spice
+	for top in $(KIT_MAPPED); do \
+	  LIBERTY=$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib TOP=$$top \
+	    JSON=build/compare/$$top.json yosys -q -l build/compare/$$top.log -c compare/synth.tcl && \
+	  $(PY) -m kuriv.kitnet build/compare/$$top.json build/compare/$$top.spice || exit 1; \
+	done
 
 # Bench decks of every CLA cell; delay_vectors carries the kit adder inline
 benches: compare
 	$(PY) -m kuriv.decks adder512 static --out build/benches
 	$(PY) -m kuriv.delays deck --out build/benches
 	$(PY) -m kuriv.cold deck --out build/benches
+	$(PY) -m kuriv.voter deck --out build/benches
 
 # Committed views are copies of build/; nothing writes them in place, so signoff's rebuilt check
 # compares a fresh build with what is committed.
@@ -55,9 +59,9 @@ views: layout lib verilog compare benches
 	  cp build/verilog/$$c.v verilog/$$c.v || exit 1; \
 	done
 	mkdir -p lib && cp $(foreach c,$(CORNERS),build/lib/$(LIB_$(c)).lib) lib/
-	cp build/compare/kit_adder4.spice compare/kit_adder4.spice
+	cp $(foreach t,$(KIT_MAPPED),build/compare/$(t).spice) compare/
 	cp build/benches/delay_vectors.sp build/benches/adder512.sp build/benches/static.sp \
-	  build/benches/cold_margin.sp benches/
+	  build/benches/cold_margin.sp build/benches/voter.sp benches/
 
 # the netlists that characterisation and signoff simulate, kit cells' too
 extract: layout

@@ -1,5 +1,6 @@
 // One adder slice per CLA cell drawn: four kuriv_pgn_1, the CLA cell and four kit sg13g2_xor2_1 sums,
 // between kit flip-flops on the operands, C0 and the outputs; the slices share the operand flip-flops.
+// A kuriv_maj3_1 votes over three registered bits into a registered output.
 module kuriv_block (
   input  wire       clk,
   input  wire       rst_n,
@@ -9,10 +10,14 @@ module kuriv_block (
   output reg  [3:0] s,
   output reg        c4,
   output reg  [3:0] s2,
-  output reg        c4_2
+  output reg        c4_2,
+  input  wire [2:0] v,
+  output reg        vote
 );
   reg [3:0] a_q, b_q;
   reg       c0_q;
+  reg [2:0] v_q;
+  wire      vote_d;
   wire [3:0] p, g, gb, n, nb, sum;
   wire [4:1] c;
   wire [3:0] p2, g2, gb2, n2, nb2, sum2;
@@ -27,6 +32,8 @@ module kuriv_block (
       c4 <= 1'b0;
       s2 <= 4'b0;
       c4_2 <= 1'b0;
+      v_q <= 3'b0;
+      vote <= 1'b0;
     end else begin
       a_q <= a;
       b_q <= b;
@@ -35,6 +42,8 @@ module kuriv_block (
       c4 <= c[4];
       s2 <= sum2;
       c4_2 <= c2[4];
+      v_q <= v;
+      vote <= vote_d;
     end
 
   genvar k;
@@ -72,4 +81,6 @@ module kuriv_block (
   sg13g2_xor2_1 u_sum21 (.A(p2[1]), .B(c2[1]), .X(sum2[1]));
   sg13g2_xor2_1 u_sum22 (.A(p2[2]), .B(c2[2]), .X(sum2[2]));
   sg13g2_xor2_1 u_sum23 (.A(p2[3]), .B(c2[3]), .X(sum2[3]));
+
+  kuriv_maj3_1 u_vote (.A(v_q[0]), .B(v_q[1]), .C(v_q[2]), .Y(vote_d));
 endmodule

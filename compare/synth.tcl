@@ -1,8 +1,8 @@
 yosys -import
-read_verilog compare/adder4.v
-synth -top kit_adder4 -flatten
+# yosys expands no environment variables in a script, so make compare passes TOP, LIBERTY and JSON
+read_verilog compare/[string range $::env(TOP) 4 end].v
+synth -top $::env(TOP) -flatten
 
-# yosys expands no environment variables in a script, so make compare passes LIBERTY and JSON
 abc -liberty $::env(LIBERTY)
 opt_clean
 stat -liberty $::env(LIBERTY)

@@ -408,6 +408,12 @@ groups beside its 183 timing groups, and 15591 and 16136 runs at typ and slow ag
 runs took about half as long again as at d88e33a (kuriv_cla1_4 428.9 s against 287.3 s of simulation
 at typ), which no change to the runs explains.
 
+kuriv_maj3_1 came later, and its registration left the other fragments current. ``make lib JOBS=2``
+characterised it alone in 39 s: 5 timing groups at each corner, 538 runs (20.5 s of simulation) at
+typ and 488 (18.2 s) at slow, a ``window_ns`` of 0.96 and 1.51 ns. Its fragments record no settled
+hold, since its stack nodes creep past every hold up to 30 ns (*kuriv_maj3_1*, Stack nodes); its
+``step_ns`` of 4 ns covers its window.
+
 Before the split kuriv_pgn_1 had 12 arcs, and kuriv_cla1_4 and kuriv_cla2f_4 had 44 each; the split
 leaves kuriv_pgn_1 as it was and gives kuriv_cla1_4 169 and kuriv_cla2f_4 183. A CLA cell's runs grew
 about fivefold (2747 and 3122 at typ before): 4590 are the probe, and most of the rest are the tables

@@ -130,3 +130,15 @@ The node is still settling through its weak high 20 ns after the move (pending
 ``project:bench:static-settled``). kuriv_cla1_4 gave 0.258 nA both ways at typ and 0.022 nA at slow.
 The leakage of this chapter is that of the whole adder at its operating points, as ``adder512``
 gives it.
+
+Majority of three
+-----------------
+
+kuriv_maj3_1 stands beside the kit mapping of ``compare/maj3.v`` (two ``sg13g2_nand2_1`` and one
+``sg13g2_o21ai_1``, in ``compare/kit_maj3.spice``) on the ``voter`` bench, both on their extracted
+netlists. Its twelve arcs, the method and the figures are in the *kuriv_maj3_1* chapter, *Beside
+the kit*. In short: the slowest arc is 0.938 times the mapping's at typ and 0.978 at slow, the
+energy per toggle 0.959 and 0.962 times, and the area 1.077 times, 25.40 against 23.59 um\ :sup:`2`.
+``tests/test_voter.py`` measures all twelve arcs of kuriv_maj3_1 and the energy once more with
+ngspice's own ``meas`` on the same deck (within 1 %), and holds the energy above half the load's
+C V\ :sup:`2` per toggle.

@@ -209,14 +209,15 @@ def adder(mod, a_net, b_net, c0="c0", vdd="vdd", cla_vdd=None) -> list[str]:
     return lines
 
 
-def kit_subckt() -> list[str]:
+def kit_subckt(netlist: Path = KIT_NETLIST, name: str = "kit_adder4") -> list[str]:
+    """The .subckt of a kit mapping that make compare wrote, for a deck to carry inline."""
     try:
-        lines = KIT_NETLIST.read_text().splitlines()
+        lines = netlist.read_text().splitlines()
     except OSError as err:
-        raise ValueError(f"cannot read the kit adder {KIT_NETLIST}: {err.strerror}") from None
+        raise ValueError(f"cannot read the kit mapping {netlist}: {err.strerror}") from None
     body = [ln for ln in lines if ln and not ln.startswith("*")]
-    if not body or not body[0].lower().startswith(".subckt kit_adder4") or body[-1].lower() != ".ends":
-        raise ValueError(f"{KIT_NETLIST}: no .subckt kit_adder4 ... .ends")
+    if not body or body[0].lower().split()[:2] != [".subckt", name] or body[-1].lower() != ".ends":
+        raise ValueError(f"{netlist}: no .subckt {name} ... .ends")
     return body
 
 

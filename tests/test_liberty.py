@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kuriv import ROOT, liberty, verilog
+from kuriv import ROOT, cells, liberty, verilog
 
 CORNER = liberty.Corner("tiny_typ_1p20V_27C", "tt", 1.2, 27)
 SHORT = ([0.02, 0.2, 1.0], [0.001, 0.004, 0.05])        # ends at the greater slew
@@ -111,7 +111,7 @@ def test_openroad_reads_the_committed_libraries_beside_the_kit_s_without_a_warni
     proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                           text=True, timeout=120, stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr
-    assert proc.returncode == 0 and "kuriv_cells = 6" in out, out
+    assert proc.returncode == 0 and f"kuriv_cells = {2 * len(cells.CELLS)}" in out, out
     assert "warning" not in out.lower() and "error" not in out.lower(), out
 
 

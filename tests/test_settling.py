@@ -84,11 +84,27 @@ def test_a_step_just_below_the_settling_fails():
     assert not below_settling({"cell": [{"name": "x", "step_ns": 18}]}, {("x", "slow"): fake(10, 17.97)})
 
 
-@pytest.mark.parametrize("name,corners", [("kuriv", library.CORNERS), ("kitref", {"kit": library.KIT_CORNER})])
-def test_each_configurations_step_covers_the_recorded_settling(name, corners):
-    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-    frags = {(c, k): fragment.load(fragment.path(k, c), c, corner)
-             for c in config["library"]["cells"] for k, corner in corners.items()}
+# kuriv_maj3_1's stack nodes (p2, n2) hold a weak level through one device of the wrong kind and creep for
+# microseconds: at slow its A to Y fall from A=1 B=1 C=0 is 2.4 % faster after a 4 ns hold than from the
+# operating point, and still 1.8 % after 30 ns (pending row project:cell:kuriv_maj3_1-stack-creep)
+CREEPS = {"kuriv_maj3_1"}
+
+
+def configured_cells():
+    out = []
+    for name, corners in (("kuriv", library.CORNERS), ("kitref", {"kit": library.KIT_CORNER})):
+        config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        for cell in config["library"]["cells"]:
+            marks = [pytest.mark.xfail(strict=True, raises=fragment.FragmentError,
+                                       reason="listed miss: stack nodes creep past every hold")] \
+                if cell in CREEPS else []
+            out.append(pytest.param(config, cell, corners, id=f"{name}-{cell}", marks=marks))
+    return out
+
+
+@pytest.mark.parametrize("config,cell,corners", configured_cells())
+def test_each_configurations_step_covers_the_recorded_settling(config, cell, corners):
+    frags = {(cell, k): fragment.load(fragment.path(k, cell), cell, corner) for k, corner in corners.items()}
     assert below_settling(config, frags) == []
 
 

@@ -5,6 +5,7 @@ CELLS = {
     "kuriv_pgn_1": "kuriv.cells.pgn",
     "kuriv_cla1_4": "kuriv.cells.cla1",
     "kuriv_cla2f_4": "kuriv.cells.cla2f",
+    "kuriv_maj3_1": "kuriv.cells.maj3",
 }
 
 

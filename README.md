@@ -15,6 +15,7 @@ between -40 and 125 C.
 | kuriv_pgn_1 | P = A xor B, G = A and B, GB, N = nor, NB = or (Ruiz eqns. 2, 3, 6); Metal1 and GatPoly only | 10.56 x 3.78 |
 | kuriv_cla1_4 | CLA-I, 4 bits (Ruiz Fig. 3): C1..C4 from C0, P1..P4, G1..G4, NB1..NB4; each stage a restoring inverter with a PMOS level restorer | 16.32 x 3.78 |
 | kuriv_cla2f_4 | CLA-II with the C0-to-C4 bypass, 4 bits (Ruiz Figs. 4 and 5): C1..C4 from C0, P1..P4, GB1..GB4, N1..N4; C0 buffered, each stage a restoring inverter with a keeper and a driver, the bypass gated by an AND chain of the four P | 48.96 x 3.78 |
+| kuriv_maj3_1 | Y = A B + B C + C A, a mirror majority gate and an inverter; Metal1 and GatPoly only | 6.72 x 3.78 |
 
 The CLA cells are correct only on legal inputs: for every bit exactly one of P, G and N is high (G is
 !GB in kuriv_cla2f_4, N is !NB in kuriv_cla1_4), as kuriv_pgn_1 gives them. Their Verilog models,
@@ -114,12 +115,14 @@ and 1.23 times its tp_C1 at typ, and a kuriv_cla2f_4 adder 2.54 and 1.96 times (
 from `signoff sim` at commit 64c6206). Their worth is the carry chain that they isolate, not speed.
 
 Every Liberty table was measured with each input held still for the cell's `step_ns` before its edge
-(7 ns for kuriv_pgn_1, 20 ns for kuriv_cla1_4, 10 ns for kuriv_cla2f_4). An input that moves sooner
+(7 ns for kuriv_pgn_1, 20 ns for kuriv_cla1_4, 10 ns for kuriv_cla2f_4, 4 ns for kuriv_maj3_1). An input that moves sooner
 meets a chain node that has not settled, and the delay is not the table's: at slow, kuriv_cla1_4's
 C4 rose 0.905 ns after C0 rose from a settled state with every P high, 0.844 ns when C0 had fallen
 only 8 ns before, and no C4 edge to measure when C0 came back after 6 ns or less (the settling cases of
 the slow fragment made by `make lib` at commit d88e33a; *Characterisation*, Settling and step time). A timing tool
 does not see this window; a design keeps its inputs still for `step_ns` or times the cell itself.
+kuriv_maj3_1 errs the other way: its stack nodes creep for microseconds, so an input held still for
+long meets a slower edge than the table's, by up to 2.4 % at slow (*kuriv_maj3_1*, Stack nodes).
 
 ## Sign-off
 
@@ -141,6 +144,7 @@ The chapters in `doc/`:
 | *Views*: LEF, Liberty and Verilog forms, pin access | `doc/views.rst` |
 | *Characterisation*: method, keys, settling, results and cost | `doc/characterisation.rst` |
 | *kuriv_cla2f_4*: design and its attempts | `doc/cla2f.rst` |
+| *kuriv_maj3_1*: design, beside the kit's mapping, stack nodes | `doc/maj3.rst` |
 | *Cold margin*: the chain nodes' high against the restoring inverter, -40 to 125 C | `doc/cold_margin.rst` |
 | *Kit comparison*: each CLA adder beside the kit's Yosys adder, and which current the static rows bind | `doc/kit_comparison.rst` |
 | *Restoring stage of kuriv_cla1_4* | `doc/restoring_stage.rst` |
