@@ -222,6 +222,24 @@ def test_capacitance_and_leakage_past_one_percent_fail():
     assert fragment.differences(arc_fragment(0.1, leak_pw=101.5), arc_fragment(0.1))
 
 
+@pytest.mark.parametrize("fresh,committed", [(0.001011, 0.001), (0.001, 0.001011)])
+def test_an_energy_just_past_one_percent_fails_either_way(fresh, committed):
+    a, b = arc_fragment(0.1), arc_fragment(0.1)
+    a["arcs"][0]["power"][0]["rise"] = a["arcs"][0]["power"][0]["rise"] | {"energy_pj": [[fresh]]}
+    b["arcs"][0]["power"][0]["rise"] = b["arcs"][0]["power"][0]["rise"] | {"energy_pj": [[committed]]}
+    assert [d for d in fragment.differences(a, b) if "power when None rise energy_pj[0][0]" in d]
+    a["arcs"][0]["power"][0]["rise"]["energy_pj"] = [[0.0010009]]
+    b["arcs"][0]["power"][0]["rise"]["energy_pj"] = [[0.001]]
+    assert not fragment.differences(a, b)
+
+
+def test_a_missing_power_group_is_a_difference():
+    a = arc_fragment(0.1)
+    b = arc_fragment(0.1)
+    b["arcs"][0]["power"] = [{"when": "A", "rise": b["arcs"][0]["rise"]}]
+    assert any("power group when None is in only one" in d for d in fragment.differences(a, b))
+
+
 def test_a_missing_arc_is_a_difference():
     a = arc_fragment(0.1)
     b = arc_fragment(0.1) | {"arcs": []}

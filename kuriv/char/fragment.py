@@ -85,7 +85,11 @@ def load(p: Path, cell: str, corner: sim.Corner | None = None) -> dict:
         if (c.get("name"), c.get("process"), c.get("vdd"), c.get("temp")) != (
                 corner.name, corner.process, corner.vdd, corner.temp):
             raise FragmentError(f"{p}: a foreign fragment, characterised at {c}, not at {corner}")
-    whole(data, p)
+    if "ff" in data:
+        from kuriv.char import seq       # a clocked cell's fragment; other cells' keys do not hold seq
+        seq.whole(data, p)
+    else:
+        whole(data, p)
     return data
 
 
@@ -195,46 +199,35 @@ def differences(fresh: dict, committed: dict) -> list[str]:
     def arc_name(a):
         return f"{a['related']}->{a['output']} {a['sense']} when {a['when']}"
 
+    def tables(name: str, a: dict, b: dict, keys: tuple[str, ...]) -> None:
+        for edge in ("rise", "fall"):
+            ta, tb = a.get(edge), b.get(edge)
+            if (ta is None) != (tb is None):
+                out.append(f"{name} {edge}: in only one of them")
+                continue
+            if ta is None:
+                continue
+            if ta["slews_ns"] != tb["slews_ns"] or ta["loads_pf"] != tb["loads_pf"]:
+                out.append(f"{name} {edge}: other indices")
+                continue
+            for key in keys:
+                for i, (ra, rb) in enumerate(zip(ta[key], tb[key])):
+                    for j, (x, y) in enumerate(zip(ra, rb)):
+                        if not _close(x, y, REPRO_FLOOR[key]):
+                            out.append(f"{name} {edge} {key}[{i}][{j}]: {x:.6g} against {y:.6g}")
+
     arcs_a = {arc_name(a): a for a in fresh["arcs"]}
     arcs_b = {arc_name(a): a for a in committed["arcs"]}
     for name in sorted(set(arcs_a) ^ set(arcs_b)):
         out.append(f"arc {name} is in only one of them")
     for name in sorted(set(arcs_a) & set(arcs_b)):
-        for edge in ("rise", "fall"):
-            ta, tb = arcs_a[name].get(edge), arcs_b[name].get(edge)
-            if (ta is None) != (tb is None):
-                out.append(f"arc {name} {edge}: in only one of them")
-                continue
-            if ta is None:
-                continue
-            if ta["slews_ns"] != tb["slews_ns"] or ta["loads_pf"] != tb["loads_pf"]:
-                out.append(f"arc {name} {edge}: other indices")
-                continue
-            for key in ("delay_ns", "slew_ns"):
-                for i, (ra, rb) in enumerate(zip(ta[key], tb[key])):
-                    for j, (x, y) in enumerate(zip(ra, rb)):
-                        if not _close(x, y, REPRO_FLOOR[key]):
-                            out.append(f"arc {name} {edge} {key}[{i}][{j}]: {x:.6g} against {y:.6g}")
+        tables(f"arc {name}", arcs_a[name], arcs_b[name], ("delay_ns", "slew_ns"))
         pa = {g["when"]: g for g in arcs_a[name].get("power", [])}
         pb = {g["when"]: g for g in arcs_b[name].get("power", [])}
         for when in sorted(set(pa) ^ set(pb), key=str):
             out.append(f"arc {name} power group when {when} is in only one of them")
         for when in sorted(set(pa) & set(pb), key=str):
-            for edge in ("rise", "fall"):
-                ga, gb = pa[when].get(edge), pb[when].get(edge)
-                if (ga is None) != (gb is None):
-                    out.append(f"arc {name} power when {when} {edge}: in only one of them")
-                    continue
-                if ga is None:
-                    continue
-                if ga["slews_ns"] != gb["slews_ns"] or ga["loads_pf"] != gb["loads_pf"]:
-                    out.append(f"arc {name} power when {when} {edge}: other indices")
-                    continue
-                for i, (ra, rb) in enumerate(zip(ga["energy_pj"], gb["energy_pj"])):
-                    for j, (x, y) in enumerate(zip(ra, rb)):
-                        if not _close(x, y, REPRO_FLOOR["energy_pj"]):
-                            out.append(f"arc {name} power when {when} {edge} energy_pj[{i}][{j}]: "
-                                       f"{x:.6g} against {y:.6g}")
+            tables(f"arc {name} power when {when}", pa[when], pb[when], ("energy_pj",))
     for pin in sorted(set(fresh["capacitance"]) | set(committed["capacitance"])):
         ca, cb = fresh["capacitance"].get(pin), committed["capacitance"].get(pin)
         if ca is None or cb is None:
