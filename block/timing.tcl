@@ -8,9 +8,10 @@ read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]
 puts "corner = $::env(CORNER)"
 
-# the slowest path through each carry cell, then the worst of each group
+# the slowest path through each carry cell and the voter, then the worst of each group
 report_checks -path_delay max -through [get_pins u_cla1/C*] -fields {slew cap} -digits 3
 report_checks -path_delay max -through [get_pins u_cla2f/C*] -fields {slew cap} -digits 3
+report_checks -path_delay max -through [get_pins u_vote/Y] -fields {slew cap} -digits 3
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
 report_worst_slack -max -digits 3

@@ -40,7 +40,7 @@ Pin access was measured on the routed test block with ``make block-pins``: OpenR
 the block with every instance but those of one master removed, and the Via1 that the detailed router
 dropped on each pin of the final DEF, with the area of its Metal1 that lies beyond the pin's LEF
 shapes. The rows for 0.16 um pins are of the block at commit 12dc91d, those for 0.26 um of the block
-at commit 2beef10 (both on 8 cores).
+at commit 2beef10 (both on 8 cores), and kuriv_maj3_1's of the block at commit 36eee31 (2 cores).
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,13 @@ at commit 2beef10 (both on 8 cores).
      - 17
      - 4
      - 0.109
+   * - kuriv_maj3_1
+     - 0.26 um
+     - 5.75
+     - 0
+     - 4
+     - 0
+     - 0
    * - sg13g2_xor2_1 (kit)
      -
      - 6.67
