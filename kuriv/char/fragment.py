@@ -85,7 +85,11 @@ def load(p: Path, cell: str, corner: sim.Corner | None = None) -> dict:
         if (c.get("name"), c.get("process"), c.get("vdd"), c.get("temp")) != (
                 corner.name, corner.process, corner.vdd, corner.temp):
             raise FragmentError(f"{p}: a foreign fragment, characterised at {c}, not at {corner}")
-    whole(data, p)
+    if "ff" in data:
+        from kuriv.char import seq       # a clocked cell's fragment; other cells' keys do not hold seq
+        seq.whole(data, p)
+    else:
+        whole(data, p)
     return data
 
 

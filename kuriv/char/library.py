@@ -103,6 +103,8 @@ def kit_spec(name: str, netlist: Path, kit_lib: Path) -> run.CellSpec:
     if missing:
         raise sim.SimError(f"{netlist}: .subckt {name} lacks the kit Liberty's pins {' '.join(missing)}")
     inputs = [p for p in ports if p in inputs]
+    clocked = bool(cell.get_groups("ff"))
     return run.CellSpec(name=name, ports=ports, inputs=inputs, functions=functions, legal=None,
                         step_ns=DEFAULT_STEP_NS, slews_ns=slews, loads_pf=loads, netlist=netlist,
-                        area_um2=float(cell["area"]), refine=True)
+                        area_um2=float(cell["area"]), refine=not clocked,
+                        engine="kuriv.char.seq" if clocked else "kuriv.char.run")
