@@ -25,12 +25,23 @@ class Table:
 @dataclass
 class Timing:
     related_pin: str
-    sense: str                       # positive_unate, negative_unate
+    sense: str                       # positive_unate, negative_unate, non_unate
     when: str | None
     cell_rise: Table | None = None
     rise_transition: Table | None = None
     cell_fall: Table | None = None
     fall_transition: Table | None = None
+    timing_type: str = "combinational"   # rising_edge, clear, preset
+
+
+@dataclass
+class Constraint:
+    related_pin: str
+    timing_type: str                 # setup_rising, hold_rising, recovery_rising, removal_rising, min_pulse_width
+    constrained_ns: list[float]      # index_1: constrained_pin_transition
+    related_ns: list[float] | None   # index_2: related_pin_transition; none for a pulse width
+    rise: list | None = None         # ns, [constrained][related], or [constrained] for a pulse width
+    fall: list | None = None
 
 
 @dataclass
@@ -53,6 +64,8 @@ class Pin:
     max_transition_ns: float = 0.0
     timings: list[Timing] = field(default_factory=list)
     energies: list[Energy] = field(default_factory=list)
+    clock: bool = False
+    constraints: list[Constraint] = field(default_factory=list)
 
 
 @dataclass
@@ -62,6 +75,7 @@ class Cell:
     leakage_pw: list[tuple[str, float]]      # (when, value)
     pins: list[Pin]
     comment: str = ""
+    ff: tuple[str, str, str | None] | None = None     # clocked_on, next_state, clear of ff (IQ,IQN)
 
 
 @dataclass
@@ -169,7 +183,17 @@ def _all_tables(cells: list[Cell]) -> list[tuple[str, Table]]:
 
 
 def _tables(cells: list[Cell]) -> set[tuple[str, int, int]]:
-    return {(kind, len(tab.slews_ns), len(tab.loads_pf)) for kind, tab in _all_tables(cells)}
+    out = {(kind, len(tab.slews_ns), len(tab.loads_pf)) for kind, tab in _all_tables(cells)}
+    for c in cells:
+        for p in c.pins:
+            for k in p.constraints:
+                out.add(("pulse", len(k.constrained_ns), 0) if k.related_ns is None
+                        else ("constraint", len(k.constrained_ns), len(k.related_ns)))
+    return out
+
+
+def _constraint_template(kind: str, n: int, m: int) -> str:
+    return f"kuriv_pulse_{n}" if kind == "pulse" else f"kuriv_constraint_{n}x{m}"
 
 
 def text(corner: Corner, cells: list[Cell], generator: str) -> str:
@@ -222,6 +246,16 @@ def text(corner: Corner, cells: list[Cell], generator: str) -> str:
         f"  default_operating_conditions : {corner.name};",
     ]
     for kind, n, m in sorted(_tables(cells)):
+        if kind in ("constraint", "pulse"):
+            lines += [f"  lu_table_template ({_constraint_template(kind, n, m)}) {{",
+                      "    variable_1 : constrained_pin_transition;"]
+            if kind == "constraint":
+                lines.append("    variable_2 : related_pin_transition;")
+            lines.append(f"    index_1 ({_index([float(k + 1) for k in range(n)])});")
+            if kind == "constraint":
+                lines.append(f"    index_2 ({_index([float(k + 1) for k in range(m)])});")
+            lines.append("  }")
+            continue
         name = f"kuriv_{kind}_{n}x{m}"
         head = "power_lut_template" if kind == "energy" else "lu_table_template"
         lines += [f"  {head} ({name}) {{",
@@ -251,26 +285,52 @@ def _cell(c: Cell) -> list[str]:
         out += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};", f'      voltage_name : "{pin}";', "    }"]
     for p in c.pins:
         out += _pin(p)
+    if c.ff:
+        clocked_on, next_state, clear = c.ff
+        out.append("    ff (IQ,IQN) {")
+        if clear:
+            out.append(f'      clear : "{clear}";')
+        out += [f'      clocked_on : "{clocked_on}";', f'      next_state : "{next_state}";', "    }"]
     out.append("  }")
+    return out
+
+
+def _constraint(k: Constraint) -> list[str]:
+    ind = "        "
+    out = ["      timing () {", f'        related_pin : "{k.related_pin}";', f"        timing_type : {k.timing_type};"]
+    for group, values in (("rise_constraint", k.rise), ("fall_constraint", k.fall)):
+        if values is None:
+            continue
+        if k.related_ns is None:
+            out += [f"{ind}{group} ({_constraint_template('pulse', len(k.constrained_ns), 0)}) {{",
+                    f"{ind}  index_1 ({_index(k.constrained_ns)});",
+                    f"{ind}  values ({_index(values)});", f"{ind}}}"]
+            continue
+        out += _table("constraint", group, Table(k.constrained_ns, k.related_ns, values), ind)
+    out.append("      }")
     return out
 
 
 def _pin(p: Pin) -> list[str]:
     out = [f"    pin ({p.name}) {{", f'      direction : "{p.direction}";']
     if p.direction == "input":
+        if p.clock:
+            out.append("      clock : true;")
         out += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                 f"      capacitance : {_num(p.capacitance_pf)};",
                 f"      rise_capacitance : {_num(p.rise_capacitance_pf)};",
                 f"      fall_capacitance : {_num(p.fall_capacitance_pf)};"]
         if p.max_transition_ns:
             out.append(f"      max_transition : {_num(p.max_transition_ns)};")
+        for k in p.constraints:
+            out += _constraint(k)
     else:
         out += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                 f'      function : "{p.function}";',
                 f"      max_capacitance : {_num(p.max_capacitance_pf)};"]
         for t in p.timings:
             out += ["      timing () {", f'        related_pin : "{t.related_pin}";',
-                    f"        timing_sense : {t.sense};", "        timing_type : combinational;"]
+                    f"        timing_sense : {t.sense};", f"        timing_type : {t.timing_type};"]
             if t.when:
                 out.append(f'        when : "{t.when}";')
                 out.append(f'        sdf_cond : "{sdf_cond(t.when)}";')
