@@ -1,0 +1,107 @@
+"""kuriv.char.seq: brackets, the side pick, waves, and the constraint search on a behavioural flip-flop."""
+import sys
+from pathlib import Path
+
+import pytest
+
+from kuriv.char import run, seq, sim
+
+CASES = Path(__file__).parent / "cases"
+TYP = sim.Corner("typ", "tt", 1.20, 27)
+MASTER_RC_NS = 0.05          # latch_b.spice: 5 kohm into 10 fF
+
+
+# the lockstep search
+
+def _search(edges, brackets):
+    def batch(pairs):
+        return [x for _, x in pairs]
+
+    def judge(k, r, ref):
+        return r >= edges[k]
+
+    return seq.search(batch, judge, brackets, 14, [f"search {k}" for k in range(len(brackets))])
+
+
+def test_search_finds_each_edge():
+    got = _search([0.3, -0.1], [(0.0, 1.0), (-1.0, 1.0)])
+    assert got == [pytest.approx(0.3, abs=1e-4), pytest.approx(-0.1, abs=2e-4)]
+    assert got[0] >= 0.3 and got[1] >= -0.1        # the value returned works
+
+
+def test_low_end_that_already_works_fails_the_run():
+    with pytest.raises(sim.SimError, match="search 1: the cell already works at the low end"):
+        _search([0.3, -2.0], [(0.0, 1.0), (-1.0, 1.0)])
+
+
+def test_high_end_that_still_fails_fails_the_run():
+    with pytest.raises(sim.SimError, match="search 0: the cell still fails at the high end"):
+        _search([1.5, 0.0], [(0.0, 1.0), (-1.0, 1.0)])
+
+
+# side states
+
+@pytest.mark.parametrize("options", [[("reset", 0.162), ("clocked", 0.171)], [("clocked", 0.171), ("reset", 0.162)]])
+def test_slowest_side_from_unequal_values_in_both_orders(options):
+    assert seq.slowest_side(options, lambda o: o[1])[0] == "clocked"
+
+
+# waves
+
+def test_pulse_shorter_than_its_ramps_is_a_low_triangle():
+    w = seq.pin_wave(0, [(1.0, 0.6), (1.5, 0.6)], 1.2)      # 1 ns ramps, 50% points 0.5 ns apart
+    assert max(v for _, v in w) == pytest.approx(0.6)
+    assert w[-1][1] == pytest.approx(0.0)
+
+
+def test_edge_before_the_run_fails():
+    with pytest.raises(ValueError):
+        seq.pin_wave(0, [(0.1, 0.6)], 1.2)
+
+
+# the behavioural flip-flop
+
+def _latch(name: str) -> seq.Clocked:
+    spec = run.CellSpec(name=name, ports=["Q", "Q_N", "CLK", "D", "VDD", "VSS"], inputs=["CLK", "D"],
+                        functions={"Q": "IQ", "Q_N": "IQN"}, legal=None, step_ns=2.0, slews_ns=[0.1],
+                        loads_pf=[0.001], netlist=CASES / f"{name}.spice", area_um2=1.0, engine="kuriv.char.seq")
+    flop = seq.Flop("CLK", "D", None, "Q", "Q_N", "s", [0.1, 1.0], [0.1])
+    work = Path(__file__).parents[1] / "build" / "test" / "char_seq" / name
+    return seq.Clocked(spec, TYP, work, 2, flop)
+
+
+def test_setup_and_hold_of_the_latch_are_its_master_s_delay():
+    # a 1 ns data slew (1.67 ns ramp) against a 50 ps master: the master lags the data by its RC at
+    # the 50% point, so it holds the new level at the clock's 50% from a setup of RC on, and keeps
+    # the old one for a hold down to -RC
+    c = _latch("latch_b")
+    cases = {(k["type"], k["edge"]): k for k in c.constraint_cases()}
+    items = [(cases[(t, e)], cases[(t, e)]["sides"][0], 1.0, 0.1)
+             for t in ("setup_rising", "hold_rising") for e in (1, 0)]
+    setup_rise, setup_fall, hold_rise, hold_fall = c.edges(items, 0.001, "test")
+    for got in (setup_rise, setup_fall):
+        assert got == pytest.approx(MASTER_RC_NS, abs=0.004)
+    for got in (hold_rise, hold_fall):
+        assert got == pytest.approx(-MASTER_RC_NS, abs=0.004)
+
+
+def test_a_clock_that_never_reaches_q_fails():
+    c = _latch("latch_dead")
+    with pytest.raises(sim.SimError, match="never reaches Q"):
+        c.delays()
+
+
+def test_storage_node_missing_from_the_netlist_fails():
+    spec = run.CellSpec(name="latch_b", ports=["Q", "Q_N", "CLK", "D", "VDD", "VSS"], inputs=["CLK", "D"],
+                        functions={"Q": "IQ", "Q_N": "IQN"}, legal=None, step_ns=2.0, slews_ns=[0.1],
+                        loads_pf=[0.001], netlist=CASES / "latch_b.spice", area_um2=1.0)
+    with pytest.raises(sim.SimError, match="no node net5"):
+        seq.Clocked(spec, TYP, Path("/nonexistent"), 1, seq.Flop("CLK", "D", None, "Q", "Q_N", "net5", [0.1], [0.1]))
+
+
+def test_combinational_characterisation_does_not_import_seq():
+    import subprocess
+    code = ("import sys; import kuriv.char.__main__, kuriv.char.run, kuriv.char.fragment, kuriv.char.join; "
+            "print('kuriv.char.seq' in sys.modules)")
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
+    assert out.strip() == "False"
