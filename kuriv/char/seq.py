@@ -18,8 +18,10 @@ SEARCH_STEPS = 15
 BRACKET_NS = 2.0             # beyond both ramps at the end of a bracket that must pass
 ENTRY_SLEW_NS = run.ENTRY_SLEW_NS
 START_NS = 0.5
-RUNS_PER_DECK = 24
+RUNS_PER_DECK = 32
 DECK_TIMEOUT_S = 3600
+# nodes inside a stack charge through leakage alone, so a state is held this long before its leakage
+LEAK_HOLD_NS = 100e3
 # the node that holds IQ in the kit's own flip-flops, by the names of their extracted netlists: the slave
 # latch's node, which Q and Q_N buffer
 KIT_STORAGE = {"sg13g2_dfrbp_1": "net5"}
@@ -46,6 +48,7 @@ class Trial:
     t_ref_ns: float                  # the edge that delays are measured from
     t_stop_ns: float
     t_save_ns: float
+    max_step_ps: float = 10.0        # keeps a constraint's bisection from riding on the time grid
 
 
 @dataclass
@@ -173,8 +176,7 @@ def deck(title: str, spec: run.CellSpec, flop: Flop, corner: sim.Corner, trials:
             lines.append(f"alter @v{p.lower()}[pwl] = [ {_pwl(w[p])} ]")
         for o in outputs:
             lines.append(f"alter cload_{o.lower()} = {t.load_pf * 1e-12:.6g}")
-        # the step limit keeps a constraint's bisection from riding on the time grid
-        lines.append(f"tran 1p {t.t_stop_ns:.6g}n {t.t_save_ns:.6g}n 10p")
+        lines.append(f"tran 1p {t.t_stop_ns:.6g}n {t.t_save_ns:.6g}n {t.max_step_ps:g}p")
         lines.append(f"wrdata {prefix}.{k}.txt " + " ".join(vecs))
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
@@ -240,7 +242,7 @@ class Clocked:
 
     def simulate(self, trials: list[Trial], step: str) -> list[Outcome]:
         spec, vdd = self.spec, self.corner.vdd
-        count = max(min(self.jobs, len(trials)), math.ceil(len(trials) / RUNS_PER_DECK))
+        count = min(len(trials), self.jobs * math.ceil(len(trials) / (self.jobs * RUNS_PER_DECK)))
         batches = [trials[k::count] for k in range(count)]
         args = []
         for b in batches:
@@ -510,7 +512,11 @@ class Clocked:
             item = {"pin": c["pin"], "related": c["related"], "timing_type": c["type"], "edge": e,
                     "from": self._state_text(picked[n][0]), "entry": picked[n][1], "sides": len(c["sides"])}
             if c["type"] == "min_pulse_width":
-                item |= {"slews_ns": f.pulse_slews_ns, "values_ns": [values[(n, s, s)] for s in f.pulse_slews_ns]}
+                # a pulse shorter than its own ramps never reaches the rail, so the width stated is at
+                # least the ramp; the edge found is kept beside it
+                edges = [values[(n, s, s)] for s in f.pulse_slews_ns]
+                item |= {"slews_ns": f.pulse_slews_ns, "edges_ns": edges,
+                         "values_ns": [max(v, s / 0.6) for v, s in zip(edges, f.pulse_slews_ns)]}
             else:
                 g = f.constraint_slews_ns
                 item |= {"constrained_slews_ns": g, "related_slews_ns": g,
@@ -554,7 +560,8 @@ class Clocked:
         trials = []
         for st in states:
             start, edges, t = self.entry(*st, "reset" if st[2] == 0 else "clocked")
-            trials.append(Trial(start, edges, self.spec.loads_pf[0], t, t, t - self.spec.step_ns / 2))
+            trials.append(Trial(start, edges, self.spec.loads_pf[0], t, t + LEAK_HOLD_NS, t + LEAK_HOLD_NS / 2,
+                                LEAK_HOLD_NS * 1e3 / 100))
         got = self._leak_runs(trials)
         out = []
         outs = [f.q] + ([f.qn] if f.qn else [])
