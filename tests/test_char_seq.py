@@ -105,3 +105,44 @@ def test_combinational_characterisation_does_not_import_seq():
             "print('kuriv.char.seq' in sys.modules)")
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
     assert out.strip() == "False"
+
+
+# the committed fragment of the kit flip-flop and its Liberty
+
+KIT = sim.Corner("typ", "tt", 1.20, 25)
+
+
+def test_kit_flip_flop_fragment_joins_into_the_kit_s_shape():
+    from kuriv import liberty
+    from kuriv.char import fragment, join
+    data = fragment.load(fragment.path("kit", "sg13g2_dfrbp_1"), "sg13g2_dfrbp_1", KIT)
+    cell = liberty.find_cell(join.text(KIT, [data], "kitref_typ_1p20V_25C"), "sg13g2_dfrbp_1")
+    ff = cell.get_groups("ff")[0]
+    assert (str(ff["clocked_on"]).strip('"'), str(ff["next_state"]).strip('"'), str(ff["clear"]).strip('"')) == \
+        ("CLK", "D", "!RESET_B")
+    pins = {liberty.name_of(p): p for p in cell.get_groups("pin")}
+    assert str(pins["Q"]["function"]).strip('"') == "IQ" and str(pins["Q_N"]["function"]).strip('"') == "IQN"
+
+    def kinds(pin):
+        return sorted((str(t["related_pin"]).strip('"'), str(t["timing_type"])) for t in pins[pin].get_groups("timing"))
+
+    assert kinds("Q") == [("CLK", "rising_edge"), ("RESET_B", "clear")]
+    assert kinds("Q_N") == [("CLK", "rising_edge"), ("RESET_B", "preset")]
+    assert kinds("D") == [("CLK", "hold_rising"), ("CLK", "setup_rising")]
+    assert kinds("RESET_B") == [("CLK", "recovery_rising"), ("CLK", "removal_rising"), ("RESET_B", "min_pulse_width")]
+    assert kinds("CLK") == [("CLK", "min_pulse_width")]
+    setup = [t for t in pins["D"].get_groups("timing") if str(t["timing_type"]) == "setup_rising"][0]
+    index = [float(v) for v in setup.get_groups("rise_constraint")[0].get_array("index_1")[0]]
+    assert index == [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def test_clocked_fragment_without_a_hold_fails(tmp_path):
+    from kuriv.char import fragment
+    data = fragment.load(fragment.path("kit", "sg13g2_dfrbp_1"), "sg13g2_dfrbp_1", KIT)
+    data["constraints"] = [c for c in data["constraints"]
+                           if (c["timing_type"], c["edge"]) != ("hold_rising", "fall")]
+    body = {k: v for k, v in data.items() if k not in ("generated", "digest")}
+    p = fragment.path("kit", "sg13g2_dfrbp_1", tmp_path)
+    fragment.write(body, p)
+    with pytest.raises(fragment.FragmentError, match="no D hold_rising fall"):
+        fragment.load(p, "sg13g2_dfrbp_1", KIT)
