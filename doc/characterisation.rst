@@ -291,7 +291,92 @@ Kit cells
 ``lib/char/kit/`` on the netlists that ``signoff extract`` writes from the kit's layouts, at the kit's
 typical corner (tt, 1.20 V, 25 C), and joined into ``build/lib/kitref_typ_1p20V_25C.lib``. Its
 ``reference`` check holds the median error of their delays and slews against the kit's own tables to
-10 %.
+10 %. The kit's flip-flop ``sg13g2_dfrbp_1`` joined them with the clocked characteriser (*Clocked
+cells*).
+
+Clocked cells
+-------------
+
+A cell whose description names ``kuriv.char.seq`` as its engine, or a kit cell whose Liberty has an
+``ff`` group, is characterised by ``kuriv/char/seq.py``; combinational cells do not import it, so their
+keys do not hold it. Each run brings the cell into its state by a sequence from an operating point
+with the clear held: the clear released (side ``reset``), or a rising clock edge that stores the level
+(side ``clocked``), then the clock and the data set, each move held ``step_ns``. The measured edges
+follow a further ``step_ns`` later.
+
+* Clock-to-Q and Q_N (``rising_edge``, ``non_unate``) and the clear (``clear`` on Q, ``preset`` on
+  Q_N) on the cell's own slew and load grid, from the slowest side state at the middle of the grid.
+* Setup and hold (``setup_rising``, ``hold_rising``) of D rising and falling, recovery and removal
+  (``recovery_rising``, ``removal_rising``) of the clear, on the grid of the kit's ``CONSTRAINT_4x4``
+  (constrained pin slew by clock slew), at the grid's lightest load; the minimum pulse widths of the
+  clock high and low and of the clear low on the kit's ``mpw_CONSTRAINT_4x4`` slews.
+* Each constraint is the least gap, 50 % to 50 %, at which the cell works: the storage node (for
+  ``sg13g2_dfrbp_1`` the slave latch's node ``net5`` of the extracted netlist, which Q and Q_N
+  buffer) ends at the level that the order of events stores, Q ends there too, and Q's delay lies
+  within 10 % of its delay at the working end of the bracket (early data, a late hold, a long
+  pulse). Removal, where Q stands, works while Q strays less than 10 % of the swing. The gap is found
+  by bisection in 15 steps, after checking that the low end of the bracket fails and the high end
+  works; either check failing fails the cell. The slowest side state is the one of the greatest
+  constraint at the middle of the grid.
+* A pulse narrower than its own ramps never reaches the rail, so the width stated is at least the
+  0 to 100 % ramp; the fragment keeps the edge found beside it (``edges_ns``).
+* Leakage per state after a 100 us hold, since the nodes inside a stack charge through leakage alone
+  (after 6 ns a state drew up to 11 nA against 0.59 nA at its operating point).
+
+The fragment has ``ff`` (``clocked_on``, ``next_state``, ``clear``), and the join writes ``function :
+"IQ"`` and ``"IQN"`` and the ``ff (IQ,IQN)`` group as the kit does. Internal power is written for the
+outputs only, from the clock and from the clear; the clock pin's own energy with no output moving is
+not.
+
+``sg13g2_dfrbp_1`` at the kit's typical corner, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` at
+commit c7283c3 (2314 runs, 1133 s on four workers), at the first grid point (18.6 ps slews, 1 fF
+load for the delays), beside the kit's typical Liberty. "Bare capture" is the same search with the
+push-out and the stray left out (works while the level is stored and Q ends right with no stray past
+half), from a scratch run on the same netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - kuriv.char, ps
+     - bare capture, ps
+     - kit, ps
+   * - CLK to Q rise / fall
+     - 158.8 / 158.4
+     -
+     - 189.9 / 172.3
+   * - CLK to Q_N rise / fall
+     - 126.2 / 121.8
+     -
+     - 134.4 / 146.1
+   * - RESET_B to Q fall, to Q_N rise
+     - 240.3, 209.1
+     -
+     - 242.1, 204.6
+   * - setup D rise / fall
+     - 167.5 / 150.2
+     - 114.6 / 120.6
+     - 112.5 / 114.9
+   * - hold D rise / fall
+     - -17.2 / -30.9
+     - -84.8 / -85.2
+     - -56.2 / -31.8
+   * - recovery, removal
+     - 171.9, -115.5
+     - 115.7, -115.5
+     - 119.8, -102.7
+   * - pulse CLK high / low, RESET_B low
+     - 99.9 / 162.3, 123.6
+     - 99.9 / 135.5, 107.5
+     - 111.8 / 131.1, 111.8
+
+Over the whole tables, delays and slews lie 1.5 % from the kit's at the median (from -17 % at the
+fastest clock to +3 %). ``signoff run signoff/kitref.toml`` at commit e5f33dc passes ``liberty``,
+``reference`` (4.2 % over 8710 entries of the six cells), ``logic`` and ``arcs`` (all 42 items of
+``sg13g2_dfrbp_1``: each constraint works just past its entry and is disturbed 30 % short of it),
+and gives ``kit_median_error_typ_constraints_pct`` 20.7 % against the goal of 15 %. The kit's setup,
+recovery and pulse widths sit at the bare capture edge, its holds between that and ours, and its
+pulse widths at slow slews at 0.99 of the ramp: another definition, on ``signoff/pending``.
 
 Results
 -------

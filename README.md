@@ -130,7 +130,8 @@ line of each is its verdict, and only a last line of `SIGNOFF PASS` is signed of
 that failed stands in `signoff/pending`, with its reason, and no release is cut while that file holds a
 row. Today kuriv's verdict is OPEN: its `spec` items are the delays of the CLA cells against the kit's
 adder and the benches and cells not yet built. Its `arcs` check passes, with the default draw of side
-states and with the seeds 20261222 (the review's) and 20261230. kitref's verdict is PASS.
+states and with the seeds 20261222 (the review's) and 20261230. kitref's verdict is OPEN: its one open
+item is the goal on the constraints of the kit flip-flop against the kit's own, which sit at another edge.
 
 ## Reference manual
 
