@@ -55,7 +55,8 @@ class Trial:
 class Outcome:
     """What one trial shows: per output its final level, 50% delay from the reference edge (last crossing
     toward that level, None if none), 20-80% slew, greatest stray from its first level; the storage
-    node's final level; the energy from the supply after the reference edge; each input's charge."""
+    node's final level; the energy from the supply after the reference edge; each input's charge; the
+    time after the reference edge until every output stays near its rail."""
     final: dict[str, int | None]
     delay_ns: dict[str, float | None]
     slew_ns: dict[str, float | None]
@@ -63,6 +64,7 @@ class Outcome:
     stored: int | None
     energy_pj: float
     charge_pf: dict[str, float] = field(default_factory=dict)
+    settle_ns: float = math.inf      # until every output stays within 10% of the rail that it ends at
 
 
 # descriptions
@@ -191,9 +193,15 @@ def outcome(spec: run.CellSpec, flop: Flop, vdd: float, w: sim.Wave, trial: Tria
     t_ref = trial.t_ref_ns * 1e-9
     final, delay, slew, stray = {}, {}, {}, {}
     after = w.time >= t_ref
+    settle = 0.0
     for o in spec.functions:
         v = w.v[o.upper()]
         final[o] = level_of(v[-1], vdd)
+        away = np.nonzero(after & (np.abs(v - vdd * (final[o] or 0)) > 0.1 * vdd))[0]
+        if final[o] is None:
+            settle = math.inf
+        elif len(away):
+            settle = max(settle, w.time[min(away[-1] + 1, len(w.time) - 1)] - t_ref)
         first = level_of(v[np.argmax(after)], vdd)
         stray[o] = float(np.max(np.abs(v[after] - vdd * first))) / vdd if first is not None else 1.0
         if final[o] is None or final[o] == first:
@@ -210,7 +218,7 @@ def outcome(spec: run.CellSpec, flop: Flop, vdd: float, w: sim.Wave, trial: Tria
     idd = -w.i["VDD"]
     energy = vdd * (sim.integral(w.time, idd, t_ref, t_end) - idd[-1] * (t_end - t_ref)) * 1e12
     charge = {p: abs(sim.integral(w.time, w.i[p.upper()], w.time[0], t_end)) / vdd * 1e12 for p in spec.inputs}
-    return Outcome(final, delay, slew, stray, stored, energy, charge)
+    return Outcome(final, delay, slew, stray, stored, energy, charge, settle * 1e9)
 
 
 def last_crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float) -> float | None:
@@ -263,11 +271,13 @@ class Clocked:
 
     # sequences
 
-    def entry(self, clock: int, data: int, clear: int, stored: int, side: str) -> tuple[dict, list, float]:
+    def entry(self, clock: int, data: int, clear: int, stored: int, side: str,
+              hold_ns: float | None = None) -> tuple[dict, list, float]:
         """Inputs and edges that bring the cell to a state, and the time from which the next edge may
         come. side "reset": stored 0 by the clear, released at the state's clock and data; side
-        "clocked": stored by a rising clock edge, then clock and data set, each move step_ns apart."""
-        f, h = self.flop, self.spec.step_ns
+        "clocked": stored by a rising clock edge, then clock and data set, each move held step_ns or
+        hold_ns."""
+        f, h = self.flop, hold_ns or self.spec.step_ns
         start = {p: 0 for p in self.spec.inputs}
         edges, t = [], START_NS
         if side == "reset":
@@ -294,10 +304,10 @@ class Clocked:
         return start, edges, t
 
     def trial(self, state: tuple, side: str, events: list[tuple[str, float, float]], load_pf: float,
-              ref: int = 0) -> Trial:
+              ref: int = 0, hold_ns: float | None = None) -> Trial:
         """The entry into state (clock, data, clear, stored), then events (pin, ns from the first, slew),
         delays measured from events[ref]."""
-        start, edges, t = self.entry(*state, side)
+        start, edges, t = self.entry(*state, side, hold_ns)
         lead = max(0.0, -min(at for _, at, _ in events)) + max(s for _, _, s in events) / 0.6
         base = t + lead
         measured = [(p, base + at, s) for p, at, s in events]
@@ -355,8 +365,33 @@ class Clocked:
                        "rise" if inverted else "fall": self._table(at, key, o, picked[key])}
                 arc["power"] = [self._power(at, [key], o, outs)]
                 arcs.append(arc)
-        return arcs, {f"{k[0]} {'rise' if k[1] else 'fall'}": {"from": self._state_text(p[0]), "entry": p[1]}
-                      for k, p in picked.items()}
+        sides = {f"{k[0]} {'rise' if k[1] else 'fall'}": {"from": self._state_text(p[0]), "entry": p[1]}
+                 for k, p in picked.items()}
+        settling = self.settling(picked, s_mid, l_mid)
+        settling["window_ns"] = max(r.settle_ns for r in at.values())
+        return arcs, sides, settling
+
+    def settling(self, picked: dict, s_mid: float, l_mid: float) -> dict:
+        """The least hold of each move before the edge after which each picked case's delays lie within
+        run.SETTLE_PCT or SETTLE_PS of their delays after the longest hold, for every hold from there up."""
+        holds = run.SETTLE_HOLDS_NS
+        jobs = [(key, h) for key in picked for h in holds]
+        got = self.simulate([self.trial(picked[k][0], picked[k][1], [(picked[k][2], 0.0, s_mid)], l_mid, hold_ns=h)
+                             for k, h in jobs], "settling")
+        at = dict(zip(jobs, got))
+        outs = list(self.spec.functions)
+        rows, worst = [], 0.0
+        for key, (state, side, pin) in picked.items():
+            delays = {o: [at[(key, h)].delay_ns[o] for h in holds] for o in outs}
+            if any(delays[o][-1] is None for o in outs):
+                raise sim.SimError(f"{self.spec.name}: an output does not move after {pin} from "
+                                   f"{self._state_text(state)} after a hold of {holds[-1]} ns")
+            settled = run.settled_hold(holds, delays, {o: delays[o][-1] for o in outs})
+            rows.append({"case": f"{pin} from {self._state_text(state)} ({side})", "delay_ns": delays,
+                         "settled_ns": settled})
+            worst = None if worst is None or settled is None else max(worst, settled)
+        return {"holds_ns": holds, "within": f"{run.SETTLE_PCT:g}% or {run.SETTLE_PS:g} ps of the longest hold",
+                "hold_ns": worst, "cases": rows}
 
     def _table(self, at, key, o, picked) -> dict:
         slews, loads = self.spec.slews_ns, self.spec.loads_pf
@@ -590,14 +625,14 @@ class Clocked:
 
     def characterise(self) -> dict:
         spec, f = self.spec, self.flop
-        arcs, sides = self.delays()
+        arcs, sides, settling = self.delays()
         constraints, criterion = self.constraints()
         return {"cell": spec.name, "corner": asdict(self.corner), "area_um2": spec.area_um2,
                 "inputs": spec.inputs, "functions": spec.functions,
                 "ff": {"clocked_on": f.clock, "next_state": f.data, "clear": f"!{f.clear}" if f.clear else None,
                        "q": f.q, "qn": f.qn},
                 "slews_ns": spec.slews_ns, "loads_pf": spec.loads_pf, "step_ns": spec.step_ns,
-                "criterion": criterion, "delay_sides": sides, "arcs": arcs, "constraints": constraints,
+                "criterion": criterion, "delay_sides": sides, "settling": settling, "arcs": arcs, "constraints": constraints,
                 "capacitance": self.capacitance(), "leakage_pw": self.leakage(),
                 "log": {"runs": self.log.runs, "decks": self.log.decks, "seconds": round(self.log.seconds, 1),
                         "steps": self.log.steps, "jobs": self.jobs}}
