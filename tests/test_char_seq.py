@@ -146,3 +146,11 @@ def test_clocked_fragment_without_a_hold_fails(tmp_path):
     fragment.write(body, p)
     with pytest.raises(fragment.FragmentError, match="no D hold_rising fall"):
         fragment.load(p, "sg13g2_dfrbp_1", KIT)
+
+
+def test_only_the_clocked_kit_cell_s_key_holds_seq():
+    import json
+    from kuriv.char import fragment
+    for cell in ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_dfrbp_1"):
+        key = json.loads(fragment.path("kit", cell).read_text())["key"]["inputs"]
+        assert ("module kuriv/char/seq.py" in key) == (cell == "sg13g2_dfrbp_1"), cell
