@@ -322,6 +322,9 @@ follow a further ``step_ns`` later.
   0 to 100 % ramp; the fragment keeps the edge found beside it (``edges_ns``).
 * Leakage per state after a 100 us hold, since the nodes inside a stack charge through leakage alone
   (after 6 ns a state drew up to 11 nA against 0.59 nA at its operating point).
+* Settling as for combinational cells: the least hold of the entry moves after which the picked
+  delay cases lie within 1 % or 0.5 ps of their delays after 30 ns (1 ns for ``sg13g2_dfrbp_1``), and
+  the longest time for an output to come within 10 % of its rail (2.69 ns).
 
 The fragment has ``ff`` (``clocked_on``, ``next_state``, ``clear``), and the join writes ``function :
 "IQ"`` and ``"IQN"`` and the ``ff (IQ,IQN)`` group as the kit does. Internal power is written for the
@@ -329,7 +332,7 @@ outputs only, from the clock and from the clear; the clock pin's own energy with
 not.
 
 ``sg13g2_dfrbp_1`` at the kit's typical corner, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` at
-commit c7283c3 (2314 runs, 1133 s on four workers), at the first grid point (18.6 ps slews, 1 fF
+commit 9525573 (2344 runs, 1247 s on four workers; the fragment of commit 352c30a), at the first grid point (18.6 ps slews, 1 fF
 load for the delays), beside the kit's typical Liberty. "Bare capture" is the same search with the
 push-out and the stray left out (works while the level is stored and Q ends right with no stray past
 half), from a scratch run on the same netlist:
@@ -371,7 +374,7 @@ half), from a scratch run on the same netlist:
      - 111.8 / 131.1, 111.8
 
 Over the whole tables, delays and slews lie 1.5 % from the kit's at the median (from -17 % at the
-fastest clock to +3 %). ``signoff run signoff/kitref.toml`` at commit e5f33dc passes ``liberty``,
+fastest clock to +3 %). ``signoff run signoff/kitref.toml`` on that fragment passes ``liberty``,
 ``reference`` (4.2 % over 8710 entries of the six cells), ``logic`` and ``arcs`` (all 42 items of
 ``sg13g2_dfrbp_1``: each constraint works just past its entry and is disturbed 30 % short of it),
 and gives ``kit_median_error_typ_constraints_pct`` 20.7 % against the goal of 15 %. The kit's setup,
