@@ -332,8 +332,8 @@ outputs only, from the clock and from the clear; the clock pin's own energy with
 not.
 
 ``sg13g2_dfrbp_1`` at the kit's typical corner, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` at
-commit 9525573 (2344 runs, 1247 s on four workers; the fragment of commit 352c30a), at the first grid point (18.6 ps slews, 1 fF
-load for the delays), beside the kit's typical Liberty. "Bare capture" is the same search with the
+commit 9525573 (2344 runs, 1247 s on four workers; the fragment of commit 352c30a), at the first
+grid point (18.6 ps slews, 1 fF load for the delays), beside the kit's typical Liberty. "Bare capture" is the same search with the
 push-out and the stray left out (works while the level is stored and Q ends right with no stray past
 half), from a scratch run on the same netlist:
 
