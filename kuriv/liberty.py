@@ -53,6 +53,15 @@ class Energy:
 
 
 @dataclass
+class PinEnergy:
+    """An input's own energy where no output moves, over its slew (pJ)."""
+    when: str | None
+    slews_ns: list[float]
+    rise: list[float]
+    fall: list[float]
+
+
+@dataclass
 class Pin:
     name: str
     direction: str                   # input, output
@@ -66,6 +75,7 @@ class Pin:
     energies: list[Energy] = field(default_factory=list)
     clock: bool = False
     constraints: list[Constraint] = field(default_factory=list)
+    pin_energies: list[PinEnergy] = field(default_factory=list)
 
 
 @dataclass
@@ -189,6 +199,7 @@ def _tables(cells: list[Cell]) -> set[tuple[str, int, int]]:
             for k in p.constraints:
                 out.add(("pulse", len(k.constrained_ns), 0) if k.related_ns is None
                         else ("constraint", len(k.constrained_ns), len(k.related_ns)))
+            out |= {("passive", len(e.slews_ns), 0) for e in p.pin_energies}
     return out
 
 
@@ -246,6 +257,10 @@ def text(corner: Corner, cells: list[Cell], generator: str) -> str:
         f"  default_operating_conditions : {corner.name};",
     ]
     for kind, n, m in sorted(_tables(cells)):
+        if kind == "passive":
+            lines += [f"  power_lut_template (kuriv_passive_{n}) {{", "    variable_1 : input_transition_time;",
+                      f"    index_1 ({_index([float(k + 1) for k in range(n)])});", "  }"]
+            continue
         if kind in ("constraint", "pulse"):
             lines += [f"  lu_table_template ({_constraint_template(kind, n, m)}) {{",
                       "    variable_1 : constrained_pin_transition;"]
@@ -324,6 +339,15 @@ def _pin(p: Pin) -> list[str]:
             out.append(f"      max_transition : {_num(p.max_transition_ns)};")
         for k in p.constraints:
             out += _constraint(k)
+        for e in p.pin_energies:
+            out.append("      internal_power () {")
+            if e.when:
+                out.append(f'        when : "{e.when}";')
+            for group, values in (("rise_power", e.rise), ("fall_power", e.fall)):
+                out += [f"        {group} (kuriv_passive_{len(e.slews_ns)}) {{",
+                        f"          index_1 ({_index(e.slews_ns)});", f"          values ({_index(values)});",
+                        "        }"]
+            out.append("      }")
     else:
         out += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                 f'      function : "{p.function}";',

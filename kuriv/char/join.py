@@ -34,7 +34,9 @@ def cell(result: dict) -> liberty.Cell:
         pins.append(liberty.Pin(p, "input", capacitance_pf=(c["rise_pf"] + c["fall_pf"]) / 2,
                                 rise_capacitance_pf=c["rise_pf"], fall_capacitance_pf=c["fall_pf"],
                                 max_transition_ns=max(slews), clock=bool(ff) and p == ff["clocked_on"],
-                                constraints=_constraints(result, p)))
+                                constraints=_constraints(result, p),
+                                pin_energies=[liberty.PinEnergy(e["when"], e["slews_ns"], e["rise_pj"], e["fall_pj"])
+                                              for e in result.get("pin_power", []) if e["pin"] == p]))
     for o, f in result["functions"].items():
         timings, energies = [], []
         for a in result["arcs"]:

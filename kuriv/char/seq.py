@@ -562,6 +562,32 @@ class Clocked:
 
     # pins and states
 
+    def pin_power(self) -> list[dict]:
+        """Each input's own energy from the supply, rising and falling, where no output moves, at every
+        slew of the grid: the data with the clock high and low, the clock with the data at the stored
+        level, the clear with 0 stored."""
+        f, l = self.flop, self.spec.loads_pf[0]
+        groups = [(f.data, "CLK", {"rise": ((1, 0, 1, 0), "clocked"), "fall": ((1, 1, 1, 0), "clocked")}),
+                  (f.data, "!CLK", {"rise": ((0, 0, 1, 0), "clocked"), "fall": ((0, 1, 1, 0), "clocked")}),
+                  (f.clock, None, {"rise": ((0, 0, 1, 0), "clocked"), "fall": ((1, 0, 1, 0), "clocked")})]
+        if f.clear:
+            groups.append((f.clear, None, {"rise": ((0, 0, 0, 0), "reset"), "fall": ((0, 0, 1, 0), "clocked")}))
+        groups = [(p, when.replace("CLK", f.clock) if when else None, moves) for p, when, moves in groups]
+        jobs = [(g, e, s) for g, (_, _, moves) in enumerate(groups) for e in moves for s in self.spec.slews_ns]
+        got = self.simulate([self.trial(*groups[g][2][e], [(groups[g][0], 0.0, s)], l) for g, e, s in jobs], "pin power")
+        at = dict(zip(jobs, got))
+        out = []
+        for g, (p, when, moves) in enumerate(groups):
+            item = {"pin": p, "when": when, "slews_ns": self.spec.slews_ns}
+            for e, (state, _) in moves.items():
+                for s in self.spec.slews_ns:
+                    r = at[(g, e, s)]
+                    if any(r.final[o] is None or r.stray[o] >= GLITCH for o in self.spec.functions):
+                        raise sim.SimError(f"{self.spec.name}: an output moves as {p} moves from {self._state_text(state)}")
+                item[f"{e}_pj"] = [at[(g, e, s)].energy_pj for s in self.spec.slews_ns]
+            out.append(item)
+        return out
+
     def capacitance(self) -> dict:
         """Charge over swing of each input moving both ways in a state where no output moves."""
         f, s = self.flop, self.spec.slews_ns[0]
@@ -633,7 +659,7 @@ class Clocked:
                        "q": f.q, "qn": f.qn},
                 "slews_ns": spec.slews_ns, "loads_pf": spec.loads_pf, "step_ns": spec.step_ns,
                 "criterion": criterion, "delay_sides": sides, "settling": settling, "arcs": arcs, "constraints": constraints,
-                "capacitance": self.capacitance(), "leakage_pw": self.leakage(),
+                "pin_power": self.pin_power(), "capacitance": self.capacitance(), "leakage_pw": self.leakage(),
                 "log": {"runs": self.log.runs, "decks": self.log.decks, "seconds": round(self.log.seconds, 1),
                         "steps": self.log.steps, "jobs": self.jobs}}
 
@@ -757,3 +783,11 @@ def whole(data: dict, p: Path) -> None:
     for item in leak:
         if not (isinstance(item, list) and len(item) == 2 and isinstance(item[0], str) and _finite(item[1])):
             bad(f"a leakage figure that is not [when, finite number]: {item!r}")
+    for item in data.get("pin_power") or []:
+        slews = item.get("slews_ns")
+        if item.get("pin") not in inputs or not isinstance(slews, list) or not slews:
+            bad(f"pin power {item.get('pin')} when {item.get('when')} is not of an input, or has no index")
+        for e in ("rise_pj", "fall_pj"):
+            v = item.get(e)
+            if not isinstance(v, list) or len(v) != len(slews) or not all(_finite(x) for x in v):
+                bad(f"pin power {item['pin']} when {item.get('when')} {e} is not {len(slews)} finite numbers")
