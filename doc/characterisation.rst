@@ -496,7 +496,12 @@ groups beside its 183 timing groups, and 15591 and 16136 runs at typ and slow ag
 runs took about half as long again as at d88e33a (kuriv_cla1_4 428.9 s against 287.3 s of simulation
 at typ), which no change to the runs explains.
 
-kuriv_maj3_1 came later, and its registration left the other fragments current. ``make lib JOBS=2``
+The fragment and library modules changed for clocked cells at commit 7fb5d07, so every fragment was
+made again by ``make lib JOBS=7``, beside another characterisation on four workers: 73 minutes
+(kuriv_pgn_1 42 s, kuriv_cla1_4 897 s, kuriv_cla2f_4 3199 s, kuriv_maj3_1 33 s, the kit cells 125 s).
+Only the keys changed: the joined Liberty files came out byte for byte as before.
+
+kuriv_maj3_1 came before that, and its registration left the other fragments current. ``make lib JOBS=2``
 characterised it alone in 39 s: 5 timing groups at each corner, 538 runs (20.5 s of simulation) at
 typ and 488 (18.2 s) at slow, a ``window_ns`` of 0.96 and 1.51 ns. Its fragments record no settled
 hold, since its stack nodes creep past every hold up to 30 ns (*kuriv_maj3_1*, Stack nodes); its
