@@ -327,12 +327,14 @@ follow a further ``step_ns`` later.
   the longest time for an output to come within 10 % of its rail (2.69 ns).
 
 The fragment has ``ff`` (``clocked_on``, ``next_state``, ``clear``), and the join writes ``function :
-"IQ"`` and ``"IQN"`` and the ``ff (IQ,IQN)`` group as the kit does. Internal power is written for the
-outputs only, from the clock and from the clear; the clock pin's own energy with no output moving is
-not.
+"IQ"`` and ``"IQN"`` and the ``ff (IQ,IQN)`` group as the kit does. Internal power is written on the
+outputs, from the clock and from the clear, and on each input for its own moves where no output
+moves (``passive`` tables over the slew: D when CLK and when !CLK, CLK with D at the stored level,
+RESET_B with 0 stored), as the kit writes them; the kit's further whens of the clock pin over D, Q and
+RESET_B are not split.
 
 ``sg13g2_dfrbp_1`` at the kit's typical corner, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` at
-commit 9525573 (2344 runs, 1247 s on four workers; the fragment of commit 352c30a), at the first
+commit efc32c0 (2400 runs, 1256 s on four workers; the fragment of commit 199778c), at the first
 grid point (18.6 ps slews, 1 fF load for the delays), beside the kit's typical Liberty. "Bare capture" is the same search with the
 push-out and the stray left out (works while the level is stored and Q ends right with no stray past
 half), from a scratch run on the same netlist:
@@ -375,7 +377,7 @@ half), from a scratch run on the same netlist:
 
 Over the whole tables, delays and slews lie 1.5 % from the kit's at the median (from -17 % at the
 fastest clock to +3 %). ``signoff run signoff/kitref.toml`` on that fragment passes ``liberty``,
-``reference`` (4.2 % over 8710 entries of the six cells), ``logic`` and ``arcs`` (all 42 items of
+``reference`` (4.2 % over 8710 entries of the six cells), ``logic`` and ``arcs`` (all 45 items of
 ``sg13g2_dfrbp_1``: each constraint works just past its entry and is disturbed 30 % short of it),
 and gives ``kit_median_error_typ_constraints_pct`` 20.7 % against the goal of 15 %. The kit's setup,
 recovery and pulse widths sit at the bare capture edge, its holds between that and ours, and its

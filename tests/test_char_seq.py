@@ -154,3 +154,17 @@ def test_only_the_clocked_kit_cell_s_key_holds_seq():
     for cell in ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_dfrbp_1"):
         key = json.loads(fragment.path("kit", cell).read_text())["key"]["inputs"]
         assert ("module kuriv/char/seq.py" in key) == (cell == "sg13g2_dfrbp_1"), cell
+
+
+def test_kit_flip_flop_inputs_carry_their_own_energy():
+    from kuriv import liberty
+    from kuriv.char import fragment, join
+    data = fragment.load(fragment.path("kit", "sg13g2_dfrbp_1"), "sg13g2_dfrbp_1", KIT)
+    cell = liberty.find_cell(join.text(KIT, [data], "kitref_typ_1p20V_25C"), "sg13g2_dfrbp_1")
+    pins = {liberty.name_of(p): p for p in cell.get_groups("pin")}
+    whens = {p: sorted(str(g["when"]).strip('"') if g["when"] else "" for g in pins[p].get_groups("internal_power"))
+             for p in ("CLK", "D", "RESET_B")}
+    assert whens == {"CLK": [""], "D": ["!CLK", "CLK"], "RESET_B": [""]}
+    clk = pins["CLK"].get_groups("internal_power")[0]
+    rise = [float(v) for v in clk.get_groups("rise_power")[0].get_array("values")[0]]
+    assert len(rise) == 7 and all(v > 0 for v in rise)
