@@ -528,7 +528,8 @@ cores) passes ``liberty`` for the three cells at both corners, and ``arcs`` pass
 with the default draw of side states; with the review's draw, ``--only arcs --seed 20261222``, it
 passes all 3455. With the power groups (commit ddf88a4), ``--only arcs --seed 20261222`` and
 ``--seed 20261230`` each pass all 3455 items (1022 and 1037 s, side by side on four cores each, on
-clean clones). ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against
+clean clones). With kuriv_maj3_1 (the working tree of commit 36eee31), ``--only arcs`` on four cores
+passes all 3512 items in 561 s. ``signoff run signoff/kitref.toml`` gives a median error of 4.5 % against
 the kit's tables (``kit_median_error_typ_extracted_pct``) and passes ``liberty``, ``reference``,
 ``logic`` and ``arcs``.
 
@@ -650,6 +651,27 @@ runs:
      - 28.9 %
      - 341
      - 1202
+   * - kuriv_maj3_1 (at ec2dcaf)
+     - typ
+     - 5
+     - 3.9 %
+     - 69
+     - 31
+   * - kuriv_maj3_1 (at ec2dcaf)
+     - slow
+     - 5
+     - 0.1 %
+     - 2
+     - 31
+
+The kuriv_maj3_1 rows come from the two-core clean-clone run of commit ec2dcaf, alone on the machine,
+which took 2513 s (exit 0): set-up 28 s, build 10, extraction 9, key check 22, reproduced cell 55,
+join and Verilog 9, block 75, pytest 248 and signoff 2057 (``arcs`` 1785 s with 3512 items, ``spec``
+1783, ``logic`` 296, ``faults`` 234; kitref's ``arcs`` 35 s with the kit flip-flop). By the same
+method the other cells took 4.0 and 5.7 % (kuriv_pgn_1), 11.2 and 10.3 % (kuriv_cla1_4), and 28.2
+and 36.5 % (kuriv_cla2f_4) at typ and slow. kuriv_maj3_1's typical deck ran for 166 s beside the
+benches of ``spec`` and its slow deck for 2 s alone, so for a cell this small the method measures
+the contention more than the cell.
 
 The tables of commit 720f115, before the step of kuriv_cla2f_4 was halved and before the split, gave
 CI 1893 s on two cores (``arcs`` 1438 s, 70 % of it kuriv_cla2f_4) and 791 s on eight.

@@ -61,7 +61,9 @@ one ``sg13g2_o21ai_1``, 6.24 um wide. The ``voter`` bench (``kuriv.voter``) puts
 one deck on their extracted netlists, each on its own supply, with 50 ps input ramps and 10 fF on
 each Y. It moves each input up and down with the other two unequal, twelve arcs, each held 4 ns.
 Energy per toggle is the supply's energy over the 4 ns after each arc, averaged over the twelve.
-Figures from ``signoff sim signoff/kuriv.toml voter`` on the working tree of this chapter's commit:
+Figures from ``signoff sim signoff/kuriv.toml voter`` on the working tree of this chapter's commit;
+``signoff run`` prints the same slowest arcs and energies as stretch rows (``maj3_1_tp_max_ps`` and
+the others), which gate nothing:
 
 .. list-table::
    :header-rows: 1
