@@ -310,12 +310,14 @@ follow a further ``step_ns`` later.
   (``recovery_rising``, ``removal_rising``) of the clear, on the grid of the kit's ``CONSTRAINT_4x4``
   (constrained pin slew by clock slew), at the grid's lightest load; the minimum pulse widths of the
   clock high and low and of the clear low on the kit's ``mpw_CONSTRAINT_4x4`` slews.
-* Each constraint is the least gap, 50 % to 50 %, at which the cell works: the storage node (for
-  ``sg13g2_dfrbp_1`` the slave latch's node ``net5`` of the extracted netlist, which Q and Q_N
-  buffer) ends at the level that the order of events stores, Q ends there too, and Q's delay lies
-  within 10 % of its delay at the working end of the bracket (early data, a late hold, a long
-  pulse). Removal, where Q stands, works while Q strays less than 10 % of the swing. The gap is found
-  by bisection in 15 steps, after checking that the low end of the bracket fails and the high end
+* Each constraint is the least gap, 50 % to 50 %, at which the cell works: every storage node ends
+  at the level that the order of events stores, Q ends there too, and the delays of Q and of each
+  storage node lie within 10 % of their delays at the working end of the bracket (early data, a late
+  hold, a long pulse). The storage node of ``sg13g2_dfrbp_1`` is the slave latch's node ``net5`` of
+  the extracted netlist, which Q and Q_N buffer. Those of ``kuriv_tmrdfrtp_1`` are the three copies'
+  outputs ``e1``, ``e2`` and ``e3``, so that a constraint holds only when every copy captures in time,
+  not only the two that outvote the third. Removal, where Q stands, works while Q strays less than 10 % of the swing. The gap is found
+  by bisection in 12 steps, after checking that the low end of the bracket fails and the high end
   works; either check failing fails the cell. The slowest side state is the one of the greatest
   constraint at the middle of the grid.
 * A pulse narrower than its own ramps never reaches the rail, so the width stated is at least the
@@ -333,11 +335,12 @@ moves (``passive`` tables over the slew: D when CLK and when !CLK, CLK with D at
 RESET_B with 0 stored), as the kit writes them; the kit's further whens of the clock pin over D, Q and
 RESET_B are not split.
 
-``sg13g2_dfrbp_1`` at the kit's typical corner, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` at
-commit efc32c0 (2400 runs, 1256 s on four workers; the fragment of commit 199778c), at the first
-grid point (18.6 ps slews, 1 fF load for the delays), beside the kit's typical Liberty. "Bare capture" is the same search with the
-push-out and the stray left out (works while the level is stored and Q ends right with no stray past
-half), from a scratch run on the same netlist:
+The table holds ``sg13g2_dfrbp_1`` at the kit's typical corner beside the kit's typical Liberty, at
+the first grid point (18.6 ps slews, 1 fF load for the delays). The first column is the committed
+fragment, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` (2022 runs, 1528 s on four workers; the
+fragment of commit FRAGMENT). "Bare capture" is the same search with the push-out and the stray
+left out (works while the level is stored and Q ends right with no stray past half), from a scratch
+run on the same netlist:
 
 .. list-table::
    :header-rows: 1
@@ -359,19 +362,19 @@ half), from a scratch run on the same netlist:
      -
      - 242.1, 204.6
    * - setup D rise / fall
-     - 167.5 / 150.2
+     - 175.5 / 152.3
      - 114.6 / 120.6
      - 112.5 / 114.9
    * - hold D rise / fall
-     - -17.2 / -30.9
+     - -16.9 / -30.7
      - -84.8 / -85.2
      - -56.2 / -31.8
    * - recovery, removal
-     - 171.9, -115.5
+     - 182.1, -115.0
      - 115.7, -115.5
      - 119.8, -102.7
    * - pulse CLK high / low, RESET_B low
-     - 99.9 / 162.3, 123.6
+     - 102.1 / 172.6, 124.0
      - 99.9 / 135.5, 107.5
      - 111.8 / 131.1, 111.8
 
@@ -379,9 +382,57 @@ Over the whole tables, delays and slews lie 1.5 % from the kit's at the median (
 fastest clock to +3 %). ``signoff run signoff/kitref.toml`` on that fragment passes ``liberty``,
 ``reference`` (4.2 % over 8710 entries of the six cells), ``logic`` and ``arcs`` (all 45 items of
 ``sg13g2_dfrbp_1``: each constraint works just past its entry and is disturbed 30 % short of it),
-and gives ``kit_median_error_typ_constraints_pct`` 20.7 % against the goal of 15 %. The kit's setup,
+and gives ``kit_median_error_typ_constraints_pct`` 21.2 % against the goal of 15 %. The kit's setup,
 recovery and pulse widths sit at the bare capture edge, its holds between that and ours, and its
-pulse widths at slow slews at 0.99 of the ramp: another definition, on ``signoff/pending``.
+pulse widths at slow slews at 0.99 of the ramp.
+
+The definition is not the whole difference. The median errors over the 108 constraint entries are
+below for the committed fragment, for that of commit 5f551f4, which judged the push-out at Q alone,
+and for two scratch runs at 5f551f4 with the criterion changed in a copy of the search (2400 runs
+each in about 1520 s on four workers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - criterion
+     - median
+     - setup rise / fall
+     - hold rise / fall
+     - recovery
+     - removal
+   * - push-out 10 % at Q and net5 (committed)
+     - 21.2 %
+     - 39.5 / 23.2 %
+     - 20.3 / 8.6 %
+     - 28.2 %
+     - 16.3 %
+   * - push-out 10 % at Q alone
+     - 20.7 %
+     - 35.0 / 22.7 %
+     - 19.8 / 11.5 %
+     - 24.0 %
+     - 16.6 %
+   * - push-out 30 %
+     - 17.4 %
+     - 22.1 / 14.4 %
+     - 25.2 / 32.9 %
+     - 14.0 %
+     - 16.6 %
+   * - bare capture
+     - 16.1 %
+     - 20.2 / 11.1 %
+     - 34.7 / 43.3 %
+     - 10.4 %
+     - 16.6 %
+
+The error grows with the constrained pin's slew. At 18.6 ps the bare capture edges of setup and
+recovery lie within 6 ps of the kit's, and at 2.5074 ns they lie 47 to 83 ps after them, while the
+removal lies 67 ps before the kit's. At the kit's own setup of 307.0 ps (D rising, both slews 2.5074 ns), the
+extracted flip-flop, driven by the straight ramps that the Liberty's 20 to 80 % thresholds describe,
+stores the old level. It stores the new one from 389.6 ps on, with clock-to-Q at 666 ps against
+507 ps with early data. The kit's recovery of 374.8 ps and its setup of D falling, 336.5 ps, fail
+alike. The kit's tables at slow slews therefore come from another input waveform or another netlist
+than the one that ``signoff extract`` writes. The goal stays, on ``signoff/pending``.
 
 Results
 -------

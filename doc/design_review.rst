@@ -95,8 +95,10 @@ or a check would be wrong, and low where only run time or the order of work suff
      - high
      - A constraint is met only when all three copies capture, judged at each copy's node. Strikes
        follow a capture and a reset release.
-     - Not built. Pending ``project:cell:kuriv_tmrdfrtp_1``, ``project:bench:seu`` and
-       ``kuriv:spec:tmr_q_upsets``.
+     - ``tests/test_char_seq.py``: on three behavioural copies whose masters take 50, 50 and 150 ps,
+       the setup is the slow copy's, in either order of the nodes, and judged at Q alone it is the fast
+       copies'. The cell and the strikes are pending (``project:cell:kuriv_tmrdfrtp_1``,
+       ``project:bench:seu``, ``kuriv:spec:tmr_q_upsets``).
    * - B1
      - Characterisation at one process a point takes about 2.6 h on 2 cores.
      - low
@@ -228,7 +230,9 @@ or a check would be wrong, and low where only run time or the order of work suff
      - high
      - A limit of kuriv_tmrdfrtp_1 holds only while clock-to-Q and each copy's output stay within
        10% of their early-data values (``tmr_clkq_at_setup``, max 1.10).
-     - Not built. Pending ``kuriv:spec:tmr_clkq_at_setup`` and ``project:cell:kuriv_tmrdfrtp_1``.
+     - ``kuriv.tmrsetup`` and ``tests/test_tmrsetup.py``. A scratch run at typ on the first hand
+       schematic (a clock pair per copy) and its own characterisation gave 1.099. The cell is pending
+       (``kuriv:spec:tmr_clkq_at_setup``, ``project:cell:kuriv_tmrdfrtp_1``).
    * - S4
      - With every P high the bypass of cla2f_4 is on. P1..P3 high with bit 4 killed, or bit 1 moving
        from N to G with P2..P4 high, charges a node through three pass devices instead.

@@ -23,17 +23,23 @@ def liberty_to_verilog(expr: str) -> str:
 
 
 def specify(cell, lib: Path) -> tuple[list[str], float, float]:
-    """One path delay per timing group of the cell's Liberty group: rise and fall at the middle point
-    of its tables, under the group's sdf_cond, so that an SDF's COND meets its path. Returns the lines and that point's slew (ns) and load (pF),
-    which every table must share."""
+    """One path delay per timing group of the cell's Liberty group, rise and fall at the middle point of
+    its tables, under the group's sdf_cond so that an SDF's COND meets its path; then the timing checks.
+    Returns the lines and that point's slew (ns) and load (pF), which every table must share."""
     name = liberty.name_of(cell)
     lines, points = [], set()
     for pin in cell.get_groups("pin"):
         out = liberty.name_of(pin)
         for t in pin.get_groups("timing"):
+            if "timing_type" in t and str(t["timing_type"]) in CHECKS:
+                continue
             values = []
+            kind = str(t["timing_type"]) if "timing_type" in t else "combinational"
             for group in ("cell_rise", "cell_fall"):
+                # a clear or preset moves its output one way only, so both delays are that one
                 tables = t.get_groups(group)
+                if not tables and kind in ("clear", "preset"):
+                    tables = t.get_groups("cell_fall") or t.get_groups("cell_rise")
                 if not tables:
                     raise liberty.LibertyError(f"{lib}: {name}: a timing group of {out} has no {group}")
                 v = tables[0].get_array("values")
@@ -42,17 +48,79 @@ def specify(cell, lib: Path) -> tuple[list[str], float, float]:
                 values.append(float(v[i][j]))
                 points.add((float(slews[i]), float(loads[j])))
             related = str(t["related_pin"]).strip('"')
-            path = f"({related} => {out}) = ({values[0]:.3f}, {values[1]:.3f});"
+            if kind == "rising_edge":
+                sense = "-:" if str(pin["function"]).strip('"') == "IQN" else "+:"
+                path = f"(posedge {related} => ({out} {sense} {data_of(cell)})) = ({values[0]:.3f}, {values[1]:.3f});"
+            elif kind in ("clear", "preset"):
+                level = "1'b0" if kind == "clear" else "1'b1"
+                path = f"(negedge {related} => ({out} +: {level})) = ({values[0]:.3f}, {values[1]:.3f});"
+            else:
+                path = f"({related} => {out}) = ({values[0]:.3f}, {values[1]:.3f});"
             if "when" in t and "sdf_cond" not in t:
                 raise liberty.LibertyError(f"{lib}: {name}: a timing group of {out} has a when and no sdf_cond")
             cond = str(t["sdf_cond"]).strip('"') if "sdf_cond" in t else None
             lines.append(f"    if ({cond}) {path}" if cond else f"    {path}")
     if not lines:
         raise liberty.LibertyError(f"{lib}: {name} has no timing groups")
+    lines += checks(cell, lib)
     if len(points) != 1:
         raise liberty.LibertyError(f"{lib}: {name}: the middle points of its tables differ: {sorted(points)}")
     slew_ns, load_pf = points.pop()
     return lines, slew_ns, load_pf
+
+
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
+def data_of(cell) -> str:
+    ff = cell.get_groups("ff")
+    if not ff:
+        raise liberty.LibertyError(f"{liberty.name_of(cell)}: a rising_edge arc and no ff group")
+    return str(ff[0]["next_state"]).strip('"')
+
+
+def _first(t, group: str, lib: Path, name: str) -> float:
+    tables = t.get_groups(group)
+    if not tables:
+        raise liberty.LibertyError(f"{lib}: {name}: a {t['timing_type']} group has no {group}")
+    return float(tables[0].get_array("values").flat[0])
+
+
+def checks(cell, lib: Path) -> list[str]:
+    """The timing checks of the constraint groups at their tables' first point: $setuphold per data
+    edge, $recrem of the clear, $width per pulse. Negative limits stand as they are."""
+    name = liberty.name_of(cell)
+    limits, pins = {}, {}
+    for pin in cell.get_groups("pin"):
+        own = liberty.name_of(pin)
+        for t in pin.get_groups("timing"):
+            kind = str(t["timing_type"]) if "timing_type" in t else ""
+            if kind not in CHECKS:
+                continue
+            pins[kind] = (own, str(t["related_pin"]).strip('"'))
+            for g in ("rise_constraint", "fall_constraint"):
+                if t.get_groups(g):
+                    limits[(own, kind, g[:4])] = _first(t, g, lib, name)
+    lines = []
+    for kind, task, second in (("setup_rising", "$setuphold", "hold_rising"),
+                               ("recovery_rising", "$recrem", "removal_rising")):
+        if kind not in pins:
+            continue
+        own, related = pins[kind]
+        for e in ("rise", "fall"):
+            if (own, kind, e) not in limits:
+                continue
+            if (own, second, e) not in limits:
+                raise liberty.LibertyError(f"{lib}: {name}: {own} has a {kind} {e} and no {second} {e}")
+            sense = "posedge" if e == "rise" else "negedge"
+            events = f"posedge {related}, {sense} {own}"
+            if task == "$recrem":
+                events = f"{sense} {own}, posedge {related}"
+            lines.append(f"    {task} ({events}, {limits[(own, kind, e)]:.3f}, {limits[(own, second, e)]:.3f});")
+    for (own, kind, e), v in limits.items():
+        if kind == "min_pulse_width":
+            lines.append(f"    $width ({'posedge' if e == 'rise' else 'negedge'} {own}, {v:.3f});")
+    return lines
 
 
 def text(name: str, lib: Path | None = None) -> str:
@@ -77,7 +145,18 @@ def text(name: str, lib: Path | None = None) -> str:
     ]
     lines += [f"  input {p};" for p in inputs]
     lines += [f"  output {p};" for p in outputs]
-    lines += [f"  assign {p} = {liberty_to_verilog(mod.FUNCTIONS[p])};" for p in outputs]
+    char = getattr(mod, "CHAR", {})
+    if char.get("clocked_on"):
+        clock, data, clear = char["clocked_on"], char["next_state"], char.get("clear")
+        lines += ["  reg IQ;"]
+        if clear:
+            lines += [f"  always @(posedge {clock} or negedge {clear})",
+                      f"    if (!{clear}) IQ <= 1'b0;", f"    else IQ <= {data};"]
+        else:
+            lines += [f"  always @(posedge {clock})", f"    IQ <= {data};"]
+        lines += [f"  assign {p} = {'IQ' if mod.FUNCTIONS[p] == 'IQ' else '~IQ'};" for p in outputs]
+    else:
+        lines += [f"  assign {p} = {liberty_to_verilog(mod.FUNCTIONS[p])};" for p in outputs]
     lines += ["  specify"] + paths + ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -2,10 +2,11 @@
 import itertools
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
-from kuriv import ROOT, cells, verilog
+from kuriv import ROOT, cells, liberty, verilog
 
 CONFIG = tomllib.loads((ROOT / "signoff" / "kuriv.toml").read_text())
 CELL_ENTRIES = {c["name"]: c for c in CONFIG.get("cell", [])}
@@ -174,3 +175,43 @@ def test_cla2f_bypass_is_gated_by_every_p():
         assert stack[f"E{k}B"] in stack and stack[stack[f"E{k}B"]] == "VSS"          # series pull-down
         inv = [d for d in devices if d[0] in (f"XNE{k}I", f"XPE{k}I")]
         assert {(d[1], d[2]) for d in inv} == {(and_net[k], f"E{k}B")}
+
+
+# timing checks of a clocked cell, on the kit flip-flop's joined fragment
+
+def _kit_flop(drop=None):
+    from kuriv.char import fragment, join, sim
+    corner = sim.Corner("typ", "tt", 1.20, 25)
+    data = fragment.load(fragment.path("kit", "sg13g2_dfrbp_1"), "sg13g2_dfrbp_1", corner)
+    if drop:
+        data["constraints"] = [c for c in data["constraints"] if (c["timing_type"], c["edge"]) != drop]
+    text = join.text(corner, [data], "kitref_typ_1p20V_25C")
+    return data, liberty.find_cell(text, "sg13g2_dfrbp_1")
+
+
+def test_clocked_cell_checks_hold_the_first_table_point():
+    data, cell = _kit_flop()
+    lines = verilog.checks(cell, Path("kitref"))
+    first = {(c["timing_type"], c["edge"]): c["values_ns"][0] for c in data["constraints"]}
+    first = {k: v[0] if isinstance(v, list) else v for k, v in first.items()}
+    assert f"    $setuphold (posedge CLK, posedge D, {first[('setup_rising', 'rise')]:.3f}, " \
+           f"{first[('hold_rising', 'rise')]:.3f});" in lines
+    assert f"    $setuphold (posedge CLK, negedge D, {first[('setup_rising', 'fall')]:.3f}, " \
+           f"{first[('hold_rising', 'fall')]:.3f});" in lines
+    assert f"    $recrem (posedge RESET_B, posedge CLK, {first[('recovery_rising', 'rise')]:.3f}, " \
+           f"{first[('removal_rising', 'rise')]:.3f});" in lines
+    assert sum(ln.startswith("    $width") for ln in lines) == 3
+
+
+def test_clocked_cell_paths_follow_the_output_s_sense():
+    _, cell = _kit_flop()
+    lines, _, _ = verilog.specify(cell, Path("kitref"))
+    assert any(ln.startswith("    (posedge CLK => (Q +: D))") for ln in lines)
+    assert any(ln.startswith("    (posedge CLK => (Q_N -: D))") for ln in lines)
+    assert any(ln.startswith("    (negedge RESET_B => (Q +: 1'b0))") for ln in lines)
+
+
+def test_a_setup_without_its_hold_fails():
+    _, cell = _kit_flop(drop=("hold_rising", "fall"))
+    with pytest.raises(liberty.LibertyError, match="setup_rising fall and no hold_rising fall"):
+        verilog.checks(cell, Path("kitref"))

@@ -65,7 +65,7 @@ def _latch(name: str) -> seq.Clocked:
     spec = run.CellSpec(name=name, ports=["Q", "Q_N", "CLK", "D", "VDD", "VSS"], inputs=["CLK", "D"],
                         functions={"Q": "IQ", "Q_N": "IQN"}, legal=None, step_ns=2.0, slews_ns=[0.1],
                         loads_pf=[0.001], netlist=CASES / f"{name}.spice", area_um2=1.0, engine="kuriv.char.seq")
-    flop = seq.Flop("CLK", "D", None, "Q", "Q_N", "s", [0.1, 1.0], [0.1])
+    flop = seq.Flop("CLK", "D", None, "Q", "Q_N", ["s"], [0.1, 1.0], [0.1])
     work = Path(__file__).parents[1] / "build" / "test" / "char_seq" / name
     return seq.Clocked(spec, TYP, work, 2, flop)
 
@@ -85,6 +85,54 @@ def test_setup_and_hold_of_the_latch_are_its_master_s_delay():
         assert got == pytest.approx(-MASTER_RC_NS, abs=0.004)
 
 
+def _copies(storage: list[str]) -> seq.Clocked:
+    spec = run.CellSpec(name="tmr_b", ports=["Q", "Q_N", "CLK", "D", "VDD", "VSS"], inputs=["CLK", "D"],
+                        functions={"Q": "IQ", "Q_N": "IQN"}, legal=None, step_ns=2.0, slews_ns=[0.1],
+                        loads_pf=[0.001], netlist=CASES / "tmr_b.spice", area_um2=1.0, engine="kuriv.char.seq")
+    flop = seq.Flop("CLK", "D", None, "Q", "Q_N", storage, [0.1, 1.0], [0.1])
+    work = Path(__file__).parents[1] / "build" / "test" / "char_seq" / ("tmr_b_" + "_".join(storage))
+    return seq.Clocked(spec, TYP, work, 2, flop)
+
+
+@pytest.mark.parametrize("storage", [["s1", "s2", "s3"], ["s3", "s2", "s1"]])
+def test_setup_of_three_copies_is_the_slowest_copy_s(storage):
+    # masters of 50, 50 and 150 ps: Q, the majority, captures with the two fast copies, but the setup
+    # holds until the slow copy's node has captured too
+    c = _copies(storage)
+    case = [k for k in c.constraint_cases() if (k["type"], k["edge"]) == ("setup_rising", 1)][0]
+    assert c.edges([(case, case["sides"][0], 1.0, 0.1)], 0.001, "test")[0] == pytest.approx(0.150, abs=0.006)
+
+
+def test_setup_judged_at_q_alone_is_the_fast_copies():
+    c = _copies(["s1"])
+    case = [k for k in c.constraint_cases() if (k["type"], k["edge"]) == ("setup_rising", 1)][0]
+    assert c.edges([(case, case["sides"][0], 1.0, 0.1)], 0.001, "test")[0] == pytest.approx(0.050, abs=0.006)
+
+
+def _judged(node_delays_ns: list[float | None], stored=(1, 1, 1)) -> bool:
+    c = object.__new__(seq.Clocked)
+    c.flop = seq.Flop("CLK", "D", None, "Q", None, ["s1", "s2", "s3"], [0.1], [0.1])
+    nodes = ["s1", "s2", "s3"]
+    ref = seq.Outcome({"Q": 1}, {"Q": 0.2}, {"Q": 0.05}, {"Q": 1.0}, dict.fromkeys(nodes, 1), 0.0,
+                      node_delay_ns=dict.fromkeys(nodes, 0.1))
+    r = seq.Outcome({"Q": 1}, {"Q": 0.2}, {"Q": 0.05}, {"Q": 1.0}, dict(zip(nodes, stored)), 0.0,
+                    node_delay_ns=dict(zip(nodes, node_delays_ns)))
+    case = {"stores": 1}
+    return c.works(case, ((0, 0, 1, 0), "clocked"), r, ref)
+
+
+def test_a_copy_pushed_out_just_past_the_limit_fails():
+    limit = 0.1 * (1 + seq.PUSH_PCT / 100)
+    assert _judged([0.1, 0.1, limit * 0.999])
+    assert not _judged([0.1, limit * 1.001, 0.1])
+    assert not _judged([limit * 1.001, 0.1, 0.1])
+
+
+def test_a_copy_that_missed_fails_though_q_is_right():
+    assert not _judged([0.1, 0.1, None], stored=(1, 1, 0))
+    assert not _judged([0.1, 0.1, None], stored=(1, 1, None))
+
+
 def test_a_clock_that_never_reaches_q_fails():
     c = _latch("latch_dead")
     with pytest.raises(sim.SimError, match="never reaches Q"):
@@ -96,7 +144,7 @@ def test_storage_node_missing_from_the_netlist_fails():
                         functions={"Q": "IQ", "Q_N": "IQN"}, legal=None, step_ns=2.0, slews_ns=[0.1],
                         loads_pf=[0.001], netlist=CASES / "latch_b.spice", area_um2=1.0)
     with pytest.raises(sim.SimError, match="no node net5"):
-        seq.Clocked(spec, TYP, Path("/nonexistent"), 1, seq.Flop("CLK", "D", None, "Q", "Q_N", "net5", [0.1], [0.1]))
+        seq.Clocked(spec, TYP, Path("/nonexistent"), 1, seq.Flop("CLK", "D", None, "Q", "Q_N", ["net5"], [0.1], [0.1]))
 
 
 def test_combinational_characterisation_does_not_import_seq():

@@ -12,9 +12,9 @@ import numpy as np
 from kuriv import liberty
 from kuriv.char import library, run, sim
 
-PUSH_PCT = 10.0              # a constraint is met while clock-to-Q lies within this of its undisturbed value
+PUSH_PCT = 10.0              # a constraint holds while Q and each storage node keep within this of their delays
 GLITCH = 0.1                 # share of the swing that an output which should stand may stray
-SEARCH_STEPS = 15
+SEARCH_STEPS = 12
 BRACKET_NS = 2.0             # beyond both ramps at the end of a bracket that must pass
 ENTRY_SLEW_NS = run.ENTRY_SLEW_NS
 START_NS = 0.5
@@ -24,7 +24,7 @@ DECK_TIMEOUT_S = 3600
 LEAK_HOLD_NS = 100e3
 # the node that holds IQ in the kit's own flip-flops, by the names of their extracted netlists: the slave
 # latch's node, which Q and Q_N buffer
-KIT_STORAGE = {"sg13g2_dfrbp_1": "net5"}
+KIT_STORAGE = {"sg13g2_dfrbp_1": ["net5"]}
 
 
 @dataclass
@@ -34,7 +34,7 @@ class Flop:
     clear: str | None                # active low
     q: str                           # IQ
     qn: str | None                   # IQN
-    storage: str                     # netlist node that holds IQ
+    storage: list[str]               # netlist nodes that hold IQ, one per copy
     constraint_slews_ns: list[float]
     pulse_slews_ns: list[float]
 
@@ -54,17 +54,19 @@ class Trial:
 @dataclass
 class Outcome:
     """What one trial shows: per output its final level, 50% delay from the reference edge (last crossing
-    toward that level, None if none), 20-80% slew, greatest stray from its first level; the storage
-    node's final level; the energy from the supply after the reference edge; each input's charge; the
-    time after the reference edge until every output stays near its rail."""
+    toward that level, None if none), 20-80% slew, greatest stray from its first level; per storage
+    node its final level and its 50% delay toward it (None where it does not move); the energy from
+    the supply after the reference edge; each input's charge; the time after the reference edge until
+    every output stays near its rail."""
     final: dict[str, int | None]
     delay_ns: dict[str, float | None]
     slew_ns: dict[str, float | None]
     stray: dict[str, float]
-    stored: int | None
+    stored: dict[str, int | None]
     energy_pj: float
     charge_pf: dict[str, float] = field(default_factory=dict)
     settle_ns: float = math.inf      # until every output stays within 10% of the rail that it ends at
+    node_delay_ns: dict[str, float | None] = field(default_factory=dict)
 
 
 # descriptions
@@ -73,7 +75,7 @@ def flop_of(spec: run.CellSpec) -> Flop:
     """A kuriv cell states its flip-flop in its CHAR; a kit cell's comes from the kit's Liberty."""
     if spec.char.get("clocked_on"):
         c = spec.char
-        return Flop(c["clocked_on"], c["next_state"], c.get("clear"), c["q"], c.get("qn"), c["storage"],
+        return Flop(c["clocked_on"], c["next_state"], c.get("clear"), c["q"], c.get("qn"), list(c["storage"]),
                     list(c["constraint_slews_ns"]), list(c["pulse_slews_ns"]))
     return kit_flop(spec, sim.kit_root() / library.KIT_LIBERTY)
 
@@ -114,7 +116,7 @@ def kit_flop(spec: run.CellSpec, kit_lib: Path) -> Flop:
     if [float(v) for v in constraint.get_array("index_2")[0]] != slews:
         raise liberty.LibertyError(f"{kit_lib}: {spec.name}: setup indices differ between the pins")
     pulse_slews = [float(v) for v in pulse[0].get_groups("rise_constraint")[0].get_array("index_1")[0]]
-    return Flop(clock, data, clear, q[0], qn[0] if qn else None, KIT_STORAGE[spec.name], slews, pulse_slews)
+    return Flop(clock, data, clear, q[0], qn[0] if qn else None, list(KIT_STORAGE[spec.name]), slews, pulse_slews)
 
 
 def check_storage(netlist: Path, cell: str, node: str) -> None:
@@ -170,7 +172,7 @@ def deck(title: str, spec: run.CellSpec, flop: Flop, corner: sim.Corner, trials:
     for o in outputs:
         lines.append(f"cload_{o.lower()} {o.lower()} 0 {trials[0].load_pf:g}p")
     lines += [sim.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "set num_threads=1"]
-    vecs = ([f"v({p.lower()})" for p in spec.inputs + outputs] + [f"v(xdut.{flop.storage.lower()})"]
+    vecs = ([f"v({p.lower()})" for p in spec.inputs + outputs] + [f"v(xdut.{n.lower()})" for n in flop.storage]
             + [f"i(v{p.lower()})" for p in spec.inputs] + ["i(vvdd)"])
     lines.append("save " + " ".join(vecs))
     for k, (t, w) in enumerate(zip(trials, waves)):
@@ -213,12 +215,18 @@ def outcome(spec: run.CellSpec, flop: Flop, vdd: float, w: sim.Wave, trial: Tria
         t80 = last_crossing(w.time, v, (0.8 if up else 0.2) * vdd, up, t_ref)
         delay[o] = None if t50 is None else (t50 - t_ref) * 1e9
         slew[o] = None if t20 is None or t80 is None else (t80 - t20) * 1e9
-    stored = level_of(w.v[f"XDUT.{flop.storage.upper()}"][-1], vdd)
+    stored, node_delay = {}, {}
+    for n in flop.storage:
+        v = w.v[f"XDUT.{n.upper()}"]
+        stored[n] = level_of(v[-1], vdd)
+        moved = stored[n] is not None and stored[n] != level_of(v[np.argmax(after)], vdd)
+        t50 = last_crossing(w.time, v, 0.5 * vdd, stored[n] == 1, t_ref) if moved else None
+        node_delay[n] = None if t50 is None else (t50 - t_ref) * 1e9
     t_end = w.time[-1]
     idd = -w.i["VDD"]
     energy = vdd * (sim.integral(w.time, idd, t_ref, t_end) - idd[-1] * (t_end - t_ref)) * 1e12
     charge = {p: abs(sim.integral(w.time, w.i[p.upper()], w.time[0], t_end)) / vdd * 1e12 for p in spec.inputs}
-    return Outcome(final, delay, slew, stray, stored, energy, charge, settle * 1e9)
+    return Outcome(final, delay, slew, stray, stored, energy, charge, settle * 1e9, node_delay)
 
 
 def last_crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float) -> float | None:
@@ -244,7 +252,8 @@ class Clocked:
         self.spec, self.corner, self.work, self.jobs = spec, corner, work, max(1, jobs)
         sim.check_pins(spec.netlist, spec.name, spec.ports)
         self.flop = flop or flop_of(spec)
-        check_storage(spec.netlist, spec.name, self.flop.storage)
+        for n in self.flop.storage:
+            check_storage(spec.netlist, spec.name, n)
         self.log = run.Log()
         self.deck_count = 0
 
@@ -487,18 +496,22 @@ class Clocked:
                           case["ref"])
 
     def works(self, case, side, r: Outcome, ref: Outcome) -> bool:
-        """Stored at the storage node and at Q, and Q within PUSH_PCT of its undisturbed delay; where Q
-        should stand (removal), stored and Q never strays GLITCH of the swing."""
+        """Stored at every storage node and at Q, and Q and each node within PUSH_PCT of their undisturbed
+        delays; where Q should stand (removal), stored and Q never strays GLITCH of the swing."""
         f, level = self.flop, self.stores(case, side)
-        if r.stored != level or r.final[f.q] != level:
+        if any(r.stored[n] != level for n in f.storage) or r.final[f.q] != level:
             return False
         if level == side[0][3]:
             return r.stray[f.q] < GLITCH
-        d, d_ref = r.delay_ns[f.q], ref.delay_ns[f.q]
-        if d_ref is None:
-            raise sim.SimError(f"{self.spec.name} {case['type']}: {f.q} never moves at the working end of the bracket, "
-                               f"from {self._state_text(side[0])}")
-        return d is not None and d <= d_ref * (1 + PUSH_PCT / 100)
+        pairs = [(f.q, r.delay_ns[f.q], ref.delay_ns[f.q])]
+        pairs += [(n, r.node_delay_ns[n], ref.node_delay_ns[n]) for n in f.storage]
+        for what, d, d_ref in pairs:
+            if d_ref is None:
+                raise sim.SimError(f"{self.spec.name} {case['type']}: {what} never moves at the working end of the "
+                                   f"bracket, from {self._state_text(side[0])}")
+            if d is None or d > d_ref * (1 + PUSH_PCT / 100):
+                return False
+        return True
 
     def edges(self, items: list[tuple], load_pf: float, step: str) -> list[float]:
         """Each item (case, side, slew of the pin, slew of the related pin) to its edge, all searched in
@@ -627,14 +640,14 @@ class Clocked:
         out = []
         outs = [f.q] + ([f.qn] if f.qn else [])
         for st, (power, stored) in zip(states, got):
-            if stored != st[3]:
+            if any(s != st[3] for s in stored):
                 raise sim.SimError(f"{self.spec.name}: the leakage state {self._state_text(st)} holds {stored}")
             lits = [(f.clock, st[0]), (f.data, st[1])] + ([(f.clear, st[2])] if f.clear else []) + \
                    [(o, st[3] if o == f.q else 1 - st[3]) for o in outs]
             out.append(("&".join(p if v else "!" + p for p, v in lits), power))
         return out
 
-    def _leak_runs(self, trials) -> list[tuple[float, int | None]]:
+    def _leak_runs(self, trials) -> list[tuple[float, list[int | None]]]:
         spec, vdd = self.spec, self.corner.vdd
         batches = [trials[k:k + RUNS_PER_DECK] for k in range(0, len(trials), RUNS_PER_DECK)]
         out = []
@@ -645,7 +658,7 @@ class Clocked:
             for w, t in zip(_deck_job((str(self.work / "leakage"), name, text, len(b))), b):
                 levels = {p: w.v[p.upper()][-1] for p in spec.inputs}
                 power = vdd * -w.i["VDD"][-1] - sum(levels[p] * w.i[p.upper()][-1] for p in spec.inputs)
-                out.append((power * 1e12, level_of(w.v[f"XDUT.{self.flop.storage.upper()}"][-1], vdd)))
+                out.append((power * 1e12, [level_of(w.v[f"XDUT.{n.upper()}"][-1], vdd) for n in self.flop.storage]))
         self.log.runs += len(trials)
         return out
 
