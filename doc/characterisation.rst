@@ -338,7 +338,7 @@ RESET_B are not split.
 The table holds ``sg13g2_dfrbp_1`` at the kit's typical corner beside the kit's typical Liberty, at
 the first grid point (18.6 ps slews, 1 fF load for the delays). The first column is the committed
 fragment, ``kuriv.char cell sg13g2_dfrbp_1 --kit -j 4`` (2022 runs, 1528 s on four workers; the
-fragment of commit FRAGMENT). "Bare capture" is the same search with the push-out and the stray
+fragment of commit 2ead3e9). "Bare capture" is the same search with the push-out and the stray
 left out (works while the level is stored and Q ends right with no stray past half), from a scratch
 run on the same netlist:
 
