@@ -31,10 +31,10 @@ def specify(cell, lib: Path) -> tuple[list[str], float, float]:
     for pin in cell.get_groups("pin"):
         out = liberty.name_of(pin)
         for t in pin.get_groups("timing"):
-            if "timing_type" in t and str(t["timing_type"]) in CHECKS:
+            kind = str(t["timing_type"]) if "timing_type" in t else "combinational"
+            if kind in CHECKS:
                 continue
             values = []
-            kind = str(t["timing_type"]) if "timing_type" in t else "combinational"
             for group in ("cell_rise", "cell_fall"):
                 # a clear or preset moves its output one way only, so both delays are that one
                 tables = t.get_groups(group)
@@ -48,14 +48,15 @@ def specify(cell, lib: Path) -> tuple[list[str], float, float]:
                 values.append(float(v[i][j]))
                 points.add((float(slews[i]), float(loads[j])))
             related = str(t["related_pin"]).strip('"')
+            delays = f"({values[0]:.3f}, {values[1]:.3f})"
             if kind == "rising_edge":
                 sense = "-:" if str(pin["function"]).strip('"') == "IQN" else "+:"
-                path = f"(posedge {related} => ({out} {sense} {data_of(cell)})) = ({values[0]:.3f}, {values[1]:.3f});"
+                path = f"(posedge {related} => ({out} {sense} {data_of(cell)})) = {delays};"
             elif kind in ("clear", "preset"):
-                level = "1'b0" if kind == "clear" else "1'b1"
-                path = f"(negedge {related} => ({out} +: {level})) = ({values[0]:.3f}, {values[1]:.3f});"
+                level = "1'b1" if kind == "preset" else "1'b0"
+                path = f"(negedge {related} => ({out} +: {level})) = {delays};"
             else:
-                path = f"({related} => {out}) = ({values[0]:.3f}, {values[1]:.3f});"
+                path = f"({related} => {out}) = {delays};"
             if "when" in t and "sdf_cond" not in t:
                 raise liberty.LibertyError(f"{lib}: {name}: a timing group of {out} has a when and no sdf_cond")
             cond = str(t["sdf_cond"]).strip('"') if "sdf_cond" in t else None

@@ -209,6 +209,7 @@ def test_clocked_cell_paths_follow_the_output_s_sense():
     assert any(ln.startswith("    (posedge CLK => (Q +: D))") for ln in lines)
     assert any(ln.startswith("    (posedge CLK => (Q_N -: D))") for ln in lines)
     assert any(ln.startswith("    (negedge RESET_B => (Q +: 1'b0))") for ln in lines)
+    assert any(ln.startswith("    (negedge RESET_B => (Q_N +: 1'b1))") for ln in lines)
 
 
 def test_a_setup_without_its_hold_fails():
