@@ -8,10 +8,11 @@ the first cells (rows F1 and F2), in the work on characterisation (rows C1 to C7
 kuriv_cla2f_4 (rows D1 to D3), and in a trial of the library as a new user takes it at commit 88af388
 (rows V1 to V8), and in a second draw of signoff's sample of side states at that commit (rows A1 to
 A3, ``signoff run signoff/kuriv.toml --only arcs --seed 20261222``), and in a fourth review at commit
-17d1c97 (rows U1 to U10). Each row names the test or
-sign-off check that shows its fix or, for a part that is not built yet, the row of ``signoff/pending``
-that holds it. Severity is high where a faulty cell or block could pass sign-off, medium where a figure
-or a check would be wrong, and low where only run time or the order of work suffers.
+17d1c97 (rows U1 to U10), and in a reading of the documents at commit 645ada6 (row W1). Each row
+names the test or sign-off check that shows its fix or, for a part that is not built yet, the row of
+``signoff/pending`` that holds it. Severity is high where a faulty cell or block could pass sign-off,
+medium where a figure or a check would be wrong, and low where only run time or the order of work
+suffers.
 
 .. list-table::
    :header-rows: 1
@@ -525,3 +526,8 @@ or a check would be wrong, and low where only run time or the order of work suff
      - None yet: the ring bench is not built. Every ratio is to carry its corner and supply, and the
        dividers are to be sized for the widest.
      - Pending ``project:bench:ring``.
+   * - W1
+     - Documents called kuriv_maj3_1's tables 2.4 % fast for inputs held long; they hold that edge.
+     - medium
+     - Corrected: an edge 4 ns after a move is faster.
+     - ``make lib`` slow fragment (7fb5d07): A to Y fall 0.395212 ns, the operating point's.

@@ -121,8 +121,9 @@ C4 rose 0.905 ns after C0 rose from a settled state with every P high, 0.844 ns 
 only 8 ns before, and no C4 edge to measure when C0 came back after 6 ns or less (the settling cases of
 the slow fragment made by `make lib` at commit d88e33a; *Characterisation*, Settling and step time). A timing tool
 does not see this window; a design keeps its inputs still for `step_ns` or times the cell itself.
-kuriv_maj3_1 errs the other way: its stack nodes creep for microseconds, so an input held still for
-long meets a slower edge than the table's, by up to 2.4 % at slow (*kuriv_maj3_1*, Stack nodes).
+kuriv_maj3_1's stack nodes creep for microseconds: its tables hold the edge of an input held still
+for long, and an edge 4 ns after a move is faster, by up to 2.4 % at slow (*kuriv_maj3_1*, Stack
+nodes).
 
 ## Sign-off
 
