@@ -105,11 +105,11 @@ Stack nodes
 The stack nodes n1, n2, p1 and p2 take a weak level in some states: a node cut off from its rail and
 joined to YB through a device of the wrong kind follows YB only to a threshold from it, then creeps
 on for microseconds. The delay of the next edge that charges the node depends on how long the state
-was held. In the fragments of ``make lib`` at this chapter's commit, A falling from A = 1, B = 1,
-C = 0 at slow took 0.3856 ns after a 4 ns hold, 0.3881 ns after 30 ns and 0.3952 ns from the
-operating point, 2.4 % and 1.8 % short of it. No hold up to 30 ns comes within the characteriser's
-1 %, so the fragments record no settled hold. The Liberty's tables hold the operating point's edge,
-that of an input held still for long; an edge 4 ns after a move is faster than the table, by up to
-2.4 % at slow in the fragments' settling cases. The pending row ``project:cell:kuriv_maj3_1-stack-creep`` holds it, and
-``tests/test_settling.py`` lists it as a miss. The kit's complex gates have such nodes too (the
-series PMOS of ``sg13g2_o21ai_1``); their size here was not measured.
+was held. In the fragments of ``make lib`` at commit 7fb5d07, A falling from A = 1, B = 1, C = 0 at
+slow took 0.3856 ns after a 4 ns hold, 0.3881 ns after 30 ns and 0.3952 ns from the operating
+point, 2.4 % and 1.8 % short of it. No hold up to 30 ns comes within the characteriser's 1 %, so the
+fragments record no settled hold. The Liberty's tables hold the operating point's edge, that of an
+input held still for long; an edge 4 ns after a move is faster than the table, by up to 2.4 % at
+slow in the fragments' settling cases. The pending row ``project:cell:kuriv_maj3_1-stack-creep``
+holds it, and ``tests/test_settling.py`` lists it as a miss. The kit's complex gates have such nodes
+too (the series PMOS of ``sg13g2_o21ai_1``); their size here was not measured.
